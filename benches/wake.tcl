@@ -1,0 +1,45 @@
+# =============================================================================
+# wake.tcl    trim search, then wake-up, gain and selectivity
+# =============================================================================
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach library {wave tone trim bench} {
+    source [file join $root lib $library.tcl]
+}
+
+set f0        4e6
+set release   20e-9
+set amplitude 0.04
+set final     {5e-6 6e-6}
+
+set result [bench::trimmed wake]
+set record [dict get $result record]
+set times [dict get $record time]
+set out [dict get $record out]
+set vdd $::env(SIGNOFF_VDD)
+
+set ready [bench::crossing $times [dict get $record ready_v] [expr {$vdd / 2.0}] rise]
+# An envelope still moving in the final window has no settling time, and
+# the settle row then gets no value, while the other figures still print.
+set settled [expr {![catch {
+    tone::settle $times $out $f0 $release 0.01 -reject [expr {2 * $f0}] -final $final
+} settle]}]
+if {!$settled} {
+    puts stderr "wake: no settling time: $settle"
+}
+set at_f0 [tone::amplitude $times $out $f0 {*}$final]
+set at_2f0 [tone::amplitude $times $out [expr {2 * $f0}] {*}$final]
+set gain [expr {20 * log10($at_f0 / $amplitude)}]
+set selectivity [expr {20 * log10($at_f0 / $at_2f0)}]
+
+# mean supply current over whole clock periods of the final window
+set idd [bench::mean $times [dict get $record idd] {*}$final]
+
+bench::report_trim $result
+puts [format "ready_us = %.4f" [expr {($ready - $release) * 1e6}]]
+if {$settled} {
+    puts [format "settle_us = %.4f" [expr {$settle * 1e6}]]
+}
+puts [format "gain_db = %.3f" $gain]
+puts [format "selectivity_db = %.3f" $selectivity]
+puts [format "power_mw = %.4f" [expr {$vdd * $idd * 1e3}]]

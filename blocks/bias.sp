@@ -1,0 +1,115 @@
+* =============================================================================
+* bias.sp    beta-multiplier reference and replica levels
+* =============================================================================
+
+.subckt bias vdd vss pd vpw vb1 vb2 vbo vcmi vocm vpwtop biasok
+
+* -----------------------------------------------------------------------------
+* Beta multiplier
+* -----------------------------------------------------------------------------
+* 12.5 uA per branch. Long core devices, K = 4, and the resistor sets 25 uA
+* in the tail unit at tt (0.65 to 1.5 times over the corners).
+xn1  vn  vn  vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2a n2d vn  vr  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2b n2d vn  vr  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2c n2d vn  vr  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2d n2d vn  vr  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrr  vr  vss vss sky130_fd_pr__res_high_po w=1.41 l=27.5
+
+* Low-voltage cascodes, each gated from the opposite diode, hold both mirrors
+* at fixed drain voltages. This cuts the supply sensitivity of the current
+* several times, which the supply-ramp case needs. Both are wide so that
+* their own gate-source drop leaves the mirror devices saturated at 1.62 V.
+xc2  vp  vn  n2d vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xc1  vn  vp  n1d vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* pfet unit, 12.5 uA: lvt keeps VSG near 0.75 V for headroom at 1.62 V
+xp1  n1d vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp2  vp  vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* -----------------------------------------------------------------------------
+* Start-up
+* -----------------------------------------------------------------------------
+* A weak pull-up (under 1 uA) raises st while the core is off, and the kick
+* device pulls vp low until vn turns the detector on. The kick device is long
+* and narrow to limit the overshoot of the first start.
+xsp1 sm  pd  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsp2 st  pd  sm  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsd  st  vn  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsc  st  pd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsk  vp  st  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* -----------------------------------------------------------------------------
+* Power-down gating
+* -----------------------------------------------------------------------------
+xpi  pdb pd  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni  pdb pd  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpo  vp  pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xno0 vn  pd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xno1 vb2 pd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xno2 vbo pd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xno3 vcmi pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xno4 vb1 pd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* -----------------------------------------------------------------------------
+* Tail mirror master
+* -----------------------------------------------------------------------------
+* two pfet units into one tail unit (W = 5, 25 uA at tt)
+xpt1 vb2 vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpt2 vb2 vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnt  vb2 vb2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* -----------------------------------------------------------------------------
+* Follower sink leg
+* -----------------------------------------------------------------------------
+* one pfet unit into half a tail unit, the same density as vb2
+xpv  vbo vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnv  vbo vbo vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* -----------------------------------------------------------------------------
+* Tail and pair replica
+* -----------------------------------------------------------------------------
+* A quarter of one pair device (W = 16 at 100 uA) carries 25 uA from vcmi
+* down to vt, the amplifier's tail node. vt = 50 uA x xrt tracks the overdrive
+* of the tail unit, because the constant-gm loop sets I x R to a fixed multiple
+* of it. The tail keeps VDS - Vdsat of 63 mV at ss and 77 mV at ff, 1.62 V.
+xpa1 vcmi vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpa2 vcmi vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xna  vcmi vcmi vt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrt  vt  vss vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+
+* -----------------------------------------------------------------------------
+* Load replica
+* -----------------------------------------------------------------------------
+* A quarter of one load device (W = 10 at 100 uA), body at vpw, sits on vocm,
+* so vb1 = VOCM + VGS2(VPW). VOCM - vt is set by xro1 and xro2 for a pair
+* VDS of Vov1 + 0.18 V or more at ss. At ff, 85 C, 1.62 V with VPW = 0 V
+* (the crossing), VB1 reaches 1.39 V, 0.23 V below VDD. vpwtop is the tap that
+* feeds the trim string.
+xpb1 vb1 vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpb2 vb1 vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlb  vb1 vb1 vocm vpw sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xro1 vocm vpwtop vss sky130_fd_pr__res_high_po w=1.41 l=31
+xro2 vpwtop vt vss sky130_fd_pr__res_high_po w=1.41 l=46
+
+* -----------------------------------------------------------------------------
+* Bias-good detector
+* -----------------------------------------------------------------------------
+* An eighth of a pfet unit charges cdly from the moment the core conducts, and
+* cdly is cleared in power-down. The comparator trips near VDD - |Vtp|, so
+* its threshold climbs with a supply ramp faster than cdly charges, and BIASOK
+* waits for the ramp to end. Capacitor size: 0.61 us at ss, 0.34 us at ff.
+xpc  cdly vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcd  cdly vss sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+xnr  cdly pd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd1 early cdly vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sink of about 0.5 uA, zero in power-down
+xnd1 early vb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* biasok = NOR(early, pd)
+xpg1 nor  early vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpg2 biasok pd nor vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xng1 biasok early vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xng2 biasok pd  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+.ends bias

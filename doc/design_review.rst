@@ -1,0 +1,202 @@
+.. ============================================================================
+.. design_review.rst    review findings, fixes and covering runs
+.. ============================================================================
+
+=====================
+ansa-biquad review
+=====================
+
+1 Findings of the plan
+======================
+
+The plan was reviewed before design by reading the specification, the locked
+limits, the plan and the reference paper, with no simulation. The table below
+keeps each finding with its failing case, its severity, the fix or the reason
+for none, and the run that covers it. A run marked pending stands in
+``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Damping switched from UGA A's own output with a large α2 gives Q near
+       1.5 and 8.6 dB of selectivity.
+     - fatal
+     - Coefficients solved from the z-domain poles of the network as built
+       (section 2.1): a2 = 0.019 of node A with top-plate losses of 0.011
+       and 0.018 beside it.
+     - ``tests/coefficients.test`` (poles of the chosen counts, and the old
+       α2 giving Q near 3); step bench, q row.
+   * - 2
+     - A gain error becomes integrator loss wherever a capacitor is precharged
+       from the amplifier output, so a trim picked on a lone amplifier misses.
+     - fatal
+     - The state stays on C22, only branch capacitors are refreshed. The trim
+       aims the pole product pA pB of both integrators, measured on the
+       clocked uga bench with the real switches, bias and phase generators,
+       at the value of f0 = 4.00 MHz and Q = 8 (section 2.6).
+     - uga bench (``trim_gain``) inside every step and wake run.
+   * - 3
+     - A pfet follower clips at ss_cold.
+     - fatal
+     - Native nfet_03v3_nvt followers into nfet sinks.
+     - ``benches/outbuf.sp`` (own block bench); wake at ss_cold (gain row).
+   * - 4
+     - A fixed VOCM leaves the tail or the pair out of saturation at ff_hot.
+     - fatal
+     - VOCM and VCMI from one tail-and-pair replica, VB1 from a load replica
+       with its body at VPW.
+     - uga bench prints ``vocm``, ``vcmi``, ``vb1``; bias bench.
+   * - 5
+     - Flip-flops clocked in power-down draw 16 to 20 uA.
+     - fatal
+     - One PD clock gate ahead of clkgen and the sequencer, sequencer clock
+       stopped after READY.
+     - pd bench at every corner.
+   * - 6
+     - A plain transmission gate at the X nodes is off at ss_cold.
+     - fatal
+     - Every switch is an lvt transmission gate; the top-plate gates have
+       pfets of 16 um and nfets of 4 um, for settling at ss_cold
+       (section 2.7).
+     - uga bench at ss_cold; step and wake at ss_cold (f0 and q rows,
+       pending at ss_cold).
+   * - 7
+     - A supply ramp with PD low lets random flip-flop states release the
+       integrators before the bias starts.
+     - serious
+     - BIASOK from the bias block clears the sequencer with PD.
+     - bias bench supply-ramp case (``ramp_biasok_us``); the sequencer bench
+       is pending.
+   * - 8
+     - Twenty whole-circuit runs exceed the CI time.
+     - serious
+     - Per-run limits, the step applied before READY, the model bench without
+       a transistor run.
+     - CI prints the CPU time of every bench and the total. The aim is
+       missed: the sign-off of 2026-12-24 spent 550 CPU-minutes, 82 minutes
+       on 8 cores (section 2.8).
+   * - 9
+     - The MIM corner moves capacitors but not the parasitics.
+     - serious
+     - Parasitics are counted in the coefficient script (Cp, Cpt per node).
+     - step at ss_cold and ff_hot.
+   * - 10
+     - Whether a models configuration judges a row on the extracted core.
+     - minor
+     - None needed: the gain row waits for the drawn core.
+     - gain row, pending until the core is drawn.
+   * - 11
+     - BIASOK at up to 0.8 us followed by a 64-cycle count gives READY at
+       1.83 us and settling at 5.3 us.
+     - fatal
+     - The count is 16 cycles after the synchronised BIASOK, and BIASOK is
+       high only once the reference has settled and low whenever PD is high.
+     - wake bench (``ready_us``, ``settle_us``) at every corner; bias bench
+       (``biasok_us``).
+   * - 12
+     - At fast process, 85 C and 1.62 V, VB1 from the replicas needs more than
+       VDD - 0.15 V, so the UGA outputs sit low and the pair enters triode.
+     - serious
+     - The bias replicas are sized so that VB1 stays below VDD - 0.15 V at
+       that crossing, 0.23 V below VDD at trim code 0.
+     - Own row ``vb1_headroom_crossing`` (bias bench at ff_hot with 1.62 V
+       and code 0).
+
+2 Findings of the design
+========================
+
+2.1 Common mode across the precharge
+------------------------------------
+
+The UGA shifts the common mode from VCMI at its input to VOCM at its output
+(0.26 V at tt). A branch capacitor whose top plate is precharged from the
+amplifier output therefore pulls the X common mode to VOCM at every update,
+and the pair leaves its operating point. The top plates are precharged to
+VCMI instead, and the bottom plates to the opposite-side output of the same
+amplifier, which carries the state without a common-mode step. Each update is
+then LDI-timed, so the coefficients are a3 = b1 = 0.385 and a2 = 0.048
+(damping and losses together) rather than the bilinear values of the plan.
+The top-plate parasitics are precharged to VCMI and lose their share of the
+state every update, so they are counted as damping and C2 is reduced by them.
+
+2.2 Gain sensitivity
+--------------------
+
+Because the refreshed branch capacitors are 0.47 of node A and 0.39 of node
+B, Q moves by about -18ε for a UGA gain error ε, twice the -9ε of the plan.
+A trim residual of 0.3 % then costs 5.4 % of Q.
+
+2.3 Trim range
+--------------
+
+The body effect of nfet_01v8_lvt at L = 0.5 um moves the UGA gain by only
+about 1.5 % over the VPW range. Trimmed on the pole product of both
+integrators, the range reads trim_gain 1.0065 to 0.9922 at tt and 1.0065 to
+0.9902 at ff_hot, so both corners trim to code 16 and meet Q (8.42 and
+7.82). At ss_cold it reads 0.9651 (code 0) to 0.9704 (code 31): the switch
+losses at 1.62 V and -40 C leave the product 3 % short of the target
+whatever the code, and the slope over the code is reversed. Q is then 4.54
+and f0 3.64 MHz there, both pending.
+
+2.4 Amplitude of the state
+--------------------------
+
+The state-carrying gain at tt, code 16, read 1.000 with a state of 43 mV on
+the X nodes and 0.983 with 85 mV, so the UGA compresses within the signal
+range. The uga bench now leaves a state of about 22 mV on A and 14 mV on B,
+near the small-signal gain, and the filter Q depends on the level. The
+third-order coefficient has no bench of its own yet.
+
+2.5 Mismatch
+------------
+
+With mismatch on, the uga bench left a state that decayed toward an offset
+of several tens of millivolts, and the two-sample retention failed. The
+retention now comes from two runs with pulses of opposite sign, whose
+difference cancels the offset. The uga bench's devices are other instances
+than the macro's, so a sample searched on it would trim an unrelated draw;
+a mismatch sample therefore takes the code of its corner, as the mismatch
+rows ask, and its Q shows the spread that the corner's trim leaves.
+
+2.6 Switch charge and phase timing
+----------------------------------
+
+The retention of integrator B read 0.9893 with ideal bench phases and
+0.9936 with the phase generator (tt, code 17, X-side pfets of 8 um), and
+0.9820 against 0.9845 when one generator drove two copies of the core. The
+charge of the top-plate switches splits between the X node and the top
+plate by the shape of the gate edges, so phase timing and phase-line load
+move Q by several per cent. The trim bench therefore runs the real phase
+generator, one per core copy, and trims the product of both retentions; the
+drawn phase lines will move it again, which the trim absorbs.
+
+2.7 Settling at ss_cold
+-----------------------
+
+With VDD = 1.62 V the X nodes at 0.85 V sit where both devices of a
+transmission gate are weak (36 kOhm for the nfet of 2 um, 4.9 kOhm for the
+pfet of 8 um at ss_cold). Doubling the top-plate gates brought the update
+time constant from about 1.5 ns to 0.8 ns. The loop coefficients at ss_cold
+still read 15 % (a3 AB) and 9 % (b1 AA) below tt, from the static UGA gain
+of 0.974 and larger switch losses, so f0 and Q at ss_cold stand pending.
+
+2.8 Time of the sign-off
+------------------------
+
+The sign-off of 2026-12-24 spent 550 CPU-minutes (step 335, wake 191, pd
+21, bias 2; ``make cpu``) and 82 minutes on 8 cores, against an aim of 30
+minutes. Each whole-circuit run carries the phase generator and the
+sequencer as standard cells, about a thousand BSIM4 devices, and the clock
+edges hold the time step near 50 ps: a step run of 3.2 us takes 25 to 35
+CPU-minutes and a wake run of 6 us about 60. Eight step runs (three
+corners, five samples) and three wake runs make up most of it. Each of
+their trim searches runs the uga bench five to seven times, about 2.3
+CPU-minutes a run, because the bench clocks two copies of the core with
+their own phase generators and runs its transient twice (section 2.6).

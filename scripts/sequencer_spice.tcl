@@ -1,0 +1,148 @@
+#!/usr/bin/env tclsh
+# =============================================================================
+# sequencer_spice.tcl    yosys netlist of the sequencer to SPICE
+# =============================================================================
+#
+# Usage: tclsh scripts/sequencer_spice.tcl ?netlist? ?output?
+# Run from the project root after scripts/synth_sequencer.tcl.
+
+set netlist [expr {$argc > 0 ? [lindex $argv 0] : "build/sequencer/sequencer.v"}]
+set output  [expr {$argc > 1 ? [lindex $argv 1] : "blocks/sequencer.sp"}]
+set source  rtl/sequencer.sv
+set kit     $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+set spice   $kit/spice/sky130_fd_sc_hd.spice
+set liberty $kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+set ports   {clk pd biasok rst ready vdd vss}
+set power   {VPWR vdd VPB vdd VGND vss VNB vss}
+set refused {fill tap decap}
+
+proc fail {message} {
+    puts stderr "sequencer_spice: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    if {![file readable $path]} { fail "cannot read $path" }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# -----------------------------------------------------------------------------
+# Kit port order
+# -----------------------------------------------------------------------------
+
+set order [dict create]
+set lines [split [string map {"\n+" " "} [slurp $spice]] "\n"]
+foreach line $lines {
+    if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> cell pins]} {
+        dict set order $cell [regexp -all -inline {\S+} $pins]
+    }
+}
+if {[dict size $order] == 0} { fail "no subcircuits found in $spice" }
+
+# -----------------------------------------------------------------------------
+# Verilog netlist
+# -----------------------------------------------------------------------------
+
+set text [slurp $netlist]
+regsub -all {/\*.*?\*/} $text {} text
+regsub -all {//[^\n]*} $text {} text
+
+proc net_name {token} {
+    set token [string trim $token]
+    if {[regexp {^[0-9]+'[bdhBDH]} $token]} { fail "constant net $token is not mapped to a tie cell" }
+    if {[string index $token 0] eq "\\"} { set token [string range $token 1 end] }
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_$]*(\[[0-9]+\])?$} $token]} { fail "unparsed net '$token'" }
+    return [string map {[ _ ] {}} $token]
+}
+
+if {![regexp {module\s+sequencer\s*\(([^)]*)\)\s*;(.*)endmodule} $text -> header body]} {
+    fail "module sequencer not found in $netlist"
+}
+set declared [lsort [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $header]]
+if {$declared ne [lsort [lrange $ports 0 4]]} { fail "unexpected module ports: $declared" }
+
+set instances {}
+foreach statement [split $body ";"] {
+    set statement [string trim [regsub -all {\s+} $statement " "]]
+    if {$statement eq ""} continue
+    if {[regexp {^(input|output|wire)\s} $statement]} continue
+    if {[regexp {^assign\s} $statement]} { fail "assign statements are not handled: $statement" }
+    if {![regexp {^\\?(\S+)\s+\\?(\S+)\s*\((.*)\)$} $statement -> cell name connections]} {
+        fail "unparsed statement: $statement"
+    }
+    if {![dict exists $order $cell]} { fail "cell $cell is not in the kit's SPICE" }
+    foreach word $refused {
+        if {[string match "*__${word}*" $cell]} { fail "cell $cell is not wanted in the netlist" }
+    }
+    set pins [dict create]
+    foreach connection [regexp -all -inline {\.[A-Za-z0-9_]+\s*\([^()]*\)} $connections] {
+        regexp {^\.([A-Za-z0-9_]+)\s*\((.*)\)$} $connection -> pin net
+        if {[string trim $net] eq ""} continue
+        dict set pins $pin [net_name $net]
+    }
+    if {[string length [regsub -all {\.[A-Za-z0-9_]+\s*\([^()]*\)|[\s,]} $connections ""]] > 0} {
+        fail "unparsed connections of $name: $connections"
+    }
+    lappend instances [list $cell [net_name $name] $pins]
+}
+if {[llength $instances] == 0} { fail "no cell instances in $netlist" }
+
+# -----------------------------------------------------------------------------
+# Output pin directions
+# -----------------------------------------------------------------------------
+
+# An unconnected pin is allowed only where the Liberty names it an output
+# (the tie cell's unused LO, for one).
+set outputs [dict create]
+set cell ""
+set pin ""
+set handle [open $liberty r]
+while {[gets $handle line] >= 0} {
+    if {[regexp {^\s*cell\s*\(\s*"?([^")]+)"?\s*\)} $line -> cell]} continue
+    if {[regexp {^\s*pin\s*\(\s*"?([^")]+)"?\s*\)} $line -> pin]} continue
+    if {[regexp {^\s*direction\s*:\s*"?output"?} $line] && $cell ne "" && $pin ne ""} {
+        dict lappend outputs $cell $pin
+    }
+}
+close $handle
+
+# -----------------------------------------------------------------------------
+# SPICE
+# -----------------------------------------------------------------------------
+
+set deck {}
+lappend deck "* [string repeat = 77]"
+lappend deck "* sequencer.sp    generated wake-up sequencer netlist, do not edit"
+lappend deck "* [string repeat = 77]"
+lappend deck "* Generated by scripts/sequencer_spice.tcl from $netlist,"
+lappend deck "* which scripts/synth_sequencer.tcl synthesises from $source."
+lappend deck ""
+lappend deck ".subckt sequencer [join $ports { }]"
+foreach instance $instances {
+    lassign $instance cell name pins
+    set nodes {}
+    foreach pin [dict get $order $cell] {
+        if {[dict exists $power $pin]} {
+            lappend nodes [dict get $power $pin]
+        } elseif {[dict exists $pins $pin]} {
+            lappend nodes [dict get $pins $pin]
+            dict unset pins $pin
+        } elseif {[dict exists $outputs $cell] && $pin in [dict get $outputs $cell]} {
+            lappend nodes "open_${name}_$pin"
+        } else {
+            fail "input $pin of $name ($cell) is not connected"
+        }
+    }
+    if {[dict size $pins] > 0} { fail "pins [dict keys $pins] of $name are not ports of $cell" }
+    lappend deck "x$name [join $nodes { }] $cell"
+}
+lappend deck ".ends sequencer"
+
+set handle [open $output w]
+puts $handle [join $deck "\n"]
+close $handle
+puts "sequencer_spice: [llength $instances] cells written to $output"

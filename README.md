@@ -1,0 +1,102 @@
+# ansa-biquad
+
+ansa-biquad is a hard macro on SKY130: a fully differential switched-capacitor
+bandpass biquad centred at 4.00 MHz with a Q of 8, clocked at 64 MHz, for the
+link-monitor receiver of an optical transceiver. Its two integrators use
+open-loop unity-gain amplifiers (UGA) in place of op-amps, after "Design
+Techniques for High-Frequency CMOS Switched-Capacitor Filters Using
+Non-Op-Amp-Based Unity-Gain Amplifiers" (Sections II to IV). Each UGA is an
+nfet_01v8_lvt pair with diode-connected nfet_01v8_lvt loads in a deep n-well,
+whose p-well voltage trims the gain gm1/(gm2+gmb2) from a 5-bit code. The
+macro powers down and wakes in a defined time.
+
+## 1 Block diagram
+
+The signal path and the support blocks are connected as follows.
+
+```
+ INP,INN ──► [ scnet A: C1, C2, C3, C22A ] ──► UGA A ──┬──────────► outbuf ──► OUTP,OUTN
+ (1 kΩ)                 ▲                               │ band-pass      (native followers)
+                        │ C3 (phase 1)                  │ C4 (phase 2)
+                        └─── UGA B ◄── [ scnet B: C4, C22B ] ◄┘
+ CLK ─► clkgen (PD gate, non-overlap) ─► p1, p1e, p2, p2e and complements ─► scnet
+ PD ─► bias (beta multiplier, replicas) ─► VB1 VB2 VBO VCMI VOCM, BIASOK
+ TRIM[4:0] ─► trimdac (res_high_po string) ─► VPW (UGA load p-wells, VB1 replica)
+ sclk, PD, BIASOK ─► sequencer ─► integrator reset, READY
+```
+
+Integrator A takes charge in phase 1 and integrator B in phase 2. The branch
+capacitors are precharged with their top plates at VCMI and their bottom
+plates at the opposite-side output of their own UGA, so the state crosses
+each update with the UGA gain and no common-mode step.
+
+## 2 Results
+
+The table gives each locked row, its limit and its value at each corner.
+Every value comes from the schematic (transistor-level netlists with
+estimated wire loads). No block is drawn yet, so no value comes from an
+extracted layout.
+
+Values come from one sign-off run, `make signoff` (`signoff run
+signoff/biquad.toml`) of 2026-12-24 on the circuit of commit d2091e7 (later
+commits changed the order of the trim search and the documents, not the
+circuit), one column per locked corner; the bench of each row is named
+beside it. The step
+and wake benches first search the trim code on the uga bench at their corner
+(code 16 at tt and ff_hot, code 31 and clamped at ss_cold).
+
+| row | limit | tt | ss_cold | ff_hot | bench | status |
+|---|---|---|---|---|---|---|
+| function_typical: gain at f0 over 2 f0 | ≥ 15 dB | 21.23 dB | – | – | wake | met |
+| function: gain at f0 over 2 f0 | ≥ 15 dB | 21.23 dB | 15.66 dB | 21.04 dB | wake | met |
+| f0 | 3.88 to 4.12 MHz | 4.066 MHz | 3.640 MHz | 4.025 MHz | step | pending (ss_cold) |
+| q | 6.8 to 9.2 | 8.42 | 4.54 | 7.82 | step | pending (ss_cold) |
+| q_stretch (stretch) | 7.36 to 8.64 | 8.42 | 4.54 | 7.82 | step | missed at ss_cold |
+| gain at f0 (extracted core) | -1.5 to 1.5 dB | -0.26 dB | -7.46 dB | -0.44 dB | wake | pending (not drawn; schematic figures shown) |
+| f0_mismatch, 5 samples at tt | 3.88 to 4.12 MHz | 4.038 to 4.074 MHz | – | – | step | met |
+| q_mismatch, 5 samples at tt | 6.8 to 9.2 | 7.66 to 8.94 | – | – | step | met |
+| ready | ≤ 1.5 us | 0.856 us | 0.887 us | 0.746 us | wake | met |
+| settle | ≤ 5 us | 3.52 us | 2.54 us | 3.31 us | wake | met |
+| bias_start | ≤ 0.8 us | 0.144 us | 0.159 us | 0.112 us | bias | met |
+| pd_current | ≤ 5 uA | 0.83 uA | 0.71 uA | 1.21 uA | pd | met |
+| active_power | ≤ 3.6 mW | 1.54 mW | – | – | wake | met |
+| vb1_headroom_crossing (own row, ff_hot at 1.62 V, code 0) | ≥ 0.15 V | – | – | 0.227 V | bias | met |
+| im3, im3_stretch, model_match | model benches | – | – | – | – | pending (not built) |
+| sequencer_bench, sequencer_reset, flow_* | logic benches | – | – | – | – | pending (not built) |
+
+Mismatch samples take the trim code of their corner. At tt the X nodes sit
+at 0.925 V, the UGA outputs at 0.635 V and OUTP/OUTN at 0.704 V (step and
+wake, tt, averaged after settling). `signoff/pending` lists every row and
+part that is not met or not built, with its reason.
+
+## 3 Use
+
+The required tools are ngspice 45, yosys with read_slang, Tcl 8.6 with
+tcllib, and `signoff`, the project's sign-off command. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
+every failure stands in `signoff/pending`.
+
+```
+make            # typical wake-up run, prints its figures
+make test       # sequencer netlist check, tcltests, then the whole sign-off
+```
+
+Other runs are make targets: `make step`, `make uga`, `make bias`, `make pd`
+(each with `CORNER=tt|ss_cold|ff_hot`), `make coefficients`, `make sequencer`
+and `make tests`.
+
+## 4 Layout of the repository
+
+The repository holds the following.
+
+| folder | contents |
+|---|---|
+| blocks/ | one hand-written SPICE subcircuit a leaf cell, the top netlist `ansa_biquad.sp`, and the generated `sequencer.sp` |
+| blocks/wires/ | estimated wire loads of each block, dropped once a block is drawn |
+| rtl/ | the wake-up sequencer in SystemVerilog |
+| benches/ | ngspice decks and the Tcl command benches (step, wake) |
+| lib/ | measurement code in Tcl: wave reader, ring fitter, tone analysis, trim search, z-domain model, bench plumbing |
+| scripts/ | coefficient design, sequencer synthesis and netlist writer, CPU time report |
+| tests/ | tcltest files, and in tests/cases/ the synthetic signals with their generator |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review and design notes |
