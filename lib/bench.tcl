@@ -136,10 +136,14 @@ proc bench::figure {figures name deck} {
 # -----------------------------------------------------------------------------
 # The uga bench prints trim_gain, the UGA gain error that its measured pole
 # product pA pB implies; the search aims it at 1.
-proc bench::trim_gain {environment code} {
+proc bench::trim_folder {environment} {
     set folder [file join [dict get $environment SIGNOFF_DIR] trim]
     file mkdir $folder
-    set deck [file join $folder uga_$code.sp]
+    return $folder
+}
+
+proc bench::trim_gain {environment code} {
+    set deck [file join [trim_folder $environment] uga_$code.sp]
     deck benches/uga.sp $deck [dict create trim $code] $environment
     set figures [run $deck]
     return [figure $figures trim_gain $deck]
@@ -154,7 +158,8 @@ proc bench::corner_environment {environment} {
     set handle [open [dict get $environment SIGNOFF_HEADER]]
     set text [read $handle]
     close $handle
-    set on [regexp -all -line {^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$} $text]
+    set switch_on {^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$}
+    set on [regexp -all -line $switch_on $text]
     set off [regexp -all -line {^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$} $text]
     if {$on + $off != 1} {
         error "the sign-off header has $on lines setting MC_MM_SWITCH=1 and\
@@ -163,10 +168,8 @@ proc bench::corner_environment {environment} {
     if {$off} {
         return [list $environment 0]
     }
-    set folder [file join [dict get $environment SIGNOFF_DIR] trim]
-    file mkdir $folder
-    set header [file join $folder corner_header.spice]
-    regsub -line {^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$} $text {.param MC_MM_SWITCH=0} text
+    set header [file join [trim_folder $environment] corner_header.spice]
+    regsub -line $switch_on $text {.param MC_MM_SWITCH=0} text
     set handle [open $header w]
     puts -nonewline $handle $text
     close $handle

@@ -53,19 +53,33 @@ proc coefficients::design {rows} {
 
 # Two square halves in anti-parallel, so that each X node sees the same
 # bottom-plate parasitic. Returns {side as_drawn}.
-proc coefficients::mim_halves {c22 density} {
-    set side [expr {round(100 * sqrt(0.5 * $c22 / $density)) / 100.0}]
-    return [list $side [expr {2 * $density * $side ** 2}]]
+# A square cap_mim_m3_1 of capacitance c on the 0.01 um grid.
+# Returns {side as_drawn}.
+proc coefficients::square_cap {c density} {
+    set side [expr {round(100 * sqrt($c / $density)) / 100.0}]
+    return [list $side [expr {$density * $side ** 2}]]
 }
 
+proc coefficients::mim_halves {c22 density} {
+    lassign [square_cap [expr {0.5 * $c22}] $density] side half
+    return [list $side [expr {2 * $half}]]
+}
+
+# Figures with C22 as drawn: each node total moves by twice the rounding of
+# its halves, and every coefficient of that node scales with it, those of
+# the drawn C1 and C2 included.
 proc coefficients::as_drawn {design result} {
     set density [dict get $design density]
-    set c22_a [lindex [mim_halves [dict get $result C22A] $density] 1]
-    set c22_b [lindex [mim_halves [dict get $result C22B] $density] 1]
-    set ctot_a [expr {[dict get $result CtotA] + 2 * ($c22_a - [dict get $result C22A])}]
-    set ctot_b [expr {[dict get $result CtotB] + 2 * ($c22_b - [dict get $result C22B])}]
-    set drawn [biquad::realize $design [dict get $result counts] $ctot_a $ctot_b]
-    return [biquad::figures [dict get $drawn coefficients]]
+    set coefficients [dict get $result coefficients]
+    foreach node {A B} names {{a1 a2 a3 dA} {b1 dB}} {
+        set c22 [dict get $result C22$node]
+        set ctot [dict get $result Ctot$node]
+        set scale [expr {$ctot / ($ctot + 2 * ([lindex [mim_halves $c22 $density] 1] - $c22))}]
+        foreach name $names {
+            dict set coefficients $name [expr {[dict get $coefficients $name] * $scale}]
+        }
+    }
+    return [biquad::figures $coefficients]
 }
 
 # -----------------------------------------------------------------------------
@@ -85,9 +99,8 @@ proc coefficients::input_branch {design result} {
     if {$rest <= 0} {
         error "input branch of [format %.1f [expr {$c1 * 1e15}]] fF is below $n1 - 1 units"
     }
-    set density [dict get $design density]
-    set side [expr {round(100 * sqrt($rest / $density)) / 100.0}]
-    set drawn [expr {($n1 - 1) * [dict get $design Cu] + $density * $side ** 2}]
+    lassign [square_cap $rest [dict get $design density]] side square
+    set drawn [expr {($n1 - 1) * [dict get $design Cu] + $square}]
     dict set coefficients a1 [expr {$drawn / [dict get $result CtotA]}]
     dict set result coefficients $coefficients
     dict set result C22A [expr {[dict get $result C22A] + 0.5 * ($n1 * [dict get $design Cu] - $drawn)}]
@@ -121,9 +134,7 @@ proc coefficients::damping_branch {design result} {
     if {$a2 <= 0} {
         error "the measured losses of A alone exceed the damping: no C2"
     }
-    set density [dict get $design density]
-    set side [expr {round(100 * sqrt($a2 * $ctot_a / $density)) / 100.0}]
-    set drawn [expr {$density * $side ** 2}]
+    lassign [square_cap [expr {$a2 * $ctot_a}] [dict get $design density]] side drawn
     set n2 [lindex [dict get $result counts] 1]
     dict set coefficients a2 [expr {$drawn / $ctot_a}]
     dict set coefficients dA $loss_a
