@@ -37,13 +37,12 @@ Every value comes from the schematic (transistor-level netlists with
 estimated wire loads). No block is drawn yet, so no value comes from an
 extracted layout.
 
-Values come from one sign-off run, `make signoff` (`signoff run
-signoff/biquad.toml`) of 2026-12-24 on the circuit of commit d2091e7 (later
-commits changed the order of the trim search and the documents, not the
-circuit), one column per locked corner; the bench of each row is named
-beside it. The step
-and wake benches first search the trim code on the uga bench at their corner
-(code 16 at tt and ff_hot, code 31 and clamped at ss_cold).
+Values come from the sign-off run of 2026-12-24 in CI (`bash .ci/run`,
+whose `make test` runs `signoff run signoff/biquad.toml`) on the circuit as
+committed here, one column per locked corner; the bench of each row is named
+beside it. The step and wake benches first search the trim code on the uga
+bench at their corner (code 16 at tt and ff_hot, code 31 and clamped at
+ss_cold).
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
