@@ -80,7 +80,7 @@ for none, and the run that covers it. A run marked pending stands in
      - Per-run limits, the step applied before READY, the model bench without
        a transistor run.
      - CI prints the CPU time of every bench and the total. The aim is
-       missed: the sign-off of 2026-12-24 spent 550 CPU-minutes, 82 minutes
+       missed: the CI run of 2026-12-24 spent 218 CPU-minutes, 33 minutes
        on 8 cores (section 2.8).
    * - 9
      - The MIM corner moves capacitors but not the parasitics.
@@ -190,13 +190,16 @@ of 0.974 and larger switch losses, so f0 and Q at ss_cold stand pending.
 2.8 Time of the sign-off
 ------------------------
 
-The sign-off of 2026-12-24 spent 550 CPU-minutes (step 335, wake 191, pd
-21, bias 2; ``make cpu``) and 82 minutes on 8 cores, against an aim of 30
-minutes. Each whole-circuit run carries the phase generator and the
-sequencer as standard cells, about a thousand BSIM4 devices, and the clock
-edges hold the time step near 50 ps: a step run of 3.2 us takes 25 to 35
-CPU-minutes and a wake run of 6 us about 60. Eight step runs (three
-corners, five samples) and three wake runs make up most of it. Each of
-their trim searches runs the uga bench five to seven times, about 2.3
-CPU-minutes a run, because the bench clocks two copies of the core with
-their own phase generators and runs its transient twice (section 2.6).
+The CI run of 2026-12-24 (``bash .ci/run`` in a fresh clone, ``make cpu``)
+spent 218 CPU-minutes (step 133, wake 75, pd 9, bias 0.6) and 33 minutes on
+8 cores, against an aim of 30 minutes. An earlier sign-off of the same
+circuit on a slower machine spent 550 CPU-minutes and 82 minutes. Each
+whole-circuit run carries the phase generator and the sequencer as standard
+cells, about a thousand BSIM4 devices, and the clock edges hold the time
+step near 50 ps: a step run of 3.2 us took 9 to 12 CPU-minutes and a wake
+run of 6 us 18 to 21. Eight step runs (three corners, five samples) and
+three wake runs make up 139 CPU-minutes. Their trim searches ran the uga
+bench 49 times, 83 CPU-seconds a run and 68 CPU-minutes in all, because the
+bench clocks two copies of the core with their own phase generators and
+runs its transient twice (section 2.6), and because every mismatch sample
+repeats the search of its corner.
