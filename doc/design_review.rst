@@ -80,8 +80,8 @@ for none, and the run that covers it. A run marked pending stands in
      - Per-run limits, the step applied before READY, the model bench without
        a transistor run.
      - CI prints the CPU time of every bench and the total. The aim is
-       missed: the CI run of 2026-12-24 spent 218 CPU-minutes, 33 minutes
-       on 8 cores (section 2.8).
+       missed: the CI runs of 2026-12-24 spent 218 and 233 CPU-minutes,
+       33 and 36 minutes on 8 cores (section 2.8).
    * - 9
      - The MIM corner moves capacitors but not the parasitics.
      - serious
@@ -190,9 +190,10 @@ of 0.974 and larger switch losses, so f0 and Q at ss_cold stand pending.
 2.8 Time of the sign-off
 ------------------------
 
-The CI run of 2026-12-24 (``bash .ci/run`` in a fresh clone, ``make cpu``)
-spent 218 CPU-minutes (step 133, wake 75, pd 9, bias 0.6) and 33 minutes on
-8 cores, against an aim of 30 minutes. An earlier sign-off of the same
+Two CI runs of 2026-12-24 on the same circuit (``bash .ci/run`` in a fresh
+clone, ``make cpu``) spent 218 and 233 CPU-minutes and 33 and 36 minutes on
+8 cores, against an aim of 30 minutes. The first split as step 133, wake 75,
+pd 9 and bias 0.6 CPU-minutes, and its runs give the figures below. An earlier sign-off of the same
 circuit on a slower machine spent 550 CPU-minutes and 82 minutes. Each
 whole-circuit run carries the phase generator and the sequencer as standard
 cells, about a thousand BSIM4 devices, and the clock edges hold the time

@@ -51,8 +51,6 @@ proc coefficients::design {rows} {
 # Layout of C22
 # -----------------------------------------------------------------------------
 
-# Two square halves in anti-parallel, so that each X node sees the same
-# bottom-plate parasitic. Returns {side as_drawn}.
 # A square cap_mim_m3_1 of capacitance c on the 0.01 um grid.
 # Returns {side as_drawn}.
 proc coefficients::square_cap {c density} {
@@ -60,6 +58,8 @@ proc coefficients::square_cap {c density} {
     return [list $side [expr {$density * $side ** 2}]]
 }
 
+# Two square halves in anti-parallel, so that each X node sees the same
+# bottom-plate parasitic. Returns {side as_drawn}.
 proc coefficients::mim_halves {c22 density} {
     lassign [square_cap [expr {0.5 * $c22}] $density] side half
     return [list $side [expr {2 * $half}]]
