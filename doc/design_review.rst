@@ -204,3 +204,146 @@ bench 49 times, 83 CPU-seconds a run and 68 CPU-minutes in all, because the
 bench clocks two copies of the core with their own phase generators and
 runs its transient twice (section 2.6), and because every mismatch sample
 repeats the search of its corner.
+
+3 Findings of the corner review
+===============================
+
+The first circuit's CI run and dc runs of bias, trimdac and one UGA were
+read against the corners. The table keeps each finding of that review. A
+row whose fix is not built yet stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 13
+     - The static gain spreads ±3.8 % over the corners, half of it through
+       the pair's VDS, against a trim span of 0.8 to 2 %, so the trim
+       clamps at ss_cold and Q is 4.54 there.
+     - fatal
+     - Not built yet. The uga bench at ss_cold reads trim_gain 0.9650,
+       0.9627 and 0.9595 at codes 0, 16 and 31, 3.5 % short at the best
+       code (section 3.1). Levels by the rules of the architecture and a
+       trim of ±2 % are the fix.
+     - q row at ss_cold (pending); trim_code and trim_clamped of every step
+       and wake run.
+   * - 14
+     - The X-side transmission gates are under-driven at ss_cold, so f0 is
+       3.64 MHz there.
+     - fatal
+     - Not built into the network yet. The gate-boosted switch is the fix.
+     - f0 row at ss_cold (pending).
+   * - 15
+     - Raising VOCM at ss_cold with a margin that scales with the overdrive
+       raises it 1.8 times as much at fast process, 85 C and 1.62 V, where
+       VB1 has 0.08 V to spare.
+     - serious
+     - The margin must be a flat offset on top of Vov1 (architecture
+       section 5). The levels are not changed yet.
+     - vb1_headroom_crossing, in the same bias run as the pair's headroom.
+   * - 16
+     - A boosted gate can overstress thin oxide at slow process, -40 C and
+       1.98 V, and in the booster itself.
+     - serious
+     - Not built yet. The switch bench must print the worst VGS, VGD and VDS
+       of every thin-oxide device at the corners and crossings.
+     - pending with the boosted switches.
+   * - 17
+     - CI at 243 CPU-minutes cannot finish within 120 minutes on a 2-core
+       machine.
+     - serious
+     - The trim code is placed on a dc curve of the static gain and
+       confirmed by at most two clocked uga runs (section 3.2). The
+       sequencer through d_cosim was measured slower and is not used
+       (section 3.3).
+     - ``make cpu`` in CI; the CPU budget stands in ``signoff/pending``.
+   * - 18
+     - Q moves 2 to 4 % with the integration settings alone.
+     - serious
+     - Not measured yet with reltol 1e-4 beside the default.
+     - pending.
+   * - 19
+     - The integrators are LDI-timed where the specification names bilinear
+       integrators, and Q moves by about 18 times a UGA gain error.
+     - serious
+     - Kept LDI in this revision (section 3.4), with the trim holding the
+       pole product. A bilinear network is the fix if the trim cannot hold
+       ss_cold.
+     - ``scripts/integrator_timing.tcl``; q rows.
+   * - 20
+     - Each phase edge kicks the UGA outputs by a few millivolts.
+     - minor
+     - None yet. The split deck of the settling is not finished.
+     - pending with the settling split.
+
+3.1 Trim at ss_cold
+-------------------
+
+The uga bench at ss_cold, code 16, read retentions of 0.9570 (A) and 0.9628
+(B), a pole product of 0.9214 against 0.9521 for Q = 8, and trim_gain
+0.9627. In circuit VOCM sat at 0.402 V and VCMI at 0.781 V, below the
+0.433 V and 0.851 V of the dc run, and VB1 at 1.160 V. The dc bench
+``benches/uga_dc.sp`` gives the static gain 0.9772 at code 0 and 0.9691 at
+code 31 there, 1.0198 and 1.0051 at tt and 1.0596 and 1.0403 at ff_hot.
+
+3.2 Trim placement
+------------------
+
+The search used to bracket the code with three to five clocked uga runs of
+about 80 CPU-seconds each. The static gain over all 32 codes now comes
+from one dc run of about 2 CPU-seconds. A clocked run at code 16 fixes the
+offset of the clocked gain from that curve, which places the second code,
+and the two clocked runs then fix offset and scale for the final choice.
+At ss_cold the clocked gain moved 0.62 times as much as the static gain
+between codes 16 and 0. ``trim_confirmed`` tells whether the chosen code
+was one of the two measured. The procedure is tested on synthetic curves
+in ``tests/trim.test``.
+
+3.3 Sequencer through d_cosim
+-----------------------------
+
+A tt step run with the sequencer as its RTL in d_cosim, behind adc bridges
+and kit buffer cells, took 553.6 CPU-seconds against 502.7 with the
+transistor netlist, and Q read 8.297 against 8.418. The XSPICE devices
+doubled the timepoints of the whole run (69,852 against 36,523), which
+outweighs the cheaper timepoints, and the change acted like a change of
+integration settings. The step and wake benches keep the transistor
+sequencer.
+
+3.4 LDI against bilinear timing
+-------------------------------
+
+``scripts/integrator_timing.tcl`` compares the network as built with two
+bilinear integrators of the reference paper's form (Section III, equation 3),
+whose gain A scales loop and damping together and refreshes no state. Its
+output is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - LDI as built
+     - bilinear
+   * - Q change per UGA gain error
+     - 18.31
+     - 0.05
+   * - f0 change per UGA gain error
+     - 0.720
+     - 0.975
+   * - zeros of the band-pass output
+     - 0 and 0.9847
+     - 1 and -1
+   * - f0 of coefficients from the analog prototype without prewarping
+     - poles placed directly
+     - 3.950 MHz
+
+A bilinear network would make Q nearly independent of the UGA gain and move
+the trim's job to f0, where the gain error acts almost one to one. The
+network as built is kept for this revision because its coefficients, C22
+and trim are sized and verified at tt and ff_hot. The decision is to be
+taken again with the ss_cold result of the widened trim.

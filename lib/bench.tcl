@@ -132,10 +132,11 @@ proc bench::figure {figures name deck} {
 }
 
 # -----------------------------------------------------------------------------
-# Trim search on the retention bench
+# Trim search: static curve, then the retention bench
 # -----------------------------------------------------------------------------
 # The uga bench prints trim_gain, the UGA gain error that its measured pole
-# product pA pB implies; the search aims it at 1.
+# product pA pB implies; the search aims it at 1. The dc bench gives the
+# static gain at every code in one short run, which places the code.
 proc bench::trim_folder {environment} {
     set folder [file join [dict get $environment SIGNOFF_DIR] trim]
     file mkdir $folder
@@ -147,6 +148,17 @@ proc bench::trim_gain {environment code} {
     deck benches/uga.sp $deck [dict create trim $code] $environment
     set figures [run $deck]
     return [figure $figures trim_gain $deck]
+}
+
+proc bench::static_curve {environment} {
+    set deck [file join [trim_folder $environment] uga_dc.sp]
+    deck benches/uga_dc.sp $deck {} $environment
+    set figures [run $deck]
+    set curve {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend curve $code [figure $figures static_gain_$code $deck]
+    }
+    return $curve
 }
 
 # A mismatch sample takes the trim code of its corner: the search runs on a
@@ -181,7 +193,8 @@ proc bench::corner_environment {environment} {
 # code nearer to it, with clamped set.
 proc bench::trim {environment} {
     lassign [corner_environment $environment] search_environment from_corner
-    set result [trim::pick [list bench::trim_gain $search_environment] -target 1.0 -clamp 1]
+    set curve [static_curve $search_environment]
+    set result [trim::place $curve [list bench::trim_gain $search_environment] -target 1.0 -start 16]
     dict set result from_corner $from_corner
     return $result
 }
@@ -259,6 +272,7 @@ proc bench::report_trim {result} {
     set trim [dict get $result trim]
     puts [format "trim_code = %d" [dict get $trim code]]
     puts [format "trim_clamped = %d" [dict get $trim clamped]]
+    puts [format "trim_confirmed = %d" [dict get $trim confirmed]]
     puts [format "trim_from_corner = %d" [dict get $trim from_corner]]
     puts [format "trim_gain = %.5f" [dict get $trim value]]
     puts [format "trim_runs = %d" [dict get $trim calls]]

@@ -1,5 +1,5 @@
 # =============================================================================
-# trim.tcl    trim code search on a monotonic gain curve
+# trim.tcl    trim code placed on a static gain curve
 # =============================================================================
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
@@ -9,128 +9,175 @@ package provide trim 1.0
 namespace eval trim {}
 
 # -----------------------------------------------------------------------------
-# Search
+# Placement
 # -----------------------------------------------------------------------------
 
-# Each measurement is one simulation, so every code is measured at most
-# once. After the two ends the search keeps a bracket [low, high] with the
-# target between its values, narrows it at interpolated codes, and takes the
-# closer of the two final neighbours. Noise below a step can bend the curve locally but the bracket still
-# ends on two adjacent codes that straddle the target.
-proc trim::pick {measure args} {
-    set options [dict create -target 1.0 -codes {0 31} -clamp 0]
+# The static curve (code value pairs for every code, from one dc run) gives
+# the shape of the trim, and each clocked measurement costs a simulation.
+# The first measurement at the start code fixes the offset of the clocked
+# gain from the static curve, which places the second code (a neighbour,
+# where that is the start code itself). The two
+# measurements then fix offset and scale, and the code nearest the target
+# on the scaled curve is taken. It has been measured when it is one of the
+# two, which the result tells as confirmed.
+proc trim::place {curve measure args} {
+    set options [dict create -target 1.0 -start {}]
     if {[llength $args] % 2} {
-        error "trim::pick: options must come in pairs: '$args'"
+        error "trim::place: options must come in pairs: '$args'"
     }
     foreach {key value} $args {
         if {![dict exists $options $key]} {
-            error "trim::pick: unknown option '$key' (known: [dict keys $options])"
+            error "trim::place: unknown option '$key' (known: [dict keys $options])"
         }
         dict set options $key $value
     }
     set target [dict get $options -target]
     if {![wave::is_number $target]} {
-        error "trim::pick: target '$target' is not a number"
+        error "trim::place: target '$target' is not a number"
     }
-    lassign [check_codes [dict get $options -codes]] low high
+    set static [check_curve $curve]
+    set codes [lsort -integer [dict keys $static]]
+    set start [dict get $options -start]
+    if {$start eq ""} {
+        set start [lindex $codes [expr {[llength $codes] / 2}]]
+    }
+    if {![dict exists $static $start]} {
+        error "trim::place: start code '$start' is not on the curve"
+    }
 
     set tried {}
-    set low_value [measure_code $measure $low tried]
-    set high_value [measure_code $measure $high tried]
-    if {$high_value == $low_value} {
-        error "trim::pick: trim curve is flat (code $low and code $high\
-                both give $low_value)"
-    }
-    set direction [expr {$high_value > $low_value ? 1 : -1}]
-    set below [expr {($target - $low_value) * $direction < 0}]
-    set above [expr {($high_value - $target) * $direction < 0}]
-    # With -clamp the search stops at the end code nearer the target, as the
-    # trim itself saturates there, and says so in the result.
-    if {($below || $above) && [dict get $options -clamp]} {
-        if {$below} {
-            return [dict create code $low value $low_value clamped 1 \
-                    calls [llength $tried] tried $tried]
-        }
-        return [dict create code $high value $high_value clamped 1 \
-                calls [llength $tried] tried $tried]
-    }
-    if {$below || $above} {
-        error "trim::pick: target not in trim range: target $target,\
-                code $low gives $low_value, code $high gives $high_value"
-    }
+    set first [measure_code $measure $start tried]
+    set offset [expr {$first - [dict get $static $start]}]
+    set second_code [nearest $static $codes [expr {$target - $offset}] 0.0 1.0]
 
-    set moves {}
-    while {$high - $low > 1} {
-        set middle [next_code $low $low_value $high $high_value $target $moves]
-        set value [measure_code $measure $middle tried]
-        if {($value - $target) * $direction < 0} {
-            set low $middle
-            set low_value $value
-            lappend moves low
-        } else {
-            set high $middle
-            set high_value $value
-            lappend moves high
-        }
+    # A start code that already looks nearest still gets a neighbour on the
+    # target's side, because the scale of the clocked gain is not known yet.
+    if {$second_code == $start} {
+        set second_code [neighbour $static $codes $start [expr {$target - $offset}]]
     }
-
-    if {abs($low_value - $target) <= abs($high_value - $target)} {
-        set code $low
-        set value $low_value
+    if {$second_code eq ""} {
+        set code $start
+        set value $first
+        set slope 1.0
     } else {
-        set code $high
-        set value $high_value
+        set second [measure_code $measure $second_code tried]
+        set span [expr {[dict get $static $second_code] - [dict get $static $start]}]
+        set slope [expr {($second - $first) / $span}]
+        if {$slope <= 0} {
+            # the clocked runs disagree with the curve's sense, so only the
+            # two measured codes are trusted
+            if {abs($first - $target) <= abs($second - $target)} {
+                set code $start
+                set value $first
+            } else {
+                set code $second_code
+                set value $second
+            }
+        } else {
+            set code [nearest $static $codes $target $first $slope $start]
+            set value [expr {$first + $slope * ([dict get $static $code] - [dict get $static $start])}]
+            foreach pair $tried {
+                if {[lindex $pair 0] == $code} {
+                    set value [lindex $pair 1]
+                }
+            }
+        }
     }
-    return [dict create code $code value $value clamped 0 \
-            calls [llength $tried] tried $tried]
+
+    set confirmed [expr {$code in [lmap pair $tried {lindex $pair 0}]}]
+    set clamped [clamped $static $codes $code $target $first $slope $start]
+    return [dict create code $code value $value confirmed $confirmed \
+            clamped $clamped calls [llength $tried] tried $tried slope $slope]
 }
 
 # -----------------------------------------------------------------------------
 # Helpers
 # -----------------------------------------------------------------------------
 
-# Next code inside the bracket, from the straight line through the two
-# bracket values. The first guess is rounded; after that the guess is taken
-# on the far side of the predicted crossing from the end that moved last, so
-# that an accurate line closes the bracket with the next code. Where the
-# same end moved in the last three steps, the curve is bowed against the
-# line and the middle is taken instead, so the search never creeps along
-# one side for long.
-proc trim::next_code {low low_value high high_value target moves} {
-    if {[llength $moves] >= 3 && [llength [lsort -unique [lrange $moves end-2 end]]] == 1} {
-        return [expr {($low + $high) / 2}]
+# Code whose predicted value, first + slope (static - static(start)), lies
+# nearest the target. Called with first 0, slope 1 and no start, the
+# prediction is the static curve itself.
+proc trim::nearest {static codes target first slope {start {}}} {
+    set base [expr {$start eq "" ? 0.0 : [dict get $static $start]}]
+    set best {}
+    foreach code $codes {
+        set predicted [expr {$first + $slope * ([dict get $static $code] - $base)}]
+        set error [expr {abs($predicted - $target)}]
+        if {$best eq "" || $error < [lindex $best 1]} {
+            set best [list $code $error]
+        }
     }
-    set fraction [expr {($target - $low_value) / double($high_value - $low_value)}]
-    set position [expr {$low + $fraction * ($high - $low)}]
-    switch -- [lindex $moves end] {
-        low     { set code [expr {int(ceil($position))}] }
-        high    { set code [expr {int(floor($position))}] }
-        default { set code [expr {int(round($position))}] }
-    }
-    return [expr {min(max($code, $low + 1), $high - 1)}]
+    return [lindex $best 0]
 }
 
-proc trim::check_codes {codes} {
-    if {[llength $codes] != 2} {
-        error "trim::pick: -codes must be {first last}, not '$codes'"
+# Next code from start towards the target on the static curve, or none at
+# the end of the range
+proc trim::neighbour {static codes start target} {
+    set index [lsearch -exact $codes $start]
+    set rising [expr {[dict get $static [lindex $codes end]] > [dict get $static [lindex $codes 0]]}]
+    set up [expr {($target > [dict get $static $start]) == $rising}]
+    set index [expr {$up ? $index + 1 : $index - 1}]
+    if {$index < 0 || $index >= [llength $codes]} {
+        return ""
     }
-    lassign $codes low high
-    if {![string is integer -strict $low] || ![string is integer -strict $high] \
-            || $low >= $high} {
-        error "trim::pick: -codes must be two integers, first below last,\
-                not '$codes'"
+    return [lindex $codes $index]
+}
+
+# An end code is clamped when the target lies beyond its predicted value.
+proc trim::clamped {static codes code target first slope start} {
+    if {$code != [lindex $codes 0] && $code != [lindex $codes end]} {
+        return 0
     }
-    return [list $low $high]
+    set base [dict get $static $start]
+    set low [expr {$first + $slope * ([dict get $static [lindex $codes 0]] - $base)}]
+    set high [expr {$first + $slope * ([dict get $static [lindex $codes end]] - $base)}]
+    set inside_low [expr {min($low, $high)}]
+    set inside_high [expr {max($low, $high)}]
+    return [expr {$target < $inside_low || $target > $inside_high}]
+}
+
+# The curve must hold at least two codes, each once with a number, and be
+# strictly monotonic in the code.
+proc trim::check_curve {curve} {
+    if {[llength $curve] % 2 || [llength $curve] < 4} {
+        error "trim::place: the static curve needs code and value pairs for\
+                at least two codes, not '$curve'"
+    }
+    set static {}
+    foreach {code value} $curve {
+        if {![string is integer -strict $code]} {
+            error "trim::place: code '$code' of the static curve is not an integer"
+        }
+        if {[dict exists $static $code]} {
+            error "trim::place: code $code appears twice in the static curve"
+        }
+        if {![wave::is_number $value]} {
+            error "trim::place: static gain at code $code is '$value', not a number"
+        }
+        dict set static $code $value
+    }
+    set codes [lsort -integer [dict keys $static]]
+    set sense 0
+    foreach low [lrange $codes 0 end-1] high [lrange $codes 1 end] {
+        set step [expr {[dict get $static $high] - [dict get $static $low]}]
+        set direction [expr {$step > 0 ? 1 : ($step < 0 ? -1 : 0)}]
+        if {$direction == 0 || ($sense != 0 && $direction != $sense)} {
+            error "trim::place: the static curve is not monotonic between\
+                    codes $low and $high"
+        }
+        set sense $direction
+    }
+    return $static
 }
 
 proc trim::measure_code {measure code tried_name} {
     upvar 1 $tried_name tried
     if {[catch {uplevel #0 [list {*}$measure $code]} value]} {
-        error "trim::pick: measurement at code $code failed: $value"
+        error "trim::place: measurement at code $code failed: $value"
     }
     set value [string trim $value]
     if {![wave::is_number $value]} {
-        error "trim::pick: measurement at code $code returned '$value',\
+        error "trim::place: measurement at code $code returned '$value',\
                 not a number"
     }
     lappend tried [list $code $value]

@@ -1,5 +1,5 @@
 # =============================================================================
-# trim.test    trim code search on synthetic gain curves
+# trim.test    trim placement on synthetic gain curves
 # =============================================================================
 
 source [file join [file dirname [file normalize [info script]]] cases helpers.tcl]
@@ -9,49 +9,51 @@ source [file join [file dirname [file normalize [info script]]] cases helpers.tc
 # -----------------------------------------------------------------------------
 
 namespace eval curve {
-    variable step 0.00125
+    variable step 0.0005
     variable calls 0
 }
 
-# Rising or falling gain with a slight bow, plus an optional ripple that is
-# not monotonic in the code.
-proc curve::gain {direction noise code} {
+# Static gain, rising or falling with a slight bow
+proc curve::static {direction code} {
     variable step
-    variable calls
-    incr calls
-    set value [expr {1.0 + $direction * $step * ($code - 15.3) \
-            + 2e-6 * ($code - 15.3) ** 2}]
-    return [expr {$value + $noise * $step * sin(7.3 * $code)}]
+    return [expr {0.98 + $direction * $step * ($code - 15.3) + 1e-6 * ($code - 15.3) ** 2}]
 }
 
-# Strongly bowed but monotonic: the line through the ends misses by codes.
-proc curve::bowed {code} {
-    variable step
+proc curve::static_list {direction {codes 32}} {
+    set curve {}
+    for {set code 0} {$code < $codes} {incr code} {
+        lappend curve $code [static $direction $code]
+    }
+    return $curve
+}
+
+# Clocked gain: the static curve scaled about code 16 and offset, with an
+# optional bend that the static curve does not have
+proc curve::clocked {direction scale offset bend code} {
     variable calls
     incr calls
-    return [expr {1.0 + $step * ($code - 15.3) + 0.03 * $step * ($code - 15.3) ** 2}]
+    set base [static $direction 16]
+    return [expr {$base + $offset + $scale * ([static $direction $code] - $base)
+                  + $bend * ($code - 16) ** 2}]
 }
 
 proc curve::garbled {bad code} {
-    if {$code == 15} {
+    if {$code != 16} {
         return $bad
     }
-    return [gain 1 0.0 $code]
-}
-
-proc curve::flat {code} {
-    return 1.0
+    return [clocked 1 1.0 0.02 0.0 $code]
 }
 
 proc curve::failing {code} {
-    if {$code == 15} {
+    if {$code != 16} {
         error "simulation did not converge"
     }
-    return [gain 1 0.0 $code]
+    return [clocked 1 1.0 0.02 0.0 $code]
 }
 
-# Code whose value is closest to target, over every code.
+# Code whose clocked value is closest to target, over every code
 proc curve::best {command target} {
+    variable calls
     set best {}
     for {set code 0} {$code <= 31} {incr code} {
         set error [expr {abs([{*}$command $code] - $target)}]
@@ -59,187 +61,178 @@ proc curve::best {command target} {
             set best [list $code $error]
         }
     }
+    set calls 0
     return [lindex $best 0]
 }
 
-# Target a fraction of a step from code's value towards code + 1.
+# Target a fraction of a step from code's clocked value towards code + 1
 proc curve::between {command code fraction} {
+    variable calls
     set low [{*}$command $code]
     set high [{*}$command [expr {$code + 1}]]
+    set calls 0
     return [expr {$low + $fraction * ($high - $low)}]
 }
 
-proc curve::pick {command target} {
+proc curve::place {direction command target} {
     variable calls
     set calls 0
-    set result [trim::pick $command -target $target]
-    return [list [dict get $result code] $calls [dict get $result calls]]
+    set result [trim::place [static_list $direction] $command -target $target -start 16]
+    return [list [dict get $result code] $calls [dict get $result calls] \
+            [dict get $result confirmed] [dict get $result clamped]]
 }
 
 # -----------------------------------------------------------------------------
-# Picks
+# Placement
 # -----------------------------------------------------------------------------
 
-test trim-1.1 {rising curve, target 1.0} -body {
-    set command {curve::gain 1 0.0}
-    set result [trim::pick $command]
-    list [dict get $result code] [curve::best $command 1.0] \
-            [within [dict get $result value] [{*}$command [dict get $result code]] 1e-12]
-} -result {15 15 ok}
+test trim-1.1 {offset only: best code in two calls, confirmed} -body {
+    set command {curve::clocked 1 1.0 0.012 0.0}
+    set target [curve::between $command 9 0.3]
+    list [curve::place 1 $command $target] [curve::best $command $target]
+} -result {{9 2 2 1 0} 9}
 
-test trim-1.2 {falling curve, target 1.0} -body {
-    set command {curve::gain -1 0.0}
-    list [dict get [trim::pick $command] code] [curve::best $command 1.0]
-} -result {15 15}
+test trim-1.2 {falling curve} -body {
+    set command {curve::clocked -1 1.0 -0.008 0.0}
+    set target [curve::between $command 23 0.7]
+    list [curve::place -1 $command $target] [curve::best $command $target]
+} -result {{24 2 2 1 0} 24}
 
-test trim-1.3 {calls are counted: two ends and two interpolated codes on a near-straight curve} -body {
-    curve::pick {curve::gain 1 0.0} 1.0
-} -result {15 4 4}
+test trim-1.3 {start code already nearest: its neighbour towards the target is measured} -body {
+    set command {curve::clocked 1 1.0 0.0 0.0}
+    list [curve::place 1 $command [curve::between $command 16 0.2]] \
+            [curve::place 1 $command [curve::between $command 15 0.8]]
+} -result {{16 2 2 1 0} {16 2 2 1 0}}
 
-test trim-1.13 {bowed curve: best code for 20 targets, never more than 9 calls} -body {
+test trim-1.8 {start code at the end of the range with the target beyond: one call} -body {
+    set command {curve::clocked 1 1.0 0.0 0.0}
+    set result [trim::place [curve::static_list 1] $command -target 1.1 -start 31]
+    list [dict get $result code] [dict get $result calls] [dict get $result clamped]
+} -result {31 1 1}
+
+test trim-1.4 {scale 0.6 and 1.5 of the static slope, 30 targets each} -body {
     set misses {}
-    set most 0
-    for {set k 0} {$k < 20} {incr k} {
-        set target [curve::between curve::bowed [expr {1 + $k * 3 % 29}] 0.4]
-        lassign [curve::pick curve::bowed $target] picked calls
-        set most [expr {max($most, $calls)}]
-        if {$picked != [curve::best curve::bowed $target]} {
-            lappend misses [list $k $picked]
-        }
-    }
-    list $misses [expr {$most <= 9}]
-} -result {{} 1}
-
-test trim-1.4 {tried list starts with the two ends and repeats no code} -body {
-    set result [trim::pick {curve::gain 1 0.0}]
-    set codes [lmap pair [dict get $result tried] {lindex $pair 0}]
-    list [lrange $codes 0 1] [expr {[llength [lsort -unique $codes]] == [llength $codes]}]
-} -result {{0 31} 1}
-
-test trim-1.5 {lower neighbour closer, rising} -body {
-    set command {curve::gain 1 0.0}
-    lindex [curve::pick $command [curve::between $command 12 0.3]] 0
-} -result 12
-
-test trim-1.6 {upper neighbour closer, rising} -body {
-    set command {curve::gain 1 0.0}
-    lindex [curve::pick $command [curve::between $command 12 0.7]] 0
-} -result 13
-
-test trim-1.7 {lower neighbour closer, falling} -body {
-    set command {curve::gain -1 0.0}
-    lindex [curve::pick $command [curve::between $command 20 0.3]] 0
-} -result 20
-
-test trim-1.8 {upper neighbour closer, falling} -body {
-    set command {curve::gain -1 0.0}
-    lindex [curve::pick $command [curve::between $command 20 0.7]] 0
-} -result 21
-
-test trim-1.9 {targets near each end} -body {
-    set command {curve::gain 1 0.0}
-    list [lindex [curve::pick $command [curve::between $command 0 0.6]] 0] \
-            [lindex [curve::pick $command [curve::between $command 0 0.4]] 0] \
-            [lindex [curve::pick $command [curve::between $command 30 0.6]] 0] \
-            [lindex [curve::pick $command [curve::between $command 30 0.4]] 0]
-} -result {1 0 31 30}
-
-test trim-1.10 {targets on the end values} -body {
-    set command {curve::gain -1 0.0}
-    list [lindex [curve::pick $command [{*}$command 0]] 0] \
-            [lindex [curve::pick $command [{*}$command 31]] 0]
-} -result {0 31}
-
-test trim-1.11 {ripple of a tenth of a step, 40 targets each way} -body {
-    set misses {}
-    foreach direction {1 -1} {
-        set command [list curve::gain $direction 0.1]
-        for {set k 0} {$k < 40} {incr k} {
-            set target [curve::between $command [expr {$k * 3 % 31}] [expr {0.05 + 0.9 * $k / 39.0}]]
-            set picked [dict get [trim::pick $command -target $target] code]
-            set best [curve::best $command $target]
-            if {$picked != $best} {
-                lappend misses [list $direction $k $picked $best]
+    foreach scale {0.6 1.5} {
+        foreach direction {1 -1} {
+            set command [list curve::clocked $direction $scale 0.01 0.0]
+            for {set k 0} {$k < 30} {incr k} {
+                set target [curve::between $command [expr {$k * 7 % 31}] [expr {0.05 + 0.9 * $k / 29.0}]]
+                set picked [lindex [curve::place $direction $command $target] 0]
+                set best [curve::best $command $target]
+                if {$picked != $best} {
+                    lappend misses [list $scale $direction $k $picked $best]
+                }
             }
         }
     }
     set misses
 } -result {}
 
-test trim-1.12 {restricted code range} -body {
-    set command {curve::gain 1 0.0}
-    set result [trim::pick $command -codes {4 27} -target [curve::between $command 9 0.2]]
-    list [dict get $result code] [lindex [dict get $result tried] 0 0] \
-            [lindex [dict get $result tried] 1 0]
-} -result {9 4 27}
+test trim-1.5 {value returned is the measured one at a confirmed code} -body {
+    set command {curve::clocked 1 1.0 0.01 0.0}
+    set target [curve::between $command 5 0.4]
+    set result [trim::place [curve::static_list 1] $command -target $target -start 16]
+    list [dict get $result confirmed] \
+            [within [dict get $result value] [{*}$command [dict get $result code]] 1e-12]
+} -result {1 ok}
 
-# -----------------------------------------------------------------------------
-# Refused input
-# -----------------------------------------------------------------------------
+test trim-1.6 {a bend off the static shape leaves the code unconfirmed but near} -body {
+    set command {curve::clocked 1 1.0 0.0 2e-5}
+    set target [curve::between $command 2 0.5]
+    set result [trim::place [curve::static_list 1] $command -target $target -start 16]
+    list [dict get $result calls] [dict get $result confirmed] \
+            [expr {abs([dict get $result code] - [curve::best $command $target]) <= 2}]
+} -result {2 0 1}
 
-test trim-2.1 {target above a rising range} -body {
-    trim::pick {curve::gain 1 0.0} -target 1.05
-} -returnCodes error -match glob -result {*target not in trim range: target 1.05, code 0 gives 0.9813*, code 31 gives 1.0201*}
-
-test trim-2.2 {target below a falling range} -body {
-    trim::pick {curve::gain -1 0.0} -target 0.95
-} -returnCodes error -match glob -result {*target not in trim range: target 0.95, code 0 gives 1.0195*, code 31 gives 0.9808*}
+test trim-1.7 {clocked slope against the curve's sense keeps the closer measured code} -body {
+    set command {curve::clocked 1 -1.0 0.0 0.0}
+    set target [curve::between $command 10 0.5]
+    set result [trim::place [curve::static_list 1] $command -target $target -start 16]
+    list [dict get $result code] [dict get $result confirmed] [dict get $result calls]
+} -result {16 1 2}
 
 # -----------------------------------------------------------------------------
 # Saturated trim
 # -----------------------------------------------------------------------------
 
-test trim-3.1 {clamp to the high end of a rising range} -body {
-    set result [trim::pick {curve::gain 1 0.0} -target 1.05 -clamp 1]
-    dict get $result code
-} -result 31
+test trim-2.1 {target above a rising range clamps at code 31} -body {
+    curve::place 1 {curve::clocked 1 1.0 0.0 0.0} 1.05
+} -result {31 2 2 1 1}
 
-test trim-3.2 {clamp to the low end of a rising range} -body {
-    set result [trim::pick {curve::gain 1 0.0} -target 0.95 -clamp 1]
-    list [dict get $result code] [dict get $result clamped]
-} -result {0 1}
+test trim-2.2 {target below a rising range clamps at code 0} -body {
+    curve::place 1 {curve::clocked 1 1.0 0.0 0.0} 0.9
+} -result {0 2 2 1 1}
 
-test trim-3.3 {clamp to the high end of a falling range} -body {
-    set result [trim::pick {curve::gain -1 0.0} -target 0.95 -clamp 1]
-    dict get $result code
-} -result 31
+test trim-2.3 {target beyond a falling range clamps at code 31} -body {
+    curve::place -1 {curve::clocked -1 1.0 0.0 0.0} 0.9
+} -result {31 2 2 1 1}
 
-test trim-3.4 {clamp to the low end of a falling range} -body {
-    set result [trim::pick {curve::gain -1 0.0} -target 1.05 -clamp 1]
-    dict get $result code
+test trim-2.4 {target at an end value is not clamped} -body {
+    set command {curve::clocked 1 1.0 0.0 0.0}
+    set target [{*}$command 31]
+    lindex [curve::place 1 $command $target] 4
 } -result 0
 
-test trim-3.5 {a target in range is not clamped} -body {
-    set result [trim::pick {curve::gain 1 0.0} -target 1.0 -clamp 1]
-    list [dict get $result clamped] [expr {[dict get $result code] in {15 16}}]
-} -result {0 1}
+# -----------------------------------------------------------------------------
+# Refused input
+# -----------------------------------------------------------------------------
 
-test trim-2.3 {measurement returns text} -body {
-    trim::pick {curve::garbled abc}
-} -returnCodes error -match glob -result {*measurement at code 15 returned 'abc', not a number}
+test trim-3.1 {static curve not monotonic} -body {
+    set curve [curve::static_list 1]
+    lset curve 21 0.5
+    trim::place $curve {curve::clocked 1 1.0 0.0 0.0}
+} -returnCodes error -match glob -result {*not monotonic between codes 9 and 10}
 
-test trim-2.4 {measurement returns nothing} -body {
-    trim::pick {curve::garbled {}}
-} -returnCodes error -match glob -result {*measurement at code 15 returned '', not a number}
+test trim-3.2 {static curve flat between two codes} -body {
+    set curve [curve::static_list 1]
+    lset curve 7 [lindex $curve 5]
+    trim::place $curve {curve::clocked 1 1.0 0.0 0.0}
+} -returnCodes error -match glob -result {*not monotonic between codes 2 and 3}
 
-test trim-2.5 {measurement returns NaN} -body {
-    trim::pick {curve::garbled NaN}
-} -returnCodes error -match glob -result {*code 15 returned 'NaN', not a number}
+test trim-3.3 {static gain that is text} -body {
+    set curve [curve::static_list 1]
+    lset curve 9 abc
+    trim::place $curve {curve::clocked 1 1.0 0.0 0.0}
+} -returnCodes error -match glob -result {*static gain at code 4 is 'abc', not a number}
 
-test trim-2.6 {measurement fails} -body {
-    trim::pick curve::failing
-} -returnCodes error -match glob -result {*measurement at code 15 failed: simulation did not converge}
+test trim-3.4 {static curve of one code} -body {
+    trim::place {16 0.98} {curve::clocked 1 1.0 0.0 0.0}
+} -returnCodes error -match glob -result {*at least two codes*}
 
-test trim-2.7 {flat curve} -body {
-    trim::pick curve::flat
-} -returnCodes error -match glob -result {*trim curve is flat*}
+test trim-3.5 {static curve with a code and no value} -body {
+    trim::place {3 0.97 4 0.98 3} {curve::clocked 1 1.0 0.0 0.0}
+} -returnCodes error -match glob -result {*pairs*}
 
-test trim-2.8 {codes in the wrong order} -body {
-    trim::pick {curve::gain 1 0.0} -codes {31 0}
-} -returnCodes error -match glob -result {*first below last*}
+test trim-3.6 {static curve with a repeated code} -body {
+    trim::place {3 0.97 4 0.98 3 0.99 5 1.0} {curve::clocked 1 1.0 0.0 0.0}
+} -returnCodes error -match glob -result {*code 3 appears twice*}
 
-test trim-2.9 {target not a number} -body {
-    trim::pick {curve::gain 1 0.0} -target one
+test trim-3.7 {measurement returns text} -body {
+    curve::place 1 {curve::garbled abc} 0.99
+} -returnCodes error -match glob -result {*measurement at code * returned 'abc', not a number}
+
+test trim-3.8 {measurement returns NaN} -body {
+    curve::place 1 {curve::garbled NaN} 0.99
+} -returnCodes error -match glob -result {*returned 'NaN', not a number}
+
+test trim-3.9 {measurement returns nothing} -body {
+    curve::place 1 {curve::garbled {}} 0.99
+} -returnCodes error -match glob -result {*returned '', not a number}
+
+test trim-3.10 {measurement fails} -body {
+    curve::place 1 curve::failing 0.99
+} -returnCodes error -match glob -result {*measurement at code * failed: simulation did not converge}
+
+test trim-3.11 {target not a number} -body {
+    trim::place [curve::static_list 1] {curve::clocked 1 1.0 0.0 0.0} -target one
 } -returnCodes error -match glob -result {*target 'one' is not a number}
+
+test trim-3.12 {start code off the curve} -body {
+    trim::place [curve::static_list 1] {curve::clocked 1 1.0 0.0 0.0} -start 40
+} -returnCodes error -match glob -result {*start code '40' is not on the curve}
+
+test trim-3.13 {unknown option} -body {
+    trim::place [curve::static_list 1] {curve::clocked 1 1.0 0.0 0.0} -codes {0 31}
+} -returnCodes error -match glob -result {*unknown option '-codes'*}
 
 cleanupTests

@@ -157,3 +157,19 @@ Fix: none yet; f0 and q stand in the pending list at ss_cold with these
 figures. The next attempts are X-node levels away from the point where both
 devices of a transmission gate are weak, and a UGA gain that holds at the
 low VOCM of ss_cold.
+
+## 17 Cost of the trim search
+
+Cause: the bracketing search ran the clocked uga bench three to five times
+for every step and wake run, 412 CPU-seconds of a tt step bench whose
+whole-circuit run took 503 (CPU times of one tt step run).
+Fix: the code is placed on the static gain of all 32 codes from one dc run
+(`benches/uga_dc.sp`, about 2 CPU-seconds) and confirmed by at most two
+clocked runs (doc/design_review.rst section 3.2).
+
+## 18 Sequencer through d_cosim
+
+Cause: with the sequencer as RTL in d_cosim the tt step run took 553.6
+CPU-seconds against 502.7 in transistors, and Q read 8.297 against 8.418.
+Any XSPICE device in the deck doubled the timepoints of the whole circuit.
+Fix: none. The step and wake benches keep the transistor sequencer.
