@@ -173,3 +173,15 @@ Cause: with the sequencer as RTL in d_cosim the tt step run took 553.6
 CPU-seconds against 502.7 in transistors, and Q read 8.297 against 8.418.
 Any XSPICE device in the deck doubled the timepoints of the whole circuit.
 Fix: none. The step and wake benches keep the transistor sequencer.
+
+## 19 Bootstrapped switch stress at 1.98 V
+
+Cause: the first cut of `blocks/bootsw.sp` (bench `benches/bootsw.sp`, one
+switch of each side on the clkgen phases, start from 0 V, 12 periods) read
+a worst VDS of 2.075 V at ff_hot and 2.117 V and 2.151 V at the fast -40 C
+and slow -40 C crossings with 1.98 V, against 1.98 V. At ff_hot the first
+boost kicks the boot capacitor's bottom plate about 0.13 V below VSS, and
+the phase lines overshoot VDD by up to 35 mV. At 1.62 V every device stays
+within 1.77 V, and the transfer settles to 0.021 % at ss_cold.
+Fix: none yet. The switch is not in the network, and its cell and bench
+are not in the sign-off configuration until the stress is met.
