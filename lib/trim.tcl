@@ -16,10 +16,10 @@ namespace eval trim {}
 # the shape of the trim, and each clocked measurement costs a simulation.
 # The first measurement at the start code fixes the offset of the clocked
 # gain from the static curve, which places the second code (a neighbour,
-# where that is the start code itself). The two
-# measurements then fix offset and scale, and the code nearest the target
-# on the scaled curve is taken. It has been measured when it is one of the
-# two, which the result tells as confirmed.
+# where that is the start code itself). The two measurements then fix
+# offset and scale, and the code nearest the target on the scaled curve is
+# taken. It has been measured when it is one of the two, which the result
+# tells as confirmed.
 proc trim::place {curve measure args} {
     set options [dict create -target 1.0 -start {}]
     if {[llength $args] % 2} {
@@ -48,7 +48,7 @@ proc trim::place {curve measure args} {
     set tried {}
     set first [measure_code $measure $start tried]
     set offset [expr {$first - [dict get $static $start]}]
-    set second_code [nearest $static $codes [expr {$target - $offset}] 0.0 1.0]
+    set second_code [nearest $static $codes $target $first 1.0 $start]
 
     # A start code that already looks nearest still gets a neighbour on the
     # target's side, because the scale of the clocked gain is not known yet.
@@ -75,7 +75,7 @@ proc trim::place {curve measure args} {
             }
         } else {
             set code [nearest $static $codes $target $first $slope $start]
-            set value [expr {$first + $slope * ([dict get $static $code] - [dict get $static $start])}]
+            set value [predict $static $code $first $slope $start]
             foreach pair $tried {
                 if {[lindex $pair 0] == $code} {
                     set value [lindex $pair 1]
@@ -94,15 +94,17 @@ proc trim::place {curve measure args} {
 # Helpers
 # -----------------------------------------------------------------------------
 
-# Code whose predicted value, first + slope (static - static(start)), lies
-# nearest the target. Called with first 0, slope 1 and no start, the
-# prediction is the static curve itself.
-proc trim::nearest {static codes target first slope {start {}}} {
-    set base [expr {$start eq "" ? 0.0 : [dict get $static $start]}]
+# Clocked gain at code from the measurement first at code start, with the
+# static curve scaled by slope
+proc trim::predict {static code first slope start} {
+    return [expr {$first + $slope * ([dict get $static $code] - [dict get $static $start])}]
+}
+
+# Code whose predicted value lies nearest the target
+proc trim::nearest {static codes target first slope start} {
     set best {}
     foreach code $codes {
-        set predicted [expr {$first + $slope * ([dict get $static $code] - $base)}]
-        set error [expr {abs($predicted - $target)}]
+        set error [expr {abs([predict $static $code $first $slope $start] - $target)}]
         if {$best eq "" || $error < [lindex $best 1]} {
             set best [list $code $error]
         }
@@ -128,9 +130,8 @@ proc trim::clamped {static codes code target first slope start} {
     if {$code != [lindex $codes 0] && $code != [lindex $codes end]} {
         return 0
     }
-    set base [dict get $static $start]
-    set low [expr {$first + $slope * ([dict get $static [lindex $codes 0]] - $base)}]
-    set high [expr {$first + $slope * ([dict get $static [lindex $codes end]] - $base)}]
+    set low [predict $static [lindex $codes 0] $first $slope $start]
+    set high [predict $static [lindex $codes end] $first $slope $start]
     set inside_low [expr {min($low, $high)}]
     set inside_high [expr {max($low, $high)}]
     return [expr {$target < $inside_low || $target > $inside_high}]
