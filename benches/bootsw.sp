@@ -12,12 +12,16 @@ bootsw bench: device stress, settling, delays, injection, parasitics
 
 .param per   = 15.625n
 .param step  = 0.2
+.param vmax  = 1.98
+.param emax  = 0.1
 .param ctop  = 325f
 .param c22   = 240f
 .param cuga  = 30f
 .csparam ctop={ctop}
 .csparam c22={c22}
 .csparam cuga={cuga}
+.csparam vmax={vmax}
+.csparam emax={emax}
 
 .include blocks/bootsw.sp
 .include blocks/clkgen.sp
@@ -91,8 +95,10 @@ ctv    tv vss {ctop}
 ssetv  tv setv p1e 0 swset
 
 .ic v(tx)=0 v(xx)=0 v(tv)=0
-+ v(xdx.t)=0 v(xdx.bot)=0 v(xdx.g)=0 v(xdx.pg)=0 v(xdx.in)=0 v(xdx.stack)=0
-+ v(xdv.t)=0 v(xdv.bot)=0 v(xdv.g)=0 v(xdv.pg)=0 v(xdv.in)=0 v(xdv.stack)=0
++ v(xdx.t)=0 v(xdx.bot)=0 v(xdx.g)=0 v(xdx.pg)=0 v(xdx.pgh)=0 v(xdx.in)=0
++ v(xdx.stack)=0
++ v(xdv.t)=0 v(xdv.bot)=0 v(xdv.g)=0 v(xdv.pg)=0 v(xdv.pgh)=0 v(xdv.in)=0
++ v(xdv.stack)=0
 
 * -----------------------------------------------------------------------------
 * Parasitic capacitance, switch open
@@ -113,8 +119,8 @@ xtgp   tga vdd tgb vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 p
 .control
 set num_threads=1
 save vdd vcmi vcmib p1 p1e p1eb p2 p2e p2eb tx xx tv
-+ xdx.t xdx.bot xdx.g xdx.pg xdx.in xdx.stack
-+ xdv.t xdv.bot xdv.g xdv.pg xdv.in xdv.stack
++ xdx.t xdx.bot xdx.g xdx.pg xdx.pgh xdx.in xdx.stack
++ xdv.t xdv.bot xdv.g xdv.pg xdv.pgh xdv.in xdv.stack
 + vcaa#branch vcbb#branch vtga#branch
 
 * -----------------------------------------------------------------------------
@@ -143,12 +149,19 @@ end
 * -----------------------------------------------------------------------------
 * Stress over the whole run, every device of both switches
 * -----------------------------------------------------------------------------
-set drains  = ( a t   bot in bot g  pg pg  pg  g     stack )
-set gates   = ( g g   onb on g   pg on onb on  vdd   onb )
-set sources = ( b vdd vss a  in  t  bot pg  vdd stack vss )
-let vgs_max = 0
-let vgd_max = 0
-let vds_max = 0
+* vjb is the larger of the two junctions to the body.
+set names   = ( sw  mpch mnbot mnin mnbg mpg mnpg mcpg mppg mpcas mnstack mnoff )
+set drains  = ( a   t    bot   in   bot  g   pg   pg   pgh  pg    g       stack )
+set gates   = ( g   g    onb   on   g    pg  on   onb  on   vss   vdd     onb )
+set sources = ( b   vdd  vss   a    in   t   bot  pg   vdd  pgh   stack   vss )
+set bodies  = ( vss t    vss   vss  vss  t   vss  vss  vdd  pgh   vss     vss )
+foreach dev $names
+  let vgs_$dev = 0
+  let vgd_$dev = 0
+  let vds_$dev = 0
+  let vgb_$dev = 0
+  let vjb_$dev = 0
+end
 foreach sw 1 2
   if $sw = 1
     let n_a = v(tx)
@@ -159,6 +172,7 @@ foreach sw 1 2
     let n_bot = v(xdx.bot)
     let n_g = v(xdx.g)
     let n_pg = v(xdx.pg)
+    let n_pgh = v(xdx.pgh)
     let n_in = v(xdx.in)
     let n_stack = v(xdx.stack)
   else
@@ -170,20 +184,51 @@ foreach sw 1 2
     let n_bot = v(xdv.bot)
     let n_g = v(xdv.g)
     let n_pg = v(xdv.pg)
+    let n_pgh = v(xdv.pgh)
     let n_in = v(xdv.in)
     let n_stack = v(xdv.stack)
   end
   let n_vdd = v(vdd)
   let n_vss = 0*v(vdd)
   set k = 1
-  foreach d $drains
-    let vgs_max = max(vgs_max, vecmax(abs(n_$gates[$k] - n_$sources[$k])))
-    let vgd_max = max(vgd_max, vecmax(abs(n_$gates[$k] - n_$d)))
-    let vds_max = max(vds_max, vecmax(abs(n_$d - n_$sources[$k])))
+  foreach dev $names
+    let ng = n_$gates[$k]
+    let nd = n_$drains[$k]
+    let ns = n_$sources[$k]
+    let nb = n_$bodies[$k]
+    let vgs_$dev = max(vgs_$dev, vecmax(abs(ng - ns)))
+    let vgd_$dev = max(vgd_$dev, vecmax(abs(ng - nd)))
+    let vds_$dev = max(vds_$dev, vecmax(abs(nd - ns)))
+    let vgb_$dev = max(vgb_$dev, vecmax(abs(ng - nb)))
+    let vjb_$dev = max(vjb_$dev, max(vecmax(abs(nd - nb)), vecmax(abs(ns - nb))))
     let kk = $k + 1
     set k = "$&kk"
   end
 end
+
+let vgs_max = 0
+let vgd_max = 0
+let vds_max = 0
+foreach dev $names
+  let vgs_max = max(vgs_max, vgs_$dev)
+  let vgd_max = max(vgd_max, vgd_$dev)
+  let vds_max = max(vds_max, vds_$dev)
+  let figure = vgs_$dev
+  echo "vgs_$dev = $&figure"
+  let figure = vgd_$dev
+  echo "vgd_$dev = $&figure"
+  let figure = vds_$dev
+  echo "vds_$dev = $&figure"
+  let figure = vgb_$dev
+  echo "vgb_$dev = $&figure"
+  let figure = vjb_$dev
+  echo "vjb_$dev = $&figure"
+end
+
+* Phase lines beyond the rails, with no booster node involved: every device
+* gated by a phase line against a rail carries this on top of VDD.
+let phase_over_v = max(max(vecmax(v(p1e)), vecmax(v(p1eb))), max(vecmax(v(p2e)), vecmax(v(p2eb)))) - vd
+let phase_under_v = -min(min(vecmin(v(p1e)), vecmin(v(p1eb))), min(vecmin(v(p2e)), vecmin(v(p2eb))))
 
 * -----------------------------------------------------------------------------
 * Settling, delays and charge over four periods
@@ -209,10 +254,14 @@ let vgv = v(xdv.g) - v(tv)
 let dx = v(tx) - v(xx)
 let dv = v(vcmi) - v(tv)
 let cycle = 8
+let failed = 0
 while cycle < 12
   let start = cycle*t - 1n
   let half = start + t/2
 
+  foreach m r0 r5 f5 ron roff lf nx nv
+    let $m = 0
+  end
   meas tran r0 when v(p1e)=lo rise=1 td=$&start
   meas tran r5 when v(p1e)=mid rise=1 td=$&start
   meas tran f5 when v(p1e)=mid fall=1 td=$&r5
@@ -229,6 +278,12 @@ while cycle < 12
   meas tran nx when v(p2e)=lo rise=1 td=$&f5
   let after = nx - 20p
   meas tran x2 find v(xx) at=$&after
+  foreach m r0 r5 f5 ron roff lf nx
+    let check = $m
+    if check = 0
+      let failed = failed + 1
+    end
+  end
   let settle_x = max(settle_x, 100*abs(d1/d0))
   let ton = max(ton, ron - r5)
   let toff = max(toff, roff - f5)
@@ -238,6 +293,9 @@ while cycle < 12
   let qdraw = qdraw + q/4
   let slope = slope + q/(x0 - t0)/4
 
+  foreach m r0 r5 f5 ron roff lf
+    let $m = 0
+  end
   meas tran r0 when v(p2e)=lo rise=1 td=$&half
   meas tran r5 when v(p2e)=mid rise=1 td=$&half
   meas tran f5 when v(p2e)=mid fall=1 td=$&r5
@@ -252,6 +310,12 @@ while cycle < 12
   meas tran nv when v(p1e)=lo rise=1 td=$&f5
   let after = nv - 20p
   meas tran b2 find v(tv) at=$&after
+  foreach m r0 r5 f5 ron roff lf nv
+    let check = $m
+    if check = 0
+      let failed = failed + 1
+    end
+  end
   let settle_v = max(settle_v, 100*abs(d1/d0))
   let ton = max(ton, ron - r5)
   let toff = max(toff, roff - f5)
@@ -286,5 +350,24 @@ echo "injection_v_fc = $&injection_v_fc"
 echo "transfer_charge_fc = $&transfer_charge_fc"
 echo "transfer_slope_ff = $&transfer_slope_ff"
 echo "vcmi = $&vcmi_level"
+echo "phase_over_v = $&phase_over_v"
+echo "phase_under_v = $&phase_under_v"
+
+* -----------------------------------------------------------------------------
+* Verdict
+* -----------------------------------------------------------------------------
+if failed > 0
+  echo "error: $&failed edge measures failed"
+  quit 1
+end
+let stress = max(vgs_max, max(vgd_max, vds_max))
+if stress > vmax
+  echo "error: $&stress V across thin oxide, above $&vmax V"
+  quit 1
+end
+if settle_error_pct > emax
+  echo "error: the transfer settles to $&settle_error_pct %, above $&emax %"
+  quit 1
+end
 .endc
 .end

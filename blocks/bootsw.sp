@@ -61,7 +61,11 @@ xmnpg  pg on bot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xmcpg  pg onb pg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pg to VDD in the off phase; weak, so that mpg still carries g down with
 * the island at turn-off
-xmppg  pg on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmppg  pgh on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Cascode under mppg, gate on vss, n-well of its own on pgh. At turn-on bot
+* and pg dip up to 0.2 V below vss before mnbg closes, and without it mppg
+* would hold VDD plus the dip. pgh stays above |Vtp| instead.
+xmpcas pg vss pgh pgh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * -----------------------------------------------------------------------------
 * Gate discharge
