@@ -3,7 +3,10 @@
 * =============================================================================
 * PD stays high and CLK keeps toggling at 64 MHz. The current is the mean of
 * a transient over whole clock periods, never an operating point, because a
-* failed operating point leaves latches in an undefined state.
+* failed operating point leaves latches in an undefined state. At tt the
+* current between clock edges is a few nA and the mean is set by the edge
+* charge, so the step is held to 0.2 ns and the edges set their own steps.
+* A 20 ps step read 0.829 uA against 0.763 uA at tt.
 
 .param per=15.625n
 
@@ -43,7 +46,7 @@ cln outn 0 0.5p
 .control
 set num_threads=1
 save i(vdd)
-tran 20p 500n
+tran 0.2n 500n
 meas tran ipd avg i(vdd) from=187.5n to=500n
 let idd_ua = -ipd*1e6
 echo "idd_ua = $&idd_ua"

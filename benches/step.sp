@@ -5,6 +5,8 @@
 * differential input step of 100 mV arrives at 200 ns while the integrators
 * are still held in reset, so the ring starts when the sequencer releases
 * them. The differential output and READY are written for the ring fitter.
+* The record ends 1.6 us after a release at 1.2 us, which holds the whole
+* fit window of step.tcl.
 
 .param trim=16
 .param per=15.625n
@@ -56,7 +58,7 @@ cln outn 0 0.5p
 .control
 set num_threads=1
 save v(outp) v(outn) v(ready) v(xdut.oap) v(xdut.oan) v(xdut.xap) v(xdut.xan)
-tran 0.2n 3.2u
+tran 0.2n 2.8u
 let out = v(outp)-v(outn)
 let ready_v = v(ready)
 set wr_singlescale
@@ -65,9 +67,9 @@ wrdata step.dat out ready_v
 let xcm_v = (v(xdut.xap)+v(xdut.xan))/2
 let ocm_v = (v(xdut.oap)+v(xdut.oan))/2
 let outcm_v = (v(outp)+v(outn))/2
-meas tran xcm avg xcm_v from=2.6u to=3.2u
-meas tran ocm avg ocm_v from=2.6u to=3.2u
-meas tran outcm avg outcm_v from=2.6u to=3.2u
+meas tran xcm avg xcm_v from=2.2u to=2.8u
+meas tran ocm avg ocm_v from=2.2u to=2.8u
+meas tran outcm avg outcm_v from=2.2u to=2.8u
 echo "x_cm = $&xcm"
 echo "uga_out_cm = $&ocm"
 echo "out_cm = $&outcm"

@@ -15,10 +15,11 @@ set times [dict get $record time]
 set release [bench::crossing $times [dict get $record ready_v] \
     [expr {$::env(SIGNOFF_VDD) / 2.0}] rise]
 
-# The first 100 ns after release carry the reset glitch, and past 2.4 us the
-# ring has decayed into clock residue.
+# The first 100 ns after release carry the reset glitch. The window then
+# holds five to six cycles of the ring, and a release later than 1.0 us
+# shortens it to the end of the record.
 set fit [ring::fit $times [dict get $record out] \
-    -from [expr {$release + 100e-9}] -to [expr {min($release + 2.4e-6, [lindex $times end])}]]
+    -from [expr {$release + 100e-9}] -to [expr {min($release + 1.6e-6, [lindex $times end])}]]
 
 bench::report_trim $result
 puts [format "f0_mhz = %.4f" [expr {[dict get $fit f0_hz] / 1e6}]]

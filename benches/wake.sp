@@ -4,6 +4,8 @@
 * PD falls at 20 ns, so the bias starts from the zero-current state. Tones of
 * 40 mV differential at 4 MHz and 8 MHz run throughout. The differential
 * output, READY and the supply current are written for the tone analysis.
+* The record ends with the final window of wake.tcl, one period of f0 from
+* 5 us.
 
 .param trim=16
 .param per=15.625n
@@ -57,7 +59,7 @@ cln outn 0 0.5p
 .control
 set num_threads=1
 save v(outp) v(outn) v(ready) i(vdd) v(xdut.oap) v(xdut.oan) v(xdut.xap) v(xdut.xan)
-tran 0.2n 6u
+tran 0.2n 5.25u
 let out = v(outp)-v(outn)
 let ready_v = v(ready)
 let idd = -i(vdd)
@@ -67,9 +69,9 @@ wrdata wake.dat out ready_v idd
 let xcm_v = (v(xdut.xap)+v(xdut.xan))/2
 let ocm_v = (v(xdut.oap)+v(xdut.oan))/2
 let outcm_v = (v(outp)+v(outn))/2
-meas tran xcm avg xcm_v from=5u to=6u
-meas tran ocm avg ocm_v from=5u to=6u
-meas tran outcm avg outcm_v from=5u to=6u
+meas tran xcm avg xcm_v from=5u to=5.25u
+meas tran ocm avg ocm_v from=5u to=5.25u
+meas tran outcm avg outcm_v from=5u to=5.25u
 echo "x_cm = $&xcm"
 echo "uga_out_cm = $&ocm"
 echo "out_cm = $&outcm"

@@ -10,7 +10,7 @@ foreach library {wave tone trim bench} {
 set f0        4e6
 set release   20e-9
 set amplitude 0.04
-set final     {5e-6 6e-6}
+set final     {5e-6 5.25e-6}
 
 set result [bench::trimmed wake]
 set record [dict get $result record]
@@ -27,6 +27,8 @@ set settled [expr {![catch {
 if {!$settled} {
     puts stderr "wake: no settling time: $settle"
 }
+# The final window starts at the settle limit and holds whole periods of
+# both tones and of the clock.
 set at_f0 [tone::amplitude $times $out $f0 {*}$final]
 set at_2f0 [tone::amplitude $times $out [expr {2 * $f0}] {*}$final]
 set gain [expr {20 * log10($at_f0 / $amplitude)}]
