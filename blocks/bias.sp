@@ -112,4 +112,13 @@ xpg2 biasok pd nor vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xng1 biasok early vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xng2 biasok pd  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* -----------------------------------------------------------------------------
+* Decoupling
+* -----------------------------------------------------------------------------
+* 0.86 pF on each distributed level holds it against the phase-edge kicks
+* coupled through the gates of the amplifiers and followers
+xcb1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=14
+xcb2 vb2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=14
+xcbo vbo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=14
+
 .ends bias

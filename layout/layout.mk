@@ -1,5 +1,5 @@
 # =============================================================================
-# layout.mk    drawn UGA cell and its picture
+# layout.mk    drawn UGA and bias cells and their pictures
 # =============================================================================
 
 MAGIC      ?= magic
@@ -9,16 +9,24 @@ LAYOUT_DIR := build/layout
 
 .PHONY: layout layout-png
 
-layout: $(LAYOUT_DIR)/uga.gds
+layout: $(LAYOUT_DIR)/uga/uga.gds $(LAYOUT_DIR)/bias/bias.gds
 
-# Magic runs inside the build folder, so that the .mag files it saves for
-# the generated devices stay there. Old .mag files are removed first because
-# Magic would load them and draw over the previous cell.
-$(LAYOUT_DIR)/uga.gds: layout/uga.tcl
-	mkdir -p $(LAYOUT_DIR)
-	rm -f $(LAYOUT_DIR)/*.mag
-	cd $(LAYOUT_DIR) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/uga.tcl > uga.log 2>&1
-	grep -q "^uga magic drc 0$$" $(LAYOUT_DIR)/uga.log || { rm -f $@; exit 1; }
+# Magic runs inside the cell's own build folder, so that the .mag files it
+# saves for the generated devices stay there. Old .mag files are removed
+# first because Magic would load them and draw over the previous cell.
+define magic_cell
+	mkdir -p $(@D)
+	rm -f $(@D)/*.mag
+	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../../$< > $(1).log 2>&1
+	grep -q "^$(1) magic drc 0$$" $(@D)/$(1).log || { rm -f $@; exit 1; }
+endef
 
-layout-png: $(LAYOUT_DIR)/uga.gds layout/render.py
-	GDS=$(LAYOUT_DIR)/uga.gds PNG=doc/layout_uga.png $(KLAYOUT) -b -r layout/render.py
+$(LAYOUT_DIR)/uga/uga.gds: layout/uga.tcl
+	$(call magic_cell,uga)
+
+$(LAYOUT_DIR)/bias/bias.gds: layout/bias.tcl
+	$(call magic_cell,bias)
+
+layout-png: $(LAYOUT_DIR)/uga/uga.gds $(LAYOUT_DIR)/bias/bias.gds layout/render.py
+	GDS=$(LAYOUT_DIR)/uga/uga.gds PNG=doc/layout_uga.png WIDTH=620 HEIGHT=1000 $(KLAYOUT) -b -r layout/render.py
+	GDS=$(LAYOUT_DIR)/bias/bias.gds PNG=doc/layout_bias.png WIDTH=560 HEIGHT=1000 $(KLAYOUT) -b -r layout/render.py

@@ -7,7 +7,7 @@
 # -----------------------------------------------------------------------------
 set pair_w       16.0
 set pair_l       0.5
-set load_w       10.0
+set load_w       10.28
 set load_l       0.5
 set tail_w       40.0
 set tail_l       0.5
@@ -39,35 +39,7 @@ set pad_high     0.39
 set track_pitch  0.6
 set poly_space   0.21
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via1_at {x y} {
-    box values [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
-    sky130::via1_draw
-}
-
-proc via2_at {x y} {
-    box values [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
-    sky130::via2_draw
-}
-
-proc mcon_along {x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    sky130::mcon_draw
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # Places one row and returns the x of its strips, the x of its fingers and
 # the y of its diffusion edges.
