@@ -80,10 +80,11 @@ xc3n tan b3n mim_unit16
 * -----------------------------------------------------------------------------
 * Integrator A, C22
 * -----------------------------------------------------------------------------
-* predistorted for the estimated parasitics, two halves in anti-parallel
-* so that each X node sees one bottom plate
-xc22a1 xap xan sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95
-xc22a2 xan xap sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95
+* predistorted for the extracted UGA input and the estimated switch and run
+* parasitics, two halves in anti-parallel so that each X node sees one
+* bottom plate
+xc22a1 xap xan sky130_fd_pr__cap_mim_m3_1 w=10.96 l=10.96
+xc22a2 xan xap sky130_fd_pr__cap_mim_m3_1 w=10.96 l=10.96
 
 * -----------------------------------------------------------------------------
 * Integrator B, top plates
@@ -114,8 +115,8 @@ xs42np b4n p1b obp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd
 xc4p tbp b4p mim_unit16
 xc4n tbn b4n mim_unit16
 
-xc22b1 xbp xbn sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-xc22b2 xbn xbp sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
+xc22b1 xbp xbn sky130_fd_pr__cap_mim_m3_1 w=7.62 l=7.62
+xc22b2 xbn xbp sky130_fd_pr__cap_mim_m3_1 w=7.62 l=7.62
 
 * -----------------------------------------------------------------------------
 * Reset

@@ -44,8 +44,8 @@ test coefficients-1.5 {coefficients are the drawn capacitors over the node total
 
 test coefficients-1.6 {C22 is predistorted for alpha, top plates and Cp; losses are the measured ones} -body {
     dict with design {
-        set expected_a [expr {0.5 * ((1 - $alphaA) * $CtotA - 19e-15 - 66e-15)}]
-        set expected_b [expr {0.5 * ((1 - $alphaB) * $CtotB - 19e-15 - 66e-15)}]
+        set expected_a [expr {0.5 * ((1 - $alphaA) * $CtotA - 19e-15 - 64.15e-15)}]
+        set expected_b [expr {0.5 * ((1 - $alphaB) * $CtotB - 19e-15 - 64.15e-15)}]
         set loss_a [expr {1 - $n2 * $Cu / $CtotA - 0.96233}]
         set loss_b [expr {1 - 0.98472}]
     }
