@@ -229,7 +229,9 @@ row whose fix is not built yet stands in ``signoff/pending``.
      - Not built yet. The uga bench at ss_cold reads trim_gain 0.9650,
        0.9627 and 0.9595 at codes 0, 16 and 31, 3.5 % short at the best
        code (section 3.1). Levels by the rules of the architecture and a
-       trim of ±2 % are the fix.
+       trim of ±2 % are the fix. Two candidates of diode-set levels placed
+       a code inside the range at ss_cold or at ff_hot, never at both
+       (doc/design_notes.md entry 20).
      - q row at ss_cold (pending); trim_code and trim_clamped of every step
        and wake run.
    * - 14
@@ -265,8 +267,11 @@ row whose fix is not built yet stands in ``signoff/pending``.
    * - 18
      - Q moves 2 to 4 % with the integration settings alone.
      - serious
-     - Not measured yet with reltol 1e-4 beside the default.
-     - pending.
+     - Measured: with reltol 1e-4 the tt step run read Q 8.283 against
+       8.418 and f0 4.0619 against 4.0655 MHz, at 1.8 times the CPU time
+       (doc/design_notes.md entry 21). The default stays until the runs
+       are cut, because CI could not end within 120 minutes on 2 cores.
+     - reltol_study in pending.
    * - 19
      - The integrators are LDI-timed where the specification names bilinear
        integrators, and Q moves by about 18 times a UGA gain error.
@@ -280,6 +285,42 @@ row whose fix is not built yet stands in ``signoff/pending``.
      - minor
      - None yet. The split deck of the settling is not finished.
      - pending with the settling split.
+   * - 21
+     - At ff_hot the X nodes jump about 0.15 V above VCMI when the X-side
+       transmission gate opens (its 16 um pfet injects the larger charge),
+       and the tail follows, so the pair's VDS in the hold phase is 0.17 V
+       below its settled value. With VCMI - VOCM raised from 0.18 to 0.29 V
+       the clocked gain at ff_hot fell from 1.000 to 0.862.
+     - serious
+     - None yet. The boosted nfet switch of finding 14 changes the sign and
+       size of the jump, so the levels are set after it. The pair's headroom
+       is judged at the X-node peak of the clocked bench.
+     - uga bench at ff_hot (trim_gain); levels row in pending.
+   * - 22
+     - At ss_cold the X nodes sit at 0.75 to 0.79 V and the tail node at
+       0.074 to 0.10 V, so the tail device leaves saturation and the UGA
+       output settles over about 6 ns after each phase edge.
+     - serious
+     - None yet. A VCMI of 0.89 V at ss_cold cut the dynamic loss from
+       1.3 % to under 0.1 % (entry 20, attempt 1), and the levels are to be
+       set with it.
+     - uga bench at ss_cold (trim_gain); levels row in pending.
+   * - 23
+     - The trim span of one UGA on its bias is 0.76 %, 1.46 % and 2.02 % of
+       the static gain at ss_cold, tt and ff_hot, against ±2 %. With the
+       replica p-well on VPW the body effect of the loads gives at most
+       3.4 % at ss_cold over VPW - VOCM from -0.7 V to +0.3 V.
+     - serious
+     - None yet. The row stands in the drawn UGA's configuration.
+     - trim_span row of ``signoff/uga.toml`` (``benches/uga_span.sp``).
+   * - 24
+     - On the extracted bias cell BIASOK rises to 0.475 V at 0.53 us of the
+       1 us supply ramp (VDD 0.96 V) at tt, against 0.073 V on the
+       schematic. Half the supply is the threshold of the logic that takes
+       it.
+     - serious
+     - None yet. The cause in the layout is not found.
+     - ramp_ok_early_v of the bias bench (no limit).
 
 3.1 Trim at ss_cold
 -------------------

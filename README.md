@@ -33,16 +33,24 @@ each update with the UGA gain and no common-mode step.
 ## 2 Results
 
 The table gives each locked row, its limit and its value at each corner.
-Every value comes from the schematic (transistor-level netlists with
-estimated wire loads). No block is drawn yet, so no value comes from an
-extracted layout.
+These values come from the schematic (transistor-level netlists with
+estimated wire loads), in the sign-off run of 2026-12-24 in CI (`bash
+.ci/run`, whose `make test` runs `signoff run signoff/biquad.toml`) on
+commit fd8392c, before the UGA and the bias block were drawn. The step and
+wake benches first search the trim code on the uga bench at their corner
+(code 16 at tt and ff_hot, code 31 and clamped at ss_cold).
 
-Values come from the sign-off run of 2026-12-24 in CI (`bash .ci/run`,
-whose `make test` runs `signoff run signoff/biquad.toml`) on the circuit as
-committed here, one column per locked corner; the bench of each row is named
-beside it. The step and wake benches first search the trim code on the uga
-bench at their corner (code 16 at tt and ff_hot, code 31 and clamped at
-ss_cold).
+The UGA and the bias block are now drawn (doc/layout_uga.png,
+doc/layout_bias.png) and the step, wake and pd benches simulate their
+extraction. With the drawn core, `signoff sim` of the step bench read f0
+4.040, 3.656 and 3.993 MHz and Q 8.21, 5.06 and 7.61 at tt, ss_cold and
+ff_hot (trim codes 16, 0 clamped and 21), and the wake bench at tt read a
+gain at f0 of -0.14 dB, READY at 1.01 us and settling at 3.68 us. The
+drawn cells sign off on their own in `signoff/uga.toml` (DRC, LVS, the
+trim span row, a planted layout fault) and `signoff/bias.toml` (DRC, LVS,
+bias_start of 0.17 to 0.24 us on the extracted cell, a planted circuit
+fault). doc/crossings.md gives the crossings of the supply and
+temperature ranges.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
@@ -70,10 +78,12 @@ part that is not met or not built, with its reason.
 
 ## 3 Use
 
-The required tools are ngspice 45, yosys with read_slang, Tcl 8.6 with
-tcllib, and `signoff`, the project's sign-off command. Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
-every failure stands in `signoff/pending`.
+The required tools are ngspice 45, yosys with read_slang, Magic with the
+kit's device generators, Tcl 8.6 with tcllib, and `signoff`, the project's
+sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off; `SIGNOFF OPEN` means that every failure stands in
+`signoff/pending`. `make test` signs off the drawn UGA, the drawn bias
+block and then the macro.
 
 ```
 make            # typical wake-up run, prints its figures
@@ -81,8 +91,9 @@ make test       # sequencer netlist check, tcltests, then the whole sign-off
 ```
 
 Other runs are make targets: `make step`, `make uga`, `make bias`, `make pd`
-(each with `CORNER=tt|ss_cold|ff_hot`), `make coefficients`, `make sequencer`
-and `make tests`.
+(each with `CORNER=tt|ss_cold|ff_hot`), `make coefficients`, `make sequencer`,
+`make tests`, `make layout` (both drawn cells, Magic), `make layout-png`
+(their pictures, KLayout) and `make crossings`.
 
 ## 4 Layout of the repository
 
@@ -91,7 +102,8 @@ The repository holds the following.
 | folder | contents |
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit a leaf cell, the top netlist `ansa_biquad.sp`, and the generated `sequencer.sp` |
-| blocks/wires/ | estimated wire loads of each block, dropped once a block is drawn |
+| blocks/wires/ | estimated wire loads of each block; for a drawn block, only its routing outside the cell |
+| layout/ | Magic Tcl scripts of the drawn cells, their make fragment and the picture script |
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | benches/ | ngspice decks and the Tcl command benches (step, wake) |
 | lib/ | measurement code in Tcl: wave reader, ring fitter, tone analysis, trim search, z-domain model, bench plumbing |

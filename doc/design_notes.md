@@ -183,5 +183,146 @@ and slow -40 C crossings with 1.98 V, against 1.98 V. At ff_hot the first
 boost kicks the boot capacitor's bottom plate about 0.13 V below VSS, and
 the phase lines overshoot VDD by up to 35 mV. At 1.62 V every device stays
 within 1.77 V, and the transfer settles to 0.021 % at ss_cold.
-Fix: none yet. The switch is not in the network, and its cell and bench
-are not in the sign-off configuration until the stress is met.
+Fix, in part: a cascode pfet (W 0.42, L 0.15, gate on VSS, n-well on its
+own source) now sits between the gate pull-up and the gate, so the gate
+dip at turn-on no longer reaches the pull-up. The top-plate-to-gate
+stress at 1.98 V fell from 2.075, 2.117 and 2.151 V to 2.017 V (ff_hot),
+2.023 V (fast, -40 C) and 2.035 V (slow, -40 C). The rest comes from the
+phase lines themselves: with both switches taken out of the bench, p1eb
+still peaked at 2.037 V and dipped to -0.044 V at slow process, -40 C and
+1.98 V, an 80 ps bump in the last inverter stage of `blocks/clkgen.sp`
+while p1e rises. At 1.62 V every device stays within 1.70 V and the
+transfer settles to 0.022 % at ss_cold (`signoff sim` of the bootsw bench
+on a configuration that adds the cell, at the corners and crossings).
+
+A trial step run at ss_cold with all eight top-plate gates replaced by
+this switch read f0 3.696 MHz, Q 6.41 and a clamped trim gain of 0.905,
+against 3.659 MHz, 5.03 and 0.965 with the transmission gates. The X
+common mode fell from 0.854 to 0.748 V. Each update injects -4.1 to
+-5.8 fC into the X node, and the booster's bottom-plate side takes about
+11 fF worth of charge from the top plate in each phase. The switch stays
+out of the network until a clock booster that takes no charge from the X
+node and a clkgen without the overshoot are built.
+
+## 20 Diode-set output level, two attempts
+
+The levels of section 5 of the architecture were tried with a wide lvt
+diode (nfet_01v8_lvt, W 960, L 0.5, in weak inversion) in the VOCM chain of
+`blocks/bias.sp`, whose drop falls from ss_cold to ff_hot where the IR drop
+of xro1 and xro2 rises. Neither candidate was committed. Their figures
+come from `signoff sim signoff/biquad.toml bias` and from the trim search of
+`lib/bench.tcl` run alone on the candidate netlist.
+
+- Attempt 1 put the diode between VOCM and vt with 1 um of res_high_po,
+  fed vpwtop from one pfet unit through 84 um of res_high_po above VOCM,
+  lengthened the string segments to 24 um and made every selector switch
+  of the upper half a transmission gate.
+- Attempt 2 kept the present trim string and put the diode below 5 um and
+  13 um (then 20 um) of res_high_po, with vpwtop between them.
+
+The table gives the levels and clocked gains that were read (code 16,
+clocked gain from the uga bench).
+
+| candidate             | corner  | VOCM  | VCMI  | static gain, codes 0/16/31 | clocked gain, code 16 | code placed      |
+|-----------------------|---------|-------|-------|----------------------------|-----------------------|------------------|
+| attempt 1             | ss_cold | 0.687 | 0.890 | 1.0049 / 0.9964 / 0.9817   | 0.9920                | 7                |
+| attempt 1             | tt      | 0.729 | 0.972 | 1.0327 / 1.0176 / 0.9920   | 0.9948                | 11               |
+| attempt 1             | ff_hot  | 0.794 | 1.083 | 1.0427 / 1.0224 / 0.9861   | 0.8624                | 0, clamped       |
+| attempt 2, 20 um      | ss_cold | 0.645 | 0.806 | 1.0008 / 0.9945 / 0.9851   | 0.9841                | 0, clamped       |
+| attempt 2, 20 um      | ff_hot  | 0.793 | 0.969 | 1.0594 / 1.0468 / 1.0280   | 0.9990                | 15               |
+
+Attempt 1 kept VDD - VB1 at 0.173 V at fast process, 85 C, 1.62 V and code
+0. No candidate placed a code inside the range at both ss_cold and ff_hot.
+
+Cause, read from the waveforms of the clocked uga bench at code 16:
+- At ff_hot the X nodes sit 0.05 V below VCMI while they take charge and
+  about 0.15 V above it while they hold. The jump comes when the X-side
+  transmission gate opens, and its 16 um pfet is the larger device. The
+  tail follows the input common mode, so in the hold phase the pair's VDS
+  falls to the output level minus VCMI minus 0.15 V plus VGS1. With VCMI -
+  VOCM at 0.18 V (present circuit) the pair keeps 0.40 V there. At 0.29 V
+  (attempt 1) it keeps 0.30 V, and the UGA passes 0.0185 V for 0.0204 V.
+- At ss_cold the present circuit holds the X nodes at 0.75 to 0.79 V and
+  the tail node at 0.074 to 0.10 V, so the tail device is below its
+  saturation voltage and the UGA output settles over 6 ns after each edge.
+  Attempt 1 raised VCMI there to 0.89 V and cut the dynamic loss from 1.3 %
+  to under 0.1 %.
+- Static curves of both candidates were not monotonic at one code of
+  three runs (code 16 or 17 of 32), which stops the trim search. The
+  present circuit did not show it in CI.
+
+A dc sweep of VPW about VOCM with the pair's VDS held (replica p-well on
+VPW, present bias) moved the static gain by 3.4 % at ss_cold, 4.7 % at tt
+and 5.4 % at ff_hot over VPW - VOCM from -0.7 V to +0.3 V. At -40 C the
+body effect of the loads is too weak for a span of ±2 % within 0.3 V of
+forward bias.
+
+Fix: none yet. `blocks/bias.sp` and `blocks/trimdac.sp` were left as they
+were. The X-node jump belongs to the X-side switch, so the levels must be
+set again once the boosted switches of finding 6 are in the network: VCMI
+high enough at ss_cold to keep the tail saturated, and VCMI - VOCM at
+ff_hot no larger than the pair's headroom at the X-node peak allows.
+
+## 21 Q against the integration tolerance
+
+The tt step run was repeated through `signoff sim` with `reltol=1e-4` added
+to the [spice] options (`method=gear reltol=1e-4`, a copy of the
+configuration on commit e82336c) beside the default run of the same
+commit. Both placed trim code 16 (trim gain 1.0002 and 1.0000).
+
+| run              | f0         | Q     | X common mode | time points | CPU, step run | CPU, trim search |
+|------------------|------------|-------|---------------|-------------|---------------|------------------|
+| default          | 4.0655 MHz | 8.418 | 0.9254 V      | 36,524      | 683 s         | 192 s            |
+| reltol 1e-4      | 4.0619 MHz | 8.283 | 0.9275 V      | 78,149      | 1218 s        | 362 s            |
+
+Q moves by -1.6 % and f0 by -0.09 %, so Q carries more than 1 % of
+numerical spread at the default tolerance. The tighter option costs 1.8
+times the CPU time of the step run and 1.9 times that of the trim search.
+Fix: none yet. With the tighter option CI would take about twice its
+present CPU time and could not end within 120 minutes on 2 cores, so the
+default stays until the runs are cut. The 1.6 % is read as a numerical
+uncertainty of every Q figure in the meantime.
+
+## 22 Gain of the drawn UGA
+
+Cause: with the extracted UGA and bias in the step and wake runs, the
+trim clamped at code 31 at tt (trim gain 1.0051, Q 9.18) and at ff_hot
+(1.0076, Q 8.95). The uga bench at tt, code 16, read a clocked gain of
+1.0128 on the drawn cell against 1.0002 on the schematic, and the static
+gain of `benches/uga_span.sp` rose by 0.8 % at tt, 1.2 % at ff_hot and
+0.5 % at ss_cold. The cell draws the pair as 8 fingers of 2 um and the
+loads as 4 fingers of 2.5 um, where the schematic had single devices of
+W 16 and W 10, so the kit's models see other widths.
+Fix: the loads are 4 fingers of 2.57 um (W 10.28) in `blocks/uga.sp` and
+`layout/uga.tcl`. With 2.54 um the clocked gain at tt, code 16, was 1.0053
+and the trim placed code 26, from which 2.57 um was set. The figures with
+2.57 um are in the README's table.
+
+## 23 CPU time of the whole-circuit runs
+
+The ring fit of the step bench now spans release + 100 ns to release +
+1.6 us, and the record ends at 2.8 us. The wake record ends at 5.25 us,
+one period of f0 after the 5 us settling limit, and the pd bench steps at
+0.2 ns instead of 20 ps. Each cut was compared before and after on the
+same frozen blocks (`signoff sim` of step, wake and pd at tt and ss_cold,
+trim codes unchanged). The table gives the largest moves.
+
+| figure              | tt, before and after | ss_cold, before and after |
+|---------------------|----------------------|---------------------------|
+| f0 (MHz)            | 4.0655, 4.0652       | 3.6610, 3.6594            |
+| Q                   | 8.418, 8.365         | 5.077, 5.027              |
+| settle (us)         | 3.520, 3.525         | 2.666, 2.673              |
+| gain (dB)           | -0.260, -0.259       | -6.866, -6.869            |
+| pd_current (uA)     | 0.829, 0.763         | 0.711, 0.659              |
+| step run (CPU-s)    | 781, 589             | 848, 673                  |
+| wake run (CPU-s)    | 1172, 983            | 1306, 1122                |
+| pd run (CPU-s)      | 164, 24              | 210, 33                   |
+
+Q moves by at most 1.0 %, against a tenth of its ±15 % limit. The pd
+current at the 0.2 ns step reads the charge taken at the clock edges about
+8 % lower than at 20 ps, which is a tenth of its limit. The record of the
+step run ends at 2.8 us rather than 2.6 us because the extracted bias
+raises READY to 1.01 us at tt and 1.14 us at ss_cold, and the fit window
+must fit after it. The clocked uga bench keeps its five periods: at
+ss_cold its trim gain read 0.965, 0.962, 0.958 and 0.954 over five, four,
+three and two periods, several codes apart.
