@@ -314,10 +314,10 @@ row whose fix is not built yet stands in ``signoff/pending``.
      - None yet. The row stands in the drawn UGA's configuration.
      - trim_span row of ``signoff/uga.toml`` (``benches/uga_span.sp``).
    * - 24
-     - On the extracted bias cell BIASOK rises to 0.475 V at 0.53 us of the
-       1 us supply ramp (VDD 0.96 V) at tt, against 0.073 V on the
-       schematic. Half the supply is the threshold of the logic that takes
-       it.
+     - On the extracted bias cell BIASOK rises during the 1 us supply ramp
+       to 0.475 V at tt (at 0.53 us, VDD 0.96 V), 0.369 V at ss_cold and
+       0.738 V at ff_hot, against 0.073 V on the schematic at tt. Half the
+       supply is the threshold of the logic that takes it.
      - serious
      - None yet. The cause in the layout is not found.
      - ramp_ok_early_v of the bias bench (no limit).

@@ -33,47 +33,43 @@ each update with the UGA gain and no common-mode step.
 ## 2 Results
 
 The table gives each locked row, its limit and its value at each corner.
-These values come from the schematic (transistor-level netlists with
-estimated wire loads), in the sign-off run of 2026-12-24 in CI (`bash
-.ci/run`, whose `make test` runs `signoff run signoff/biquad.toml`) on
-commit fd8392c, before the UGA and the bias block were drawn. The step and
-wake benches first search the trim code on the uga bench at their corner
-(code 16 at tt and ff_hot, code 31 and clamped at ss_cold).
-
-The UGA and the bias block are now drawn (doc/layout_uga.png,
-doc/layout_bias.png) and the step, wake and pd benches simulate their
-extraction. With the drawn core, `signoff sim` of the step bench read f0
-4.040, 3.656 and 3.993 MHz and Q 8.21, 5.06 and 7.61 at tt, ss_cold and
-ff_hot (trim codes 16, 0 clamped and 21), and the wake bench at tt read a
-gain at f0 of -0.14 dB, READY at 1.01 us and settling at 3.68 us. The
-drawn cells sign off on their own in `signoff/uga.toml` (DRC, LVS, the
-trim span row, a planted layout fault) and `signoff/bias.toml` (DRC, LVS,
-bias_start of 0.17 to 0.24 us on the extracted cell, a planted circuit
-fault). doc/crossings.md gives the crossings of the supply and
-temperature ranges.
+The values come from the sign-off run in CI (`bash .ci/run` in a fresh
+clone on 2 cores, whose `make test` runs `signoff run` on the UGA, the
+bias block and the macro) on commit e8becb1. The UGA and the bias block
+are simulated from their extracted layouts (doc/layout_uga.png,
+doc/layout_bias.png), and the other blocks from their schematics with
+estimated wire loads. The step and wake benches first search the trim
+code on the uga bench at their corner (code 16 at tt, 21 at ff_hot, and
+code 0, clamped, at ss_cold).
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| function_typical: gain at f0 over 2 f0 | ≥ 15 dB | 21.23 dB | – | – | wake | met |
-| function: gain at f0 over 2 f0 | ≥ 15 dB | 21.23 dB | 15.66 dB | 21.04 dB | wake | met |
-| f0 | 3.88 to 4.12 MHz | 4.066 MHz | 3.640 MHz | 4.025 MHz | step | pending (ss_cold) |
-| q | 6.8 to 9.2 | 8.42 | 4.54 | 7.82 | step | pending (ss_cold) |
-| q_stretch (stretch) | 7.36 to 8.64 | 8.42 | 4.54 | 7.82 | step | missed at ss_cold |
-| gain at f0 (extracted core) | -1.5 to 1.5 dB | -0.26 dB | -7.46 dB | -0.44 dB | wake | pending (not drawn; schematic figures shown) |
-| f0_mismatch, 5 samples at tt | 3.88 to 4.12 MHz | 4.038 to 4.074 MHz | – | – | step | met |
-| q_mismatch, 5 samples at tt | 6.8 to 9.2 | 7.66 to 8.94 | – | – | step | met |
-| ready | ≤ 1.5 us | 0.856 us | 0.887 us | 0.746 us | wake | met |
-| settle | ≤ 5 us | 3.52 us | 2.54 us | 3.31 us | wake | met |
-| bias_start | ≤ 0.8 us | 0.144 us | 0.159 us | 0.112 us | bias | met |
-| pd_current | ≤ 5 uA | 0.83 uA | 0.71 uA | 1.21 uA | pd | met |
-| active_power | ≤ 3.6 mW | 1.54 mW | – | – | wake | met |
-| vb1_headroom_crossing (own row, ff_hot at 1.62 V, code 0) | ≥ 0.15 V | – | – | 0.227 V | bias | met |
+| function_typical: gain at f0 over 2 f0 | ≥ 15 dB | 21.45 dB | – | – | wake | met |
+| function: gain at f0 over 2 f0 | ≥ 15 dB | 21.45 dB | 16.23 dB | 20.97 dB | wake | met |
+| f0 | 3.88 to 4.12 MHz | 4.040 MHz | 3.656 MHz | 3.993 MHz | step | pending (ss_cold) |
+| q | 6.8 to 9.2 | 8.21 | 5.06 | 7.61 | step | pending (ss_cold) |
+| q_stretch (stretch) | 7.36 to 8.64 | 8.21 | 5.06 | 7.61 | step | missed at ss_cold |
+| gain at f0 (extracted core) | -1.5 to 1.5 dB | -0.14 dB | -6.82 dB | -0.64 dB | wake | pending (ss_cold) |
+| f0_mismatch, 5 samples at tt | 3.88 to 4.12 MHz | 4.011 to 4.048 MHz | – | – | step | met |
+| q_mismatch, 5 samples at tt | 6.8 to 9.2 | 7.64 to 8.66 | – | – | step | met |
+| ready | ≤ 1.5 us | 1.012 us | 1.138 us | 0.840 us | wake | met |
+| settle | ≤ 5 us | 3.68 us | 2.84 us | 3.58 us | wake | met |
+| bias_start (extracted bias) | ≤ 0.8 us | 0.208 us | 0.243 us | 0.167 us | bias | met |
+| pd_current | ≤ 5 uA | 0.76 uA | 0.66 uA | 1.14 uA | pd | met |
+| active_power | ≤ 3.6 mW | 1.60 mW | – | – | wake | met |
+| vb1_headroom_crossing (own row, ff_hot at 1.62 V, code 0) | ≥ 0.15 V | – | – | 0.226 V | bias | met |
+| trim_span of the drawn UGA (own row, signoff/uga.toml) | ≥ 4 % | 1.47 % | 0.88 % | 1.87 % | span | pending |
 | im3, im3_stretch, model_match | model benches | – | – | – | – | pending (not built) |
 | sequencer_bench, sequencer_reset, flow_* | logic benches | – | – | – | – | pending (not built) |
 
+The same CI run ended with rc 0 in 89.6 minutes on 2 cores and spent
+168.7 CPU-minutes of user time, against the budget of 110 (`make cpu`:
+step 6126 s, wake 3773 s, pd 98 s, bias 52 s). doc/crossings.md gives the crossings of
+the supply and temperature ranges.
+
 Mismatch samples take the trim code of their corner. At tt the X nodes sit
-at 0.925 V, the UGA outputs at 0.635 V and OUTP/OUTN at 0.704 V (step and
-wake, tt, averaged after settling). `signoff/pending` lists every row and
+at 0.945 V, the UGA outputs at 0.630 V and OUTP/OUTN at 0.698 V (step, tt,
+averaged after settling). `signoff/pending` lists every row and
 part that is not met or not built, with its reason.
 
 ## 3 Use
