@@ -7,6 +7,7 @@ bias bench: PD release and supply ramp with the distribution load
 .include blocks/trimdac.sp
 .include blocks/wires/bias.sp
 .include blocks/wires/trimdac.sp
+.include benches/dist_load.sp
 
 .param vdd  = 1.8
 .param code4 = 1
@@ -15,30 +16,6 @@ bias bench: PD release and supply ramp with the distribution load
 .param code1 = 0
 .param code0 = 0
 
-* -----------------------------------------------------------------------------
-* Distribution load
-* -----------------------------------------------------------------------------
-* Tail and sink drains sit at their operating levels on bench sources. The
-* load sources follow VOCM, as the amplifier outputs do.
-.subckt dist_load vddl vss vpw vb1 vb2 vbo vcmi vocm
-vtail ntail vss 0.25
-vsink nsink vss 0.35
-eout  nout  vss vocm vss 1
-xta ntail vb2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xtb ntail vb2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsa nsink vbo vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xsb nsink vbo vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xla vddl vb1 nout vpw sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xlb vddl vb1 nout vpw sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xlc vddl vb1 nout vpw sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xld vddl vb1 nout vpw sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xle vddl vb1 nout vpw sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* vcmi decoupling in the network, 2 pF
-xca vcmi vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcb vcmi vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-* load p-well to deep n-well, estimated from the well area
-cwell vpw vss 0.5p
-.ends dist_load
 
 * -----------------------------------------------------------------------------
 * One bias copy with its trim and load

@@ -2,7 +2,8 @@
 * uga_dc.sp    static amplifier gain at every trim code
 * =============================================================================
 * One amplifier on the bias and trim string, inputs at VCMI. The trim search
-* places its code on this curve and confirms it on the clocked uga bench.
+* places its code on this curve and confirms it on the clocked uga bench,
+* and the drawn UGA's configuration takes its trim span from it.
 
 .include blocks/uga.sp
 .include blocks/bias.sp
@@ -55,7 +56,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   dc vsg -0.01 0.01 0.01
   let gain = (v(ogp)[2]-v(ogn)[2]-v(ogp)[0]+v(ogn)[0])/0.02
   echo "static_gain_$code = $&gain"
+  set gain_$code = "$&gain"
 end
+
+* Each dc run starts a new plot, so the end and mid gains are carried as
+* variables into the trim span.
+let span_pct = 100*($gain_0 - $gain_31)/$gain_16
+echo "span_pct = $&span_pct"
 rusage totalcputime
 .endc
 .end

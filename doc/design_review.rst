@@ -312,7 +312,7 @@ row whose fix is not built yet stands in ``signoff/pending``.
        3.4 % at ss_cold over VPW - VOCM from -0.7 V to +0.3 V.
      - serious
      - None yet. The row stands in the drawn UGA's configuration.
-     - trim_span row of ``signoff/uga.toml`` (``benches/uga_span.sp``).
+     - trim_span row of ``signoff/uga.toml`` (``benches/uga_dc.sp``).
    * - 24
      - On the extracted bias cell BIASOK rises during the 1 us supply ramp
        to 0.475 V at tt (at 0.53 us, VDD 0.96 V), 0.369 V at ss_cold and

@@ -289,7 +289,7 @@ Cause: with the extracted UGA and bias in the step and wake runs, the
 trim clamped at code 31 at tt (trim gain 1.0051, Q 9.18) and at ff_hot
 (1.0076, Q 8.95). The uga bench at tt, code 16, read a clocked gain of
 1.0128 on the drawn cell against 1.0002 on the schematic, and the static
-gain of `benches/uga_span.sp` rose by 0.8 % at tt, 1.2 % at ff_hot and
+gain of the span bench of `signoff/uga.toml` rose by 0.8 % at tt, 1.2 % at ff_hot and
 0.5 % at ss_cold. The cell draws the pair as 8 fingers of 2 um and the
 loads as 4 fingers of 2.5 um, where the schematic had single devices of
 W 16 and W 10, so the kit's models see other widths.
