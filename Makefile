@@ -8,8 +8,9 @@ TCLSH   ?= tclsh
 YOSYS   ?= yosys
 export TMPDIR := /tmp
 
-.PHONY: all wake step uga bias pd coefficients sequencer sequencer-check tests signoff test cpu \
-        crossings crossing-slow-hot crossing-fast-cold crossing-fast-low crossing-slow-high
+.PHONY: all wake step uga bias pd model noise curves untrimmed mismatch coefficients sequencer sequencer-check sequencer-bench flow \
+        tests signoff test cpu \
+        bootsw split crossings crossing-slow-hot crossing-fast-cold crossing-fast-low crossing-slow-high
 
 # -----------------------------------------------------------------------------
 # Main job: the typical wake-up run
@@ -18,7 +19,7 @@ all: wake
 
 include layout/layout.mk
 
-wake step uga bias pd:
+wake step uga bias pd model:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # -----------------------------------------------------------------------------
@@ -47,6 +48,32 @@ crossing-run:
 	signoff sim $(CONFIG) step --corner $(PROCESS) $(AT) --samples 0 --out $(CROSSINGS)/$(NAME)/step
 
 # -----------------------------------------------------------------------------
+# Boosted switch alone, at the corners and crossings
+# -----------------------------------------------------------------------------
+BOOTSW := build/bootsw
+
+bootsw:
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) bootsw --corner $$corner --samples 0 --out $(BOOTSW)/$$corner || exit 1; \
+	done
+	signoff sim $(CONFIG) bootsw --corner ss_cold --at temp=85 --samples 0 --out $(BOOTSW)/slow_85C_1.62V
+	signoff sim $(CONFIG) bootsw --corner ff_hot --at temp=-40 --samples 0 --out $(BOOTSW)/fast_-40C_1.98V
+	signoff sim $(CONFIG) bootsw --corner ff_hot --at vdd=1.62 --samples 0 --out $(BOOTSW)/fast_85C_1.62V
+	signoff sim $(CONFIG) bootsw --corner ss_cold --at vdd=1.98 --samples 0 --out $(BOOTSW)/slow_-40C_1.98V
+
+# -----------------------------------------------------------------------------
+# Split of the slow-corner clocked gain by cause
+# -----------------------------------------------------------------------------
+SPLIT := build/split
+
+split:
+	signoff sim $(CONFIG) split_static --corner tt,ss_cold --samples 0 --out $(SPLIT)/static
+	signoff sim $(CONFIG) split_settling --corner tt --at trim=16 --at side=0,1 --at phases=0,1,2,3 \
+	    --samples 0 -j 2 --out $(SPLIT)/tt
+	signoff sim $(CONFIG) split_settling --corner ss_cold --at trim=0 --at side=0,1 --at phases=0,1,2,3 \
+	    --samples 0 -j 2 --out $(SPLIT)/ss_cold
+
+# -----------------------------------------------------------------------------
 # Design scripts
 # -----------------------------------------------------------------------------
 coefficients:
@@ -60,10 +87,45 @@ build/sequencer/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
 sequencer: build/sequencer/sequencer.v
 	$(TCLSH) scripts/sequencer_spice.tcl build/sequencer/sequencer.v blocks/sequencer.sp
 
+# Testbench and reset test of the sequencer RTL, in Icarus
+sequencer-bench:
+	$(TCLSH) tests/sequencer/run.tcl build/sequencer/bench
+
+# Stock OpenROAD flow of the sequencer, from synthesis to detailed route
+flow:
+	$(TCLSH) flow/sequencer/bench.tcl build/sequencer/flow
+
 # Fails when the committed subcircuit is not the one the sources give
 sequencer-check: build/sequencer/sequencer.v
 	$(TCLSH) scripts/sequencer_spice.tcl build/sequencer/sequencer.v build/sequencer/sequencer.sp
 	diff -u blocks/sequencer.sp build/sequencer/sequencer.sp
+
+# -----------------------------------------------------------------------------
+# Datasheet runs
+# -----------------------------------------------------------------------------
+# Noise estimate at tt: the amplifier's .noise and the poly resistor check,
+# then kT/C of the network.
+noise:
+	signoff sim $(CONFIG) noise --corner tt --out build/noise
+	$(TCLSH) scripts/noise.tcl $$(sed -n 's/^output_noise_uv = //p' build/noise/spec/noise/tt/*.log | head -1)
+
+# f0, Q and output offset at code 16 on each corner, before the trim search
+untrimmed:
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) step --corner $$corner --at trim=16 --samples 0 \
+	        --out build/untrimmed/$$corner || exit 1; \
+	done
+
+# f0, Q and output offset of 10 mismatch samples at tt, each on the code of
+# its corner (16 at tt, so before and after trim alike)
+mismatch:
+	signoff sim $(CONFIG) step --corner tt --samples 10 -j $(JOBS) --out build/mismatch
+
+# Curves from the records of a sign-off run (RUNS, its spec folder)
+RUNS ?= build/signoff/biquad/spec
+JOBS ?= 2
+curves:
+	$(TCLSH) scripts/curves.tcl $(RUNS) doc
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

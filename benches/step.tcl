@@ -25,3 +25,4 @@ bench::report_trim $result
 puts [format "f0_mhz = %.4f" [expr {[dict get $fit f0_hz] / 1e6}]]
 puts [format "q = %.3f" [dict get $fit q]]
 puts [format "release_us = %.4f" [expr {($release - $pd_release) * 1e6}]]
+puts [format "offset_mv = %.3f" [expr {1e3 * [dict get $fit baseline]}]]

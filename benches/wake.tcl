@@ -3,7 +3,7 @@
 # =============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {wave tone trim bench} {
+foreach library {wave tone trim bench model} {
     source [file join $root lib $library.tcl]
 }
 
@@ -37,6 +37,22 @@ set selectivity [expr {20 * log10($at_f0 / $at_2f0)}]
 # mean supply current over whole clock periods of the final window
 set idd [bench::mean $times [dict get $record idd] {*}$final]
 
+# The model runs with this run's tones, code and release, and with block
+# parameters read at this corner and code.
+set environment [bench::env]
+set coefficients [model::coefficients]
+set parameters [model::block_parameters $environment [dict get $result trim code] \
+    [bench::clocked_runs] $coefficients]
+set folder [file join [dict get $environment SIGNOFF_DIR] model]
+file mkdir $folder
+set files [list \
+    [model::write_parameters [file join $folder coefficients.txt] $coefficients] \
+    [model::write_parameters [file join $folder parameters.txt] [dict remove $parameters measured]]]
+set model_record [model::simulate [model::compile $folder] $folder wake $files \
+    [list $f0 $amplitude [expr {2 * $f0}] $amplitude] $ready [lindex $final 1]]
+set model_gain [expr {20 * log10([tone::amplitude [dict get $model_record time] \
+    [dict get $model_record vout] $f0 {*}$final] / $amplitude)}]
+
 bench::report_trim $result
 puts [format "ready_us = %.4f" [expr {($ready - $release) * 1e6}]]
 if {$settled} {
@@ -45,3 +61,6 @@ if {$settled} {
 puts [format "gain_db = %.3f" $gain]
 puts [format "selectivity_db = %.3f" $selectivity]
 puts [format "power_mw = %.4f" [expr {$vdd * $idd * 1e3}]]
+puts [format "model_gains_measured = %d" [dict get $parameters measured]]
+puts [format "model_gain_db = %.3f" $model_gain]
+puts [format "gain_match_db = %.3f" [expr {abs($model_gain - $gain)}]]

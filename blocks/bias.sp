@@ -107,10 +107,18 @@ xpd1 early cdly vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 xnd1 early vb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * biasok = NOR(early, pd)
-xpg1 nor  early vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpg2 biasok pd nor vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* In a supply ramp with PD low, xpd1 holds early up only once VDD nears its
+* own |Vtp|. Below that early sits at the fraction of VDD that its capacitance
+* sets, about a quarter with the drawn wiring, which runs beside pd, cdly and
+* vss. The pull-ups therefore have the length of xpd1, so that they cannot
+* conduct at a lower supply than it does, and xcok holds biasok low while
+* neither side conducts.
+xpg1 nor  early vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpg2 biasok pd nor vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xng1 biasok early vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xng2 biasok pd  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* about 0.1 pF: half of it still let biasok reach 0.13 V in the ramp
+xcok biasok vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * -----------------------------------------------------------------------------
 * Decoupling

@@ -239,6 +239,10 @@ row whose fix is not built yet stands in ``signoff/pending``.
        3.64 MHz there.
      - fatal
      - Not built into the network yet. The gate-boosted switch is the fix.
+       Its second attempt, a thick-oxide switch on a doubled phase, settles
+       within its phase everywhere, but its injection pulls the X common
+       mode down, and a trial in the network read f0 3.734 MHz at ss_cold
+       and Q 15.4 at tt (doc/design_notes.md entry 28).
      - f0 row at ss_cold (pending).
    * - 15
      - Raising VOCM at ss_cold with a margin that scales with the overdrive
@@ -252,9 +256,11 @@ row whose fix is not built yet stands in ``signoff/pending``.
      - A boosted gate can overstress thin oxide at slow process, -40 C and
        1.98 V, and in the booster itself.
      - serious
-     - Not built yet. The switch bench must print the worst VGS, VGD and VDS
-       of every thin-oxide device at the corners and crossings.
-     - pending with the boosted switches.
+     - The second attempt has no thin oxide: switch, level shifters, drivers
+       and pump are g5v0d10v5 devices, which stay below 4.1 V against their
+       5.5 V rating at the corners and crossings (entry 28).
+     - ``make bootsw`` (benches/bootsw.sp); pending with the boosted
+       switches, which are not in the network.
    * - 17
      - CI at 243 CPU-minutes cannot finish within 120 minutes on a 2-core
        machine.
@@ -283,8 +289,10 @@ row whose fix is not built yet stands in ``signoff/pending``.
    * - 20
      - Each phase edge kicks the UGA outputs by a few millivolts.
      - minor
-     - None yet. The split deck of the settling is not finished.
-     - pending with the settling split.
+     - None. The split of entry 26 of doc/design_notes.md reads the UGA
+       output at the sampling instant, which the edges move by under 0.4 %
+       of gain at ss_cold.
+     - ``make split`` (benches/split_settling.sp).
    * - 21
      - At ff_hot the X nodes jump about 0.15 V above VCMI when the X-side
        transmission gate opens (its 16 um pfet injects the larger charge),
@@ -319,8 +327,35 @@ row whose fix is not built yet stands in ``signoff/pending``.
        0.738 V at ff_hot, against 0.073 V on the schematic at tt. Half the
        supply is the threshold of the logic that takes it.
      - serious
-     - None yet. The cause in the layout is not found.
+     - During the ramp the only pull-up of ``early`` (xpd1, L 0.5) turns
+       on last, and its drawn wiring couples it to low nets, while the NOR
+       pull-ups (L 0.15) and the coupling of BIASOK to ``pdb`` lift BIASOK.
+       The NOR pull-ups are now L 0.5 and a 0.1 pF MIM capacitor holds
+       BIASOK low: 0.081, 0.088 and 0.077 V at tt, ss_cold and ff_hot on
+       the extracted cell (doc/design_notes.md entry 27).
      - ramp_ok_early_v of the bias bench (no limit).
+   * - 25
+     - The real-number model reads IM3 of -23.3 dBc at tt, -24.6 dBc at
+       ss_cold and -25.6 dBc at ff_hot at 50 mVrms per tone, against
+       -40 dBc. The amplifier's third-order compression (k3 -0.53 to
+       -0.91 per V squared) lowers the state-carrying gain at the tone
+       peaks, and Q follows at about -18 times that.
+     - fatal
+     - None yet (doc/design_notes.md entry 25). A k3 near a tenth of
+       today's or a network whose Q does not follow the amplifier gain is
+       needed.
+     - im3 row of the model bench (pending).
+   * - 26
+     - The network draws a common-mode current from VCMI, which moves vt and
+       VOCM through the shared tail resistor: at ss_cold VCMI sits 73 mV and
+       VOCM 33 mV below their dc levels in the clocked uga bench, whose two
+       core copies draw twice the macro's current, so the trim search at
+       ss_cold reads 0.961 where one core copy reads 0.980 to 0.986.
+     - serious
+     - None yet (doc/design_notes.md entry 26). A VCMI source that takes
+       the current without moving vt, and a trim bench with one core on
+       its bias.
+     - ``make split``; uga bench at ss_cold.
 
 3.1 Trim at ss_cold
 -------------------

@@ -26,13 +26,14 @@ set size(xlb)   {2.5   0.5}
 set size(xnr)   {0.42  0.15}
 set size(xpd1)  {1.0   0.5}
 set size(xnd1)  {0.42  2.0}
-set size(xpg)   {1.0   0.15}
+set size(xpg)   {1.0   0.5}
 set size(xng)   {0.5   0.15}
 set size(xrr)   {1.41  27.5}
 set size(xrt)   {1.41  18.5}
 set size(xro1)  {1.41  31}
 set size(xro2)  {1.41  46}
 set size(xcd)   {25.5  25.5}
+set size(xcok)  {7.0   7.0}
 
 # Decoupling capacitors to vss, one of size(xcdec) for each net listed. They
 # must be listed in blocks/bias.sp as well before they are drawn.
@@ -286,7 +287,7 @@ box values 0 0 0 0
 # -----------------------------------------------------------------------------
 # Load replica in its deep n-well, n-channel rows (diode, core pair, the
 # rest) in the substrate ring, p-channel rows in one n-well, resistors and
-# the delay capacitor on top.
+# the delay and hold capacitors on top.
 set load_row [list \
     [mos xlb $nlvt xlb 1 {vocm vb1} {vb1}]]
 
@@ -497,7 +498,7 @@ rail_strap vdd $well_y2 $well_x2
 set right [expr {max($right, $well_x2 + 0.7)}]
 
 # -----------------------------------------------------------------------------
-# Resistors and the delay capacitor
+# Resistors, delay and hold capacitors
 # -----------------------------------------------------------------------------
 set band_y [expr {$well_y2 + 2.0}]
 set island_gap 2.0
@@ -511,6 +512,15 @@ dict set p l [lindex $size(xcd) 1]
 magic::gencell sky130::$mim xcd {*}$p
 lassign [cell_box xcd] cap_x1 cap_y1 cap_x2 cap_y2
 set right [expr {max($right, $cap_x2 + 1.0)}]
+
+# The BIASOK hold capacitor sits above the delay capacitor, where its straps
+# cross none of the start-up tracks in the rows.
+box values [um $cap_x1] [um [expr {$cap_y2 + 2.0}]] [um $cap_x1] [um [expr {$cap_y2 + 2.0}]]
+set p [sky130::${mim}_defaults]
+dict set p w [lindex $size(xcok) 0]
+dict set p l [lindex $size(xcok) 1]
+magic::gencell sky130::$mim xcok {*}$p
+set hold_cap [concat biasok [cell_box xcok]]
 
 # -----------------------------------------------------------------------------
 # Decoupling capacitors over the rows
@@ -540,7 +550,7 @@ foreach net $decoupling y $slots k [lsearch -all $decoupling *] {
     magic::gencell sky130::$mim xcdec$k {*}$p
     lappend caps [concat $net [cell_box xcdec$k]]
 }
-lappend caps [list cdly $cap_x1 $cap_y1 $cap_x2 $cap_y2]
+lappend caps [list cdly $cap_x1 $cap_y1 $cap_x2 $cap_y2] $hold_cap
 
 # -----------------------------------------------------------------------------
 # Risers

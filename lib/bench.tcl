@@ -143,11 +143,23 @@ proc bench::trim_folder {environment} {
     return $folder
 }
 
+# Every clocked run's figures are kept by code, for the model's amplifier
+# gains at the code that the search places.
 proc bench::trim_gain {environment code} {
+    variable clocked
     set deck [file join [trim_folder $environment] uga_$code.sp]
     deck benches/uga.sp $deck [dict create trim $code] $environment
     set figures [run $deck]
+    dict set clocked $code $figures
     return [figure $figures trim_gain $deck]
+}
+
+proc bench::clocked_runs {} {
+    variable clocked
+    if {![info exists clocked]} {
+        return {}
+    }
+    return $clocked
 }
 
 proc bench::static_curve {environment} {
@@ -256,9 +268,22 @@ proc bench::mean {times values from to} {
 # Searches the trim code at this corner, runs the named template deck with it
 # and reads the record the deck writes (NAME.dat). Returns a dict of the
 # trim result, the deck's figures and the record.
+# A run given the parameter trim (signoff sim --at trim=N) takes that code
+# without a search, for the figures before trim.
 proc bench::trimmed {name} {
     set environment [env]
-    set trim [trim $environment]
+    if {[info exists ::env(SIGNOFF_TRIM)]} {
+        set code $::env(SIGNOFF_TRIM)
+        if {![string is double -strict $code] || $code != round($code)
+                || $code < 0 || $code > 31} {
+            error "trim code '$code' is not a whole number from 0 to 31"
+        }
+        set code [expr {int(round($code))}]
+        set trim [dict create code $code clamped 0 confirmed 0 from_corner 0 \
+                value {} calls 0]
+    } else {
+        set trim [trim $environment]
+    }
     set folder [dict get $environment SIGNOFF_DIR]
     set deck [file join $folder $name.sp]
     deck benches/$name.sp $deck [dict create trim [dict get $trim code]] $environment
@@ -274,7 +299,9 @@ proc bench::report_trim {result} {
     puts [format "trim_clamped = %d" [dict get $trim clamped]]
     puts [format "trim_confirmed = %d" [dict get $trim confirmed]]
     puts [format "trim_from_corner = %d" [dict get $trim from_corner]]
-    puts [format "trim_gain = %.5f" [dict get $trim value]]
+    if {[dict get $trim value] ne ""} {
+        puts [format "trim_gain = %.5f" [dict get $trim value]]
+    }
     puts [format "trim_runs = %d" [dict get $trim calls]]
     foreach name {x_cm uga_out_cm out_cm} {
         puts [format "%s = %.4f" $name \

@@ -157,7 +157,7 @@ proc coefficients::summary {design result} {
     set figures [dict get $result figures]
     set sensitivity [biquad::gain_sensitivity $coefficients]
     lassign [dict get $result counts] n1 n2 n3 n4
-    set summary [dict create n1 $n1 n2 $n2 n3 $n3 n4 $n4 Cu [dict get $design Cu] \
+    set summary [dict create fs [dict get $design fs] n1 $n1 n2 $n2 n3 $n3 n4 $n4 Cu [dict get $design Cu] \
             C1 [dict get $result C1] C1_side_um [dict get $result C1_side_um] \
             C2 [dict get $result C2] C2_side_um [dict get $result C2_side_um]]
     foreach key {CtotA CtotB C22A C22B} {

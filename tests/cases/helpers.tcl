@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set cases [file join $root tests cases]
-foreach library {wave ring tone trim biquad} {
+foreach library {wave ring tone trim biquad spectrum} {
     source [file join $root lib $library.tcl]
 }
 

@@ -175,6 +175,31 @@ cases::write wake.txt " time v(out)" \
         [cases::pairs $times [cases::wake $times 4e6 0.64e-6 1.0e-6]]
 
 # -----------------------------------------------------------------------------
+# Two-tone cases
+# -----------------------------------------------------------------------------
+# Tones at 3.95 and 4.05 MHz with products 45 dB and 52 dB below the weaker
+# one, the worse product on the lower side in one case and on the upper in
+# the other, where the 4.05 MHz tone is also 3 dB weaker. Uniform 8 ns steps
+# over whole periods keep the fits of all four frequencies orthogonal.
+
+proc cases::level {decibels} {
+    return [expr {0.0707 * 10 ** ($decibels / 20.0)}]
+}
+
+set times [cases::uniform 21.0e-6 8e-9]
+foreach {name low_product high_product weak} {
+    two_tone_lower.txt  -45 -52  0
+    two_tone_upper.txt  -55 -48 -3
+} {
+    cases::write $name " time v(out)" [cases::pairs $times [cases::tone $times [list \
+            0.0707 3.95e6 0.3 \
+            [cases::level $weak] 4.05e6 1.1 \
+            [cases::level [expr {$weak + $low_product}]] 3.85e6 -0.4 \
+            [cases::level [expr {$weak + $high_product}]] 4.15e6 2.0 \
+            0.02 0.0 0.0]]]
+}
+
+# -----------------------------------------------------------------------------
 # Reader cases
 # -----------------------------------------------------------------------------
 

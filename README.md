@@ -75,8 +75,9 @@ part that is not met or not built, with its reason.
 ## 3 Use
 
 The required tools are ngspice 45, yosys with read_slang, Magic with the
-kit's device generators, Tcl 8.6 with tcllib, and `signoff`, the project's
-sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is
+kit's device generators, Icarus Verilog 13, OpenROAD with its flow scripts
+in `$FLOW_HOME`, Tcl 8.6 with tcllib, and `signoff`, the project's sign-off
+command. gnuplot draws the datasheet's curves outside CI. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off; `SIGNOFF OPEN` means that every failure stands in
 `signoff/pending`. `make test` signs off the drawn UGA, the drawn bias
 block and then the macro.
@@ -86,10 +87,13 @@ make            # typical wake-up run, prints its figures
 make test       # sequencer netlist check, tcltests, then the whole sign-off
 ```
 
-Other runs are make targets: `make step`, `make uga`, `make bias`, `make pd`
-(each with `CORNER=tt|ss_cold|ff_hot`), `make coefficients`, `make sequencer`,
+Other runs are make targets: `make step`, `make uga`, `make bias`, `make pd`,
+`make model` (each with `CORNER=tt|ss_cold|ff_hot`), `make coefficients`,
+`make sequencer`, `make sequencer-bench` (Icarus), `make flow` (OpenROAD),
 `make tests`, `make layout` (both drawn cells, Magic), `make layout-png`
-(their pictures, KLayout) and `make crossings`.
+(their pictures, KLayout), `make crossings`, `make split`, `make bootsw`,
+and for the datasheet `make untrimmed`, `make mismatch`, `make noise` and
+`make curves`.
 
 ## 4 Layout of the repository
 
@@ -101,9 +105,11 @@ The repository holds the following.
 | blocks/wires/ | estimated wire loads of each block; for a drawn block, only its routing outside the cell |
 | layout/ | Magic Tcl scripts of the drawn cells, their make fragment and the picture script |
 | rtl/ | the wake-up sequencer in SystemVerilog |
-| benches/ | ngspice decks and the Tcl command benches (step, wake) |
-| lib/ | measurement code in Tcl: wave reader, ring fitter, tone analysis, trim search, z-domain model, bench plumbing |
-| scripts/ | coefficient design, sequencer synthesis and netlist writer, CPU time report |
-| tests/ | tcltest files, and in tests/cases/ the synthetic signals with their generator |
+| model/ | the real-number SystemVerilog model of the biquad and its run harness |
+| flow/ | the sequencer's stock OpenROAD flow and its bench |
+| benches/ | ngspice decks and the Tcl command benches (step, wake, model) |
+| lib/ | measurement code in Tcl: wave reader, ring fitter, tone and two-tone analysis, trim search, z-domain model, model runs, bench plumbing |
+| scripts/ | coefficient design, sequencer synthesis and netlist writer, noise estimate, curves, CPU time report |
+| tests/ | tcltest files, in tests/cases/ the synthetic signals with their generator, in tests/sequencer/ the sequencer's testbench and reset test, in tests/faults/ the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| doc/ | datasheet, design review, design notes, crossings, curves and layout pictures |

@@ -326,3 +326,185 @@ raises READY to 1.01 us at tt and 1.14 us at ss_cold, and the fit window
 must fit after it. The clocked uga bench keeps its five periods: at
 ss_cold its trim gain read 0.965, 0.962, 0.958 and 0.954 over five, four,
 three and two periods, several codes apart.
+
+## 24 Output level and pair ratio, third attempt
+
+The third attempt asked whether any set of levels within the headroom can
+place the static gain of ss_cold and ff_hot inside one trim range. A dc run
+of one UGA on bias and trim string (code 16, schematic cells, candidate
+netlists under build/, not committed) took the diode chain of attempt 2
+(xro1 5 um, xro2 4 to 14 um, the W 960 lvt diode) and doubled the tail
+(W 80, mirror master W 10), which lowers the tail's saturation voltage at
+ss_cold from 0.088 V to 0.066 V.
+
+| corner  | VOCM  | VCMI  | VDD - VB1 | pair VDS | static gain, code 16 |
+|---------|-------|-------|-----------|----------|----------------------|
+| ss_cold | 0.646 | 0.828 | 0.213     | 0.525    | 0.979                |
+| tt      | 0.695 | 0.887 | 0.348     | 0.509    | 1.008                |
+| ff_hot  | 0.768 | 0.974 | 0.441     | 0.505    | 1.027                |
+
+With xro2 at 4 um and 8 um the ss_cold gain stayed at 0.978. The pair's
+VDS is equal at every corner here, and ss_cold still sits 2.9 % below tt:
+its overdrive is 0.089 V against 0.135 V at tt, and nearer weak inversion
+the gain of the amplifier falls towards 1/n of the pair. VOCM cannot rise
+further at ss_cold, because VB1 = VOCM + VGS of the loads would then leave
+the pfet source of the VB1 replica below its saturation voltage of 0.21 V.
+
+The same run with a pair of W 16.4 swept VPW from 0 V to 0.3 V above VOCM
+(ideal source, replica p-well on VPW):
+
+| corner  | gain at VPW = 0 V | gain at VPW = VOCM + 0.3 V |
+|---------|-------------------|----------------------------|
+| ss_cold | 0.9957            | 0.9561 (1.1 V)             |
+| tt      | 1.0304            | 0.9858 (1.0 V)             |
+| ff_hot  | 1.0515            | 0.9937 (1.1 V)             |
+
+The highest gain that ss_cold reaches and the lowest that ff_hot reaches
+are the same to within 0.2 %, so no pair ratio places a code near mid range
+at both corners, and VDD - VB1 at ss_cold falls to 0.152 V at VPW = 0 V.
+Cause: the constant-gm reference sets an overdrive that falls with the
+temperature and the slow process, and the gain follows the inversion
+level. The load p-well cannot move the gain further than this spread.
+Fix: none. A reference whose overdrive stays flat over the corners is the
+next route. The levels, the trim span and the ss_cold rows stay in the
+pending list with the figures of the committed circuit.
+
+## 25 IM3 of the model through the Q sensitivity
+
+The model bench (`benches/model.tcl`, `signoff sim signoff/biquad.toml
+model` at each corner, extracted UGA and bias) read these parameters and
+IM3 at 50 mVrms of differential output per tone.
+
+| corner  | code | AA     | AB     | k3 (1/V2) | swing  | bandwidth | follower | IM3        |
+|---------|------|--------|--------|-----------|--------|-----------|----------|------------|
+| tt      | 16   | 1.0023 | 0.9981 | -0.729    | 0.525 V | 175 MHz  | 0.880    | -23.3 dBc  |
+| ss_cold | 0, clamped | 0.9727 | 0.9519 | -0.913 | 0.477 V | 154 MHz | 0.875 | -24.6 dBc |
+| ff_hot  | 21   | 1.0118 | 0.9913 | -0.529    | 0.549 V | 199 MHz  | 0.881    | -25.6 dBc  |
+
+At ff_hot the search placed code 21 between its two clocked runs, so AA
+and AB there lie on the line through the retentions of those runs.
+
+Cause: the amplifier compresses by 2.9 % at 0.2 V of differential input
+(k3 from a cubic fit over ±0.2 V of the dc transfer, the same within 3 %
+over ±0.05 V). Two tones of 70.7 mV peak at the output put about 160 mV
+peak on UGA A's output, where the state-carrying gain falls by about 2 %,
+and Q follows at about -18 times that (review row 19). The amplitude-
+dependent Q makes the products. With k3 set to zero in the same tt run the
+products fell to -93 dBc and the tones rose from 49.8 to 61 mVrms; with
+half of k3 IM3 read -26.9 dBc, only 3.6 dB better.
+Fix: none yet. About -40 dBc needs a k3 near a tenth of today's, or a
+network whose Q does not follow the amplifier gain (the bilinear form of
+review section 3.4). The im3 rows stand in the pending list with these
+figures.
+
+## 26 Split of the ss_cold shortfall
+
+The clocked state-carrying gain was split by cause with
+`benches/split_static.sp` (one UGA on bias and trim string, dc) and
+`benches/split_settling.sp` (one core copy with its own phase generator,
+both pulse signs, a shadow amplifier on the X nodes), run by `make split`.
+Losses are weighted as the trim gain weighs A and B (0.432 and 0.568), at
+code 16 at tt and code 0 at ss_cold, in % of gain.
+
+| cause                                              | tt    | ss_cold |
+|----------------------------------------------------|-------|---------|
+| static UGA gain below 1 (split_static)             | -1.53 | 2.09    |
+| X-side gates, transfer unsettled                   | -0.04 | -1.00   |
+| X-side gates, channel charge (remainder, not read) | -2.97 | -3.99   |
+| VCMI-side precharge residual                       | 3.85  | 1.74    |
+| UGA output at the sampling instant, loaded         | -3.52 | 0.36    |
+| UGA output, unloaded copy below its static gain    | -0.08 | 1.66    |
+| branch bottom plates during the update             | -0.29 | -3.08   |
+| top plate, X common mode and drift                 | 0.51  | 0.21    |
+| one core copy, clocked gain                        | 1.0005 | 0.9799 |
+
+The precharge and output terms are large and cancel; by group the switches
+give -2.0 %, the VCMI side -2.1 %, the outputs +2.9 % and the top plate
+-0.3 % of the ss_cold change. Ideal phases at the tt timing read 0.6 % lower
+at ss_cold than the phase generator, and 0.4 ns more on either phase moved
+the gain by under 0.06 %, so the phase widths are no cause.
+
+One core copy reads 0.980 at ss_cold, where the uga bench with its two
+copies on one bias reads 0.961 (trim gain at code 0); with one copy
+removed the uga bench read 0.986. The network draws a common-mode current
+from VCMI, because each top plate leaves the X node about 70 mV below VCMI
+and is precharged back. In the clocked uga bench at ss_cold VCMI sat at
+0.790 V against 0.863 V in dc, and VOCM at 0.408 V against 0.441 V: the
+current leaves the VCMI replica's diode, and the shared tail resistor xrt
+takes vt and with it VOCM down. Two copies draw twice the current. A 2 pF
+capacitor on VCMI (a copy of the wire load) moved the ss_cold trim gain at
+code 0 from 0.961 to 0.966 and the tt one from 1.0000 to 0.9995, so the
+drop is a dc load, not a kick.
+Fix: none yet. A VCMI source that takes the network's current without
+moving vt, and a trim bench with one core on its bias, come first; then the
+static gain at the ss_cold levels (entry 24). The split leaves the X-side
+channel charge as a remainder of 4 to 7 % between the charge chain and the
+retention, which no deck reads directly.
+
+## 27 BIASOK during the supply ramp on the drawn bias cell
+
+Cause: with PD low, xpd1 is the only pull-up of `early`, and it conducts
+only once VDD nears its threshold, about 0.75 V on the schematic and 1.0 V
+on the drawn cell at tt. Below that `early` sits at the fraction of VDD
+that its capacitance sets. The drawn wiring puts about 50 fF on it, mostly
+beside nets that stay low (pd, biasok, vss, cdly, st), so it sat near 0.23
+VDD against 0.57 VDD on the schematic. The NOR's pull-ups (L 0.15) turn on
+at a lower supply than xpd1, and BIASOK couples 5 fF to `pdb`, which
+follows VDD. On the extracted netlist at tt, removing only the coupling of
+`early` to low nets gave 0.248 V, only that of BIASOK to pdb and vdd 0.424
+V, and both 0.036 V.
+Fix: the NOR pull-ups xpg1 and xpg2 are L 0.5 like xpd1, so they cannot
+conduct at a lower supply than it does, and a 0.1 pF MIM capacitor (xcok)
+holds BIASOK low while nothing conducts; half of it still let BIASOK reach
+0.13 V. The bias bench (`signoff sim signoff/biquad.toml bias`) reads
+ramp_ok_early_v of 0.081, 0.088 and 0.077 V at tt, ss_cold and ff_hot on
+the extracted cell, against 0.475, 0.369 and 0.738 V before. BIASOK comes
+15 to 45 ns later (biasok_us 0.758, 0.912 and 0.579 us), bias_start moves
+by under 0.4 ns, and the levels are equal to five digits.
+
+## 28 Thick-oxide switch on a doubled phase, second attempt
+
+`blocks/bootsw.sp` now holds the second attempt of the boosted top-plate
+switch, which replaces the bootstrapped switch of entry 19: an
+nfet_g5v0d10v5 (W 3.5, L 0.5) whose gate swings from VSS to a pumped rail
+of about 2 VDD. `blocks/boost.sp`, placed once, holds the cross-coupled
+doubler (two 1 pF flying capacitors, a 2 pF reservoir) and one level
+shifter and driver for each of the two gate phases, all of g5v0d10v5
+devices, so the new circuit has no thin oxide at all. The bench
+(`benches/bootsw.sp`, `make bootsw`) ran at the three corners and the four
+crossings.
+
+| case                 | rail   | ripple | settling | gate gap | open margin | injection X | power  |
+|----------------------|--------|--------|----------|----------|-------------|-------------|--------|
+| ss_cold              | 2.86 V | 0.11 V | 0.0070 % | 2.22 ns  | 0.255 ns    | -5.33 fC    | 184 uW |
+| tt                   | 3.18 V | 0.13 V | 0.0025 % | 1.36 ns  | 0.080 ns    | -6.53 fC    | 235 uW |
+| ff_hot               | 3.44 V | 0.15 V | 0.0009 % | 1.02 ns  | 0.009 ns    | -7.54 fC    | 289 uW |
+| slow, 85 C, 1.62 V   | 2.85 V | 0.10 V | 0.032 %  | 2.10 ns  | 0.192 ns    | -5.40 fC    | 190 uW |
+| fast, 85 C, 1.62 V   | 2.81 V | 0.13 V | 0.0056 % | 1.39 ns  | 0.036 ns    | -5.72 fC    | 189 uW |
+| fast, -40 C, 1.98 V  | 3.47 V | 0.15 V | 0.0002 % | 0.95 ns  | 0.030 ns    | -7.67 fC    | 280 uW |
+| slow, -40 C, 1.98 V  | 3.55 V | 0.13 V | 0.0010 % | 1.35 ns  | 0.131 ns    | -7.37 fC    | 284 uW |
+
+Every transfer settles to 0.1 % within its phase, the two gate phases never
+overlap, and the thick-oxide devices stay below 4.1 V against their 5.5 V
+gate rating. The open margin is the time by which the top-plate switch opens
+before the late phase falls.
+
+A trial step run with the eight top-plate gates replaced (a copy of the
+network with the pump placed once and the rail started at 1.77 VDD) read:
+
+| corner  | f0         | Q     | code       | trim gain | X common mode |
+|---------|------------|-------|------------|-----------|---------------|
+| ss_cold | 3.734 MHz  | 7.30  | 0, clamped | 0.9657    | 0.784 V       |
+| tt      | 3.998 MHz  | 15.36 | 20         | 1.0001    | 0.774 V       |
+
+Cause: the full rail swing on the gate injects 5 to 8 fC per switch, more
+than the first attempt's 4 to 6 fC and all of one sign, which pulls the X
+common mode down by 70 to 140 mV. The pair's VDS and with it the UGA gain
+then move between the short uga bench that places the code and the whole
+circuit, so Q at tt landed at 15.4. At ff_hot the level shifter's fall delay
+leaves 9 ps of the early-to-late lead of the phase generator.
+Fix: none in the network yet. Half-size dummy switches on the X and top-
+plate nodes driven by the rail-level complements in `blocks/boost.sp`, a
+wider early-to-late lead in `blocks/clkgen.sp`, and C22 set again for the
+switch's 2 fF of off capacitance (against 8 to 10 fF of the gate it
+replaces) are the next steps. The pump takes 235 uW at tt.
