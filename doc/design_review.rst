@@ -356,6 +356,15 @@ row whose fix is not built yet stands in ``signoff/pending``.
        the current without moving vt, and a trim bench with one core on
        its bias.
      - ``make split``; uga bench at ss_cold.
+   * - 27
+     - The model's gain at f0 differs from the transistors' by 1.66 dB at
+       ss_cold and 0.51 dB at ff_hot, against 0.3 dB: its loop terms are the
+       design's, so it misses the X-side switch loss that lowers f0 at
+       ss_cold, and its amplifier gains come from the two-copy gain bench.
+     - serious
+     - None yet (doc/design_notes.md entry 29). Loop terms and gains from a
+       clocked run of one core copy.
+     - model_match row of the wake bench (pending).
 
 3.1 Trim at ss_cold
 -------------------

@@ -77,7 +77,9 @@ proc write_file {path text} {
 proc flow_make {log args} {
     global config work
     set command [list make -C $::env(FLOW_HOME) DESIGN_CONFIG=$config WORK_HOME=$work {*}$args]
-    if {[catch {exec {*}$command >& $log}]} {
+    # CPU time of the step and its children, for make cpu
+    set timer [list /usr/bin/time -f {cpu_seconds %U %S} -o $log.cpu]
+    if {[catch {exec {*}$timer {*}$command >& $log}]} {
         fail "make [lindex $args 0] failed, see $log"
     }
 }

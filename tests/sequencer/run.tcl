@@ -81,14 +81,16 @@ proc bench {name figure} {
     file delete $image
 
     set status [catch {
-        exec iverilog -g2012 -o $image {*}$sources $testbench 2>@1
+        exec /usr/bin/time -f {cpu_seconds %U %S} -o $image.compile.cpu \
+            iverilog -g2012 -o $image {*}$sources $testbench 2>@1
     } output]
     write_log $name.compile.log $output
     if {$status} {
         fail "$name does not compile:\n$output"
     }
 
-    set status [catch {exec vvp -n $image +coefficients=$coefficients 2>@1} output]
+    set status [catch {exec /usr/bin/time -f {cpu_seconds %U %S} -o $image.cpu \
+        vvp -n $image +coefficients=$coefficients 2>@1} output]
     write_log $name.log $output
     if {$status} {
         fail "$name ended abnormally:\n$output"

@@ -34,38 +34,48 @@ each update with the UGA gain and no common-mode step.
 
 The table gives each locked row, its limit and its value at each corner.
 The values come from the sign-off run in CI (`bash .ci/run` in a fresh
-clone on 2 cores, whose `make test` runs `signoff run` on the UGA, the
-bias block and the macro) on commit e8becb1. The UGA and the bias block
+clone on 8 cores, whose `make test` runs `signoff run` on the UGA, the
+bias block and the macro) on commit 163bfa1. The UGA and the bias block
 are simulated from their extracted layouts (doc/layout_uga.png,
 doc/layout_bias.png), and the other blocks from their schematics with
-estimated wire loads. The step and wake benches first search the trim
-code on the uga bench at their corner (code 16 at tt, 21 at ff_hot, and
-code 0, clamped, at ss_cold).
+estimated wire loads. IM3 comes from the real-number model, whose
+parameters come from block runs on the extracted cells at the same corner.
+The step, wake and model benches first search the trim code on the uga
+bench at their corner (code 16 at tt, 21 at ff_hot, and code 0, clamped,
+at ss_cold). doc/datasheet.md gives the figures with their conditions.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| function_typical: gain at f0 over 2 f0 | ≥ 15 dB | 21.45 dB | – | – | wake | met |
-| function: gain at f0 over 2 f0 | ≥ 15 dB | 21.45 dB | 16.23 dB | 20.97 dB | wake | met |
-| f0 | 3.88 to 4.12 MHz | 4.040 MHz | 3.656 MHz | 3.993 MHz | step | pending (ss_cold) |
-| q | 6.8 to 9.2 | 8.21 | 5.06 | 7.61 | step | pending (ss_cold) |
-| q_stretch (stretch) | 7.36 to 8.64 | 8.21 | 5.06 | 7.61 | step | missed at ss_cold |
-| gain at f0 (extracted core) | -1.5 to 1.5 dB | -0.14 dB | -6.82 dB | -0.64 dB | wake | pending (ss_cold) |
-| f0_mismatch, 5 samples at tt | 3.88 to 4.12 MHz | 4.011 to 4.048 MHz | – | – | step | met |
-| q_mismatch, 5 samples at tt | 6.8 to 9.2 | 7.64 to 8.66 | – | – | step | met |
-| ready | ≤ 1.5 us | 1.012 us | 1.138 us | 0.840 us | wake | met |
-| settle | ≤ 5 us | 3.68 us | 2.84 us | 3.58 us | wake | met |
+| function_typical: gain at f0 over 2 f0 | ≥ 15 dB | 21.44 dB | – | – | wake | met |
+| function: gain at f0 over 2 f0 | ≥ 15 dB | 21.44 dB | 16.23 dB | 20.97 dB | wake | met |
+| f0 | 3.88 to 4.12 MHz | 4.042 MHz | 3.656 MHz | 3.994 MHz | step | pending (ss_cold) |
+| q | 6.8 to 9.2 | 8.18 | 5.09 | 7.61 | step | pending (ss_cold) |
+| q_stretch (stretch) | 7.36 to 8.64 | 8.18 | 5.09 | 7.61 | step | missed at ss_cold |
+| gain at f0 (extracted core) | -1.5 to 1.5 dB | -0.14 dB | -6.83 dB | -0.64 dB | wake | pending (ss_cold) |
+| f0_mismatch, 5 samples at tt | 3.88 to 4.12 MHz | 4.024 to 4.052 MHz | – | – | step | met |
+| q_mismatch, 5 samples at tt | 6.8 to 9.2 | 7.55 to 9.05 | – | – | step | met |
+| ready | ≤ 1.5 us | 1.028 us | 1.184 us | 0.856 us | wake | met |
+| settle | ≤ 5 us | 3.75 us | 2.94 us | 3.58 us | wake | met |
 | bias_start (extracted bias) | ≤ 0.8 us | 0.208 us | 0.243 us | 0.167 us | bias | met |
 | pd_current | ≤ 5 uA | 0.76 uA | 0.66 uA | 1.14 uA | pd | met |
 | active_power | ≤ 3.6 mW | 1.60 mW | – | – | wake | met |
+| im3 (model) | ≤ -40 dBc | -23.3 dBc | -24.6 dBc | -25.6 dBc | model | pending |
+| im3_stretch (model, stretch) | ≤ -50 dBc | -23.3 dBc | -24.6 dBc | -25.6 dBc | model | missed |
+| model_match, model against transistors at f0 | ≤ 0.3 dB | 0.159 dB | 1.667 dB | 0.507 dB | wake | pending (ss_cold, ff_hot) |
+| sequencer_bench, failures (Icarus) | 0 | 0 | – | – | sequencer | met |
+| sequencer_reset, unknown outputs (Icarus) | 0 | 0 | – | – | sequencer | met |
+| flow_violations (OpenROAD, sky130hd) | 0 | 0 | – | – | flow | met |
+| flow_setup, worst of slow and fast, 5 % derate | ≥ 0 ns | 4.52 ns | – | – | flow | met |
+| flow_hold, worst of slow and fast, 5 % derate | ≥ 0 ns | 0.143 ns | – | – | flow | met |
 | vb1_headroom_crossing (own row, ff_hot at 1.62 V, code 0) | ≥ 0.15 V | – | – | 0.226 V | bias | met |
 | trim_span of the drawn UGA (own row, signoff/uga.toml) | ≥ 4 % | 1.47 % | 0.88 % | 1.87 % | span | pending |
-| im3, im3_stretch, model_match | model benches | – | – | – | – | pending (not built) |
-| sequencer_bench, sequencer_reset, flow_* | logic benches | – | – | – | – | pending (not built) |
 
-The same CI run ended with rc 0 in 89.6 minutes on 2 cores and spent
-168.7 CPU-minutes of user time, against the budget of 110 (`make cpu`:
-step 6126 s, wake 3773 s, pd 98 s, bias 52 s). doc/crossings.md gives the crossings of
-the supply and temperature ranges.
+The planted sequencer fault is caught by the sequencer bench; the faults of
+the drawn UGA and bias cells are caught in their own configurations. The
+CI run ended with `make cpu` failing, because the flow and sequencer
+benches recorded no CPU time; they record it from commit 163bfa1's
+successor on. CPU time is in doc/datasheet.md and the pending list.
+doc/crossings.md gives the crossings of the supply and temperature ranges.
 
 Mismatch samples take the trim code of their corner. At tt the X nodes sit
 at 0.945 V, the UGA outputs at 0.630 V and OUTP/OUTN at 0.698 V (step, tt,

@@ -508,3 +508,31 @@ plate nodes driven by the rail-level complements in `blocks/boost.sp`, a
 wider early-to-late lead in `blocks/clkgen.sp`, and C22 set again for the
 switch's 2 fF of off capacitance (against 8 to 10 fF of the gate it
 replaces) are the next steps. The pump takes 235 uW at tt.
+
+## 29 Model against the transistors at ss_cold and ff_hot
+
+The wake bench runs the model with its own tones, code and release, and
+reads the gain at f0 of both (`signoff sim signoff/biquad.toml wake` at
+each corner, extracted UGA and bias, on the tree before the BIASOK fix of
+entry 27).
+
+| corner  | transistors | model     | difference | model f0 and Q (z-domain, same parameters) | transistors, step |
+|---------|-------------|-----------|------------|--------------------------------------------|-------------------|
+| tt      | -0.141 dB   | -0.289 dB | 0.147 dB   |                                            | 4.040 MHz, 8.21   |
+| ss_cold | -6.821 dB   | -5.164 dB | 1.657 dB   | 3.896 MHz, 4.60                            | 3.656 MHz, 5.06   |
+| ff_hot  | -0.636 dB   | -0.124 dB | 0.511 dB   | 4.006 MHz, 8.03                            | 3.993 MHz, 7.61   |
+
+Cause: the model takes the loop coefficients a3 and b1 from the design and
+lumps every loss into the state-carrying gains AA and AB, which it reads
+from the retentions of the clocked gain bench. Retentions fix the pole
+product, and so Q, but not the charge that the under-driven X-side gates
+fail to pass at ss_cold, which lowers the loop terms (entry 16) and f0.
+The model's f0 therefore sits 6.6 % above the transistors' there. At
+ff_hot the retentions of the gain bench put Q at 8.03, where the whole
+circuit at the same code reads 7.61, the same difference by which the
+code search misses at ff_hot (datasheet section 5): the gain bench runs two
+core copies on one bias (entry 26). At tt, where both agree, the match is
+0.147 dB.
+Fix: none yet. The loop terms a3 AB and b1 AA, read from a clocked run of
+one core copy as the split deck does, would carry the switch loss into the
+model, and the same one-core bench would serve the trim search.
