@@ -72,9 +72,11 @@ at ss_cold). doc/datasheet.md gives the figures with their conditions.
 
 The planted sequencer fault is caught by the sequencer bench; the faults of
 the drawn UGA and bias cells are caught in their own configurations. The
-CI run ended with `make cpu` failing, because the flow and sequencer
-benches recorded no CPU time; they record it from commit 163bfa1's
-successor on. CPU time is in doc/datasheet.md and the pending list.
+CI run on 8617589 (the same circuit, with the CPU time of the flow and
+sequencer runs recorded) read the same figures, ended with rc 0 in 33.5
+minutes on 8 cores and spent 233.5 CPU-minutes of user time (`make cpu`:
+step 7928 s, wake 4890 s, model 865 s, pd 109 s, flow 87 s, bias 58 s),
+against the budget of 110 for CI and 150 for the whole specification.
 doc/crossings.md gives the crossings of the supply and temperature ranges.
 
 Mismatch samples take the trim code of their corner. At tt the X nodes sit

@@ -13,7 +13,7 @@ its bias has settled and its integrators have been released.
 
 Every figure below names its run and says whether it comes from the
 real-number model, from the schematic, or from the extracted layout. The
-UGA and the bias block are drawn (section 10) and simulated from their
+UGA and the bias block are drawn (section 11) and simulated from their
 extraction; the switched-capacitor network, trim string, phase generator,
 output stage and sequencer are simulated from their schematics with
 estimated wire loads.
@@ -58,7 +58,7 @@ with parameters from block runs on the extracted cells at the same corner.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| trim code placed | 3 to 28 | 16 | 0, clamped | 21 | step, wake |
+| trim code placed | 3 to 28 (design rule) | 16 | 0, clamped | 21 | step, wake |
 | f0 | 3.88 to 4.12 MHz | 4.042 MHz | 3.656 MHz | 3.994 MHz | step |
 | Q | 6.8 to 9.2 | 8.18 | 5.09 | 7.61 | step |
 | gain at f0 | -1.5 to 1.5 dB | -0.14 dB | -6.83 dB | -0.64 dB | wake |
@@ -74,7 +74,7 @@ with parameters from block runs on the extracted cells at the same corner.
 
 The limits of f0, Q, gain, IM3 and the model's agreement are missed at
 ss_cold, IM3 at every corner and the agreement at ff_hot as well (section
-11). Five fixed-seed mismatch samples at tt read f0 from 4.024 to 4.052 MHz
+12). Five fixed-seed mismatch samples at tt read f0 from 4.024 to 4.052 MHz
 and Q from 7.55 to 9.05, within their limits. The sequencer's testbench
 and reset test read 0 failures and 0 unknown outputs, and its stock flow
 0 violations with a worst setup slack of 4.52 ns and hold slack of 0.143
@@ -190,7 +190,23 @@ noise bandwidth at f0 is 785 kHz. The input branch is small (C1 of 90 fF),
 so the noise referred to the input is large: against 50 mVrms of signal the
 estimate gives about 40 dB of signal-to-noise ratio in the filter's band.
 
-## 10 Curves and layout
+## 10 CPU time of the sign-off
+
+The CI run on 8617589 (same circuit as 163bfa1) spent the following
+CPU time on 8 cores (`make cpu`), 233.5 CPU-minutes of user time in all
+and 33.5 minutes of wall time.
+
+| bench | runs | CPU-s |
+|---|---|---|
+| step | 32 | 7928 |
+| wake | 21 | 4890 |
+| model | 18 | 865 |
+| pd | 3 | 109 |
+| flow | 2 | 87 |
+| bias | 4 | 58 |
+| sequencer | 4 | 0.1 |
+
+## 11 Curves and layout
 
 The curves come from the records of the CI run on 163bfa1 (`make curves`).
 
@@ -206,10 +222,11 @@ The drawn cells are rendered from their GDS by `make layout-png`.
 
 ![Bias layout](layout_bias.png)
 
-## 11 Open items
+## 12 Open items
 
 `signoff/pending` lists every row and part that is not met or not built,
 with its reason. At this revision these are f0, Q and gain at ss_cold, IM3,
-the trim span of the drawn UGA, the levels, the boosted switches in the
+the model's agreement at ss_cold and ff_hot, the trim span of the drawn
+UGA, the levels, the boosted switches in the
 network, the crossings, the CPU budget of CI, the integration tolerance
 study and the planted circuit fault on the model bench.
