@@ -12,24 +12,17 @@ set level   [expr {0.05 * sqrt(2)}]
 set window  {5e-6 25e-6}
 
 set environment [bench::env]
-set folder [file join [dict get $environment SIGNOFF_DIR] model]
-file mkdir $folder
-
 set trim [bench::trim $environment]
 set code [dict get $trim code]
-set coefficients [model::coefficients]
-set parameters [model::block_parameters $environment $code [bench::clocked_runs] $coefficients]
-set files [list \
-    [model::write_parameters [file join $folder coefficients.txt] $coefficients] \
-    [model::write_parameters [file join $folder parameters.txt] \
-        [dict remove $parameters measured]]]
-set binary [model::compile $folder]
+set prepared [model::prepare $environment $code]
+# binary, files, parameters and folder of the prepared model
+dict with prepared {}
 
 # Each tone is set for 50 mVrms of differential output, from the model's own
 # gain at its frequency, and set again from the levels that the full run
 # reads, until both are within 1 %.
 set amplitudes {0.01 0.01}
-set stimulus [list [lindex $tones 0] 0.01 [lindex $tones 1] 0.01]
+set stimulus [list [lindex $tones 0] [lindex $amplitudes 0] [lindex $tones 1] [lindex $amplitudes 1]]
 set record [model::simulate $binary $folder small $files $stimulus 0 [lindex $window 1]]
 set times [dict get $record time]
 set gains {}

@@ -39,17 +39,11 @@ set idd [bench::mean $times [dict get $record idd] {*}$final]
 
 # The model runs with this run's tones, code and release, and with block
 # parameters read at this corner and code.
-set environment [bench::env]
-set coefficients [model::coefficients]
-set parameters [model::block_parameters $environment [dict get $result trim code] \
-    [bench::clocked_runs] $coefficients]
-set folder [file join [dict get $environment SIGNOFF_DIR] model]
-file mkdir $folder
-set files [list \
-    [model::write_parameters [file join $folder coefficients.txt] $coefficients] \
-    [model::write_parameters [file join $folder parameters.txt] [dict remove $parameters measured]]]
-set model_record [model::simulate [model::compile $folder] $folder wake $files \
-    [list $f0 $amplitude [expr {2 * $f0}] $amplitude] $ready [lindex $final 1]]
+set prepared [model::prepare [bench::env] [dict get $result trim code]]
+set parameters [dict get $prepared parameters]
+set model_record [model::simulate [dict get $prepared binary] [dict get $prepared folder] wake \
+    [dict get $prepared files] [list $f0 $amplitude [expr {2 * $f0}] $amplitude] \
+    $ready [lindex $final 1]]
 set model_gain [expr {20 * log10([tone::amplitude [dict get $model_record time] \
     [dict get $model_record vout] $f0 {*}$final] / $amplitude)}]
 

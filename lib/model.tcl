@@ -12,15 +12,22 @@ namespace eval model {
 # Network
 # -----------------------------------------------------------------------------
 
-proc model::coefficients {} {
-    variable root
-    set text [exec [info nameofexecutable] [file join $root scripts coefficients.tcl] -format tcl]
+# Lines of "name value", as scripts/coefficients.tcl -format tcl prints them
+# and write_parameters writes them.
+proc model::pairs {text} {
     set result {}
     foreach line [split $text \n] {
         if {[llength $line] == 2} {
             dict set result {*}$line
         }
     }
+    return $result
+}
+
+proc model::coefficients {} {
+    variable root
+    set result [pairs [exec [info nameofexecutable] \
+            [file join $root scripts coefficients.tcl] -format tcl]]
     foreach key {fs a1 a2 a3 b1 dA dB r0 arefresh} {
         if {![dict exists $result $key]} {
             error "model::coefficients: scripts/coefficients.tcl printed no $key"
@@ -115,28 +122,43 @@ proc model::block_parameters {environment code runs coefficients} {
     set folder [file join [dict get $environment SIGNOFF_DIR] blocks]
     file mkdir $folder
 
-    set deck [file join $folder uga_large.sp]
-    bench::deck benches/uga_large.sp $deck [dict create trim $code] $environment
-    set large [bench::run $deck]
+    set large_deck [file join $folder uga_large.sp]
+    bench::deck benches/uga_large.sp $large_deck [dict create trim $code] $environment
+    set large [bench::run $large_deck]
     set transfer [wave::read [file join $folder uga_large.dat]]
     set fit [cubic_fit [dict get $transfer time] [dict get $transfer out] 0.2]
 
-    set deck [file join $folder uga_settle.sp]
-    bench::deck benches/uga_settle.sp $deck [dict create trim $code] $environment
-    set settle [bench::run $deck]
+    set settle_deck [file join $folder uga_settle.sp]
+    bench::deck benches/uga_settle.sp $settle_deck [dict create trim $code] $environment
+    set settle [bench::run $settle_deck]
 
-    set deck [file join $folder outbuf.sp]
-    bench::deck benches/outbuf.sp $deck [dict create vdd $::env(SIGNOFF_VDD) \
-            vocm [bench::figure $large vocm_v $deck]] $environment
-    set follower [bench::run $deck]
+    set follower_deck [file join $folder outbuf.sp]
+    bench::deck benches/outbuf.sp $follower_deck [dict create vdd $::env(SIGNOFF_VDD) \
+            vocm [bench::figure $large vocm_v $large_deck]] $environment
+    set follower [bench::run $follower_deck]
 
     lassign [state_gains $runs $code $coefficients] gain_a gain_b measured
-    set swing [bench::figure $large swing_v $deck]
+    set swing [bench::figure $large swing_v $large_deck]
     set k3 [dict get $fit k3]
-    set bandwidth [expr {1e6 * [bench::figure $settle bw_mhz $deck]}]
+    set bandwidth [expr {1e6 * [bench::figure $settle bw_mhz $settle_deck]}]
     return [dict create AA $gain_a AB $gain_b k3A $k3 k3B $k3 \
             swingA $swing swingB $swing bwA $bandwidth bwB $bandwidth \
-            Aout [bench::figure $follower gain $deck] measured $measured]
+            Aout [bench::figure $follower gain $follower_deck] measured $measured]
+}
+
+# Block runs at the code of this run's trim search, both parameter files in
+# the folder model/ of the run, and the compiled model. Returns a dict of
+# binary, files (coefficients and parameters) and parameters.
+proc model::prepare {environment code} {
+    set folder [file join [dict get $environment SIGNOFF_DIR] model]
+    file mkdir $folder
+    set coefficients [coefficients]
+    set parameters [block_parameters $environment $code [bench::clocked_runs] $coefficients]
+    set files [list \
+        [write_parameters [file join $folder coefficients.txt] $coefficients] \
+        [write_parameters [file join $folder parameters.txt] [dict remove $parameters measured]]]
+    return [dict create binary [compile $folder] files $files parameters $parameters \
+            folder $folder]
 }
 
 proc model::write_parameters {path parameters} {
@@ -187,12 +209,7 @@ proc model::simulate {binary folder name files tones release stop} {
 
 proc model::read_file {path} {
     set handle [open $path]
-    set result {}
-    foreach line [split [read $handle] \n] {
-        if {[llength $line] == 2} {
-            dict set result {*}$line
-        }
-    }
+    set text [read $handle]
     close $handle
-    return $result
+    return [pairs $text]
 }

@@ -3,7 +3,9 @@
 # noise.tcl    input-referred noise estimate from kT/C and the UGA
 # =============================================================================
 
-source [file join [file dirname [file normalize [info script]]] .. lib biquad.tcl]
+foreach library {biquad model} {
+    source [file join [file dirname [file normalize [info script]]] .. lib $library.tcl]
+}
 
 # usage: tclsh scripts/noise.tcl OUTPUT_NOISE_UV
 # OUTPUT_NOISE_UV is the differential output noise of one amplifier under its
@@ -15,13 +17,7 @@ if {[llength $argv] != 1 || ![string is double -strict [lindex $argv 0]]} {
 set amplifier [expr {[lindex $argv 0] * 1e-6}]
 set kt [expr {1.380649e-23 * 300.15}]
 
-set design {}
-foreach line [split [exec [info nameofexecutable] \
-        [file join [file dirname [info script]] coefficients.tcl] -format tcl] \n] {
-    if {[llength $line] == 2} {
-        dict set design {*}$line
-    }
-}
+set design [model::coefficients]
 dict with design {}
 set C3 [expr {$n3 * $Cu}]
 set C4 [expr {$n4 * $Cu}]
