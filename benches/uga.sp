@@ -1,30 +1,31 @@
 * =============================================================================
-* uga.sp    retention of both integrators, clocked by the phase generator
+* uga.sp    loop terms of one core copy, clocked on its own bias
 * =============================================================================
-* Two copies of the filter core run on one bias and trim string, each with
-* its own phase generator so that every phase line carries the load it has
-* in the macro. In copy A the X nodes of integrator B are held at VCMI, so
-* integrator A sees no feedback, and a differential input pulse leaves a
-* state on it. In copy B the X nodes of integrator A are driven with a
-* differential pulse, which leaves a state on integrator B. Each state then
-* decays by the retention of its integrator per period (pA, pB).
+* One filter core runs on its own bias, trim string and phase generator, as
+* in the macro, so that its common-mode current loads VCMI and VOCM as the
+* macro's does. A differential input pulse starts the ring, and the X states
+* of both integrators are read once a period at their hold times. A least
+* squares fit of the LDI update to the samples gives both retentions and
+* both loop terms:
+*   xA[n+1] = pA xA[n] - gA xB[n]
+*   xB[n]   = pB xB[n-1] + gB xA[n]
+* xA[n] is read 12 ns into period n (A holds after phase 1) and xB[n] 4 ns
+* into period n + 1 (B holds after phase 2).
 *
-* The transient runs twice, with the pulses of both signs, and the state is
+* The transient runs twice, with pulses of both signs, and each state is
 * half the difference of the two runs. That cancels the amplifier offsets,
-* the common-mode settling of the first hundreds of nanoseconds and the
-* even-order terms, which a single run mistakes for a change of retention.
+* the common-mode settling and the even-order terms.
 *
 * Figures:
-*   retention_a, retention_b  per period, over five periods
-*   pole_product              pA pB, the squared pole radius of the biquad,
-*                             which alone sets Q for a given f0
+*   retention_a, retention_b  pA, pB per period
+*   loop_a, loop_b            gA, gB
+*   pole_product              pA pB, the squared pole radius of the biquad
+*   f0_core_mhz, q_core       poles of the fitted update
 *   trim_gain                 the UGA gain error that the product implies,
 *                             1 + (pA pB - radius_sq) / product_slope; the
 *                             trim search aims it at 1, which puts the poles
 *                             on the radius of f0 = 4.00 MHz, Q = 8
-*   state_gain                the state-carrying gain of UGA A alone,
-*                             1 + (pA - r0) / arefresh
-*   static_gain               a separate UGA on the same bias, 20 mV sweep
+*   fit_residual              rms residual of both rows over the rms state
 
 * design values from scripts/coefficients.tcl (tests/design.test keeps them
 * equal): r0 = 1 - a2 - dA, arefresh = a1 + a3, radius_sq from f0 and Q,
@@ -75,123 +76,167 @@ xwbias vdd 0 pd vpw vb1 vb2 vbo vcmi vocm vpwtop biasok bias_wires
 xwtrim vdd 0 pd trim0 trim1 trim2 trim3 trim4 vpwtop vpw trimdac_wires
 
 * -----------------------------------------------------------------------------
-* Copy A: input pulse of 150 mV for three periods, integrator B held
+* Core copy, input pulse of 150 mV for three periods
 * -----------------------------------------------------------------------------
 vip sp 0 pwl(0 0.5 15.6n 0.5 15.7n {0.5+0.075*sign} 62.4n {0.5+0.075*sign} 62.5n 0.5)
 vin sn 0 pwl(0 0.5 15.6n 0.5 15.7n {0.5-0.075*sign} 62.4n {0.5-0.075*sign} 62.5n 0.5)
-rip sp ainp 1k
-rin sn ainn 1k
-vhbp axbp vcmi 0
-vhbn axbn vcmi 0
+rip sp inp 1k
+rin sn inn 1k
 
-xaclk  vdd 0 clk pd ready ap1 ap1b ap1e ap1eb ap2 ap2b ap2e ap2eb asclk clkgen
-xawclk vdd 0 clk pd ready ap1 ap1b ap1e ap1eb ap2 ap2b ap2e ap2eb asclk clkgen_wires
-xanet  ainp ainn axap axan axbp axbn aoap aoan aobp aobn atap atan atbp atbn vcmi
-+      ap1 ap1b ap1e ap1eb ap2 ap2b ap2e ap2eb rst vdd 0 scnet
-xaa    axap axan aoap aoan vb1 vb2 vpw vdd 0 uga
-xab    axbp axbn aobp aobn vb1 vb2 vpw vdd 0 uga
-xaout  aoap aoan aoutp aoutn vbo vdd 0 outbuf
-xawnet axap axan axbp axbn atap atan atbp atbn 0 scnet_wires
-xawa   axap axan aoap aoan 0 uga_wires
-xawb   axbp axbn aobp aobn 0 uga_wires
-xawout aoap aoan aoutp aoutn vbo vdd 0 outbuf_wires
-caop   aoutp 0 0.5p
-caon   aoutn 0 0.5p
-
-* -----------------------------------------------------------------------------
-* Copy B: integrator A driven 10 mV for three periods, input at 0.50 V
-* -----------------------------------------------------------------------------
-vbip binp 0 0.5
-vbin binn 0 0.5
-vdap bxap vcmi pwl(0 0 15.6n 0 15.7n {0.005*sign} 62.4n {0.005*sign} 62.5n 0)
-vdan bxan vcmi pwl(0 0 15.6n 0 15.7n {-0.005*sign} 62.4n {-0.005*sign} 62.5n 0)
-
-xbclk  vdd 0 clk pd ready bp1 bp1b bp1e bp1eb bp2 bp2b bp2e bp2eb bsclk clkgen
-xbwclk vdd 0 clk pd ready bp1 bp1b bp1e bp1eb bp2 bp2b bp2e bp2eb bsclk clkgen_wires
-xbnet  binp binn bxap bxan bxbp bxbn boap boan bobp bobn btap btan btbp btbn vcmi
-+      bp1 bp1b bp1e bp1eb bp2 bp2b bp2e bp2eb rst vdd 0 scnet
-xba    bxap bxan boap boan vb1 vb2 vpw vdd 0 uga
-xbb    bxbp bxbn bobp bobn vb1 vb2 vpw vdd 0 uga
-xbout  boap boan boutp boutn vbo vdd 0 outbuf
-xbwnet bxap bxan bxbp bxbn btap btan btbp btbn 0 scnet_wires
-xbwa   bxap bxan boap boan 0 uga_wires
-xbwb   bxbp bxbn bobp bobn 0 uga_wires
-xbwout boap boan boutp boutn vbo vdd 0 outbuf_wires
-cbop   boutp 0 0.5p
-cbon   boutn 0 0.5p
-
-* -----------------------------------------------------------------------------
-* Static gain of a separate amplifier on the same bias
-* -----------------------------------------------------------------------------
-vsg   sg 0 0
-esgp  sgp vcmi sg 0 0.5
-esgn  sgn vcmi sg 0 -0.5
-xg    sgp sgn ogp ogn vb1 vb2 vpw vdd 0 uga
+xclk  vdd 0 clk pd ready p1 p1b p1e p1eb p2 p2b p2e p2eb sclk clkgen
+xwclk vdd 0 clk pd ready p1 p1b p1e p1eb p2 p2b p2e p2eb sclk clkgen_wires
+xnet  inp inn xap xan xbp xbn oap oan obp obn tap tan tbp tbn vcmi
++     p1 p1b p1e p1eb p2 p2b p2e p2eb rst vdd 0 scnet
+xa    xap xan oap oan vb1 vb2 vpw vdd 0 uga
+xb    xbp xbn obp obn vb1 vb2 vpw vdd 0 uga
+xout  oap oan outp outn vbo vdd 0 outbuf
+xwnet xap xan xbp xbn tap tan tbp tbn 0 scnet_wires
+xwa   xap xan oap oan 0 uga_wires
+xwb   xbp xbn obp obn 0 uga_wires
+xwout oap oan outp outn vbo vdd 0 outbuf_wires
+cop   outp 0 0.5p
+con   outn 0 0.5p
 
 .control
 set num_threads=1
-save v(axap) v(axan) v(bxbp) v(bxbn) v(ogp) v(ogn) v(vb1) v(vcmi) v(vocm) i(vdd)
+save v(xap) v(xan) v(xbp) v(xbn) v(vb1) v(vcmi) v(vocm) i(vdd)
 op
 let ibias = -i(vdd)
 if ibias < 300e-6
   echo "error: supply current of the bench is $&ibias A at the operating point, the bias did not start"
   quit 1
 end
-dc vsg -0.01 0.01 0.01
-let vsgo = v(ogp)-v(ogn)
-let static_gain = (vsgo[2]-vsgo[0])/0.02
-echo "static_gain = $&static_gain"
 
-* A holds from the end of phase 1 to the next phase 1 and is read 12 ns into
-* the period; B holds from the end of phase 2 and is read 4 ns into it.
-tran 0.1n 169n
-let xa = v(axap)-v(axan)
-let xb = v(bxbp)-v(bxbn)
-meas tran a0 find xa at=90.125n
-meas tran a1 find xa at=168.25n
-meas tran b0 find xb at=82.125n
-meas tran b1 find xb at=160.25n
-meas tran vocm_v avg v(vocm) from=100n to=169n
-meas tran vcmi_v avg v(vcmi) from=100n to=169n
-meas tran vb1_v  avg v(vb1)  from=100n to=169n
-set a0p = "$&a0"
-set a1p = "$&a1"
-set b0p = "$&b0"
-set b1p = "$&b1"
+* Samples of periods 5 to 15, after the pulse and the reset. A run whose
+* measure fails stops, because a failed measure keeps its old value.
+tran 0.1n 255n
+let xa = v(xap)-v(xan)
+let xb = v(xbp)-v(xbn)
+let pa = vector(11)*0
+let pb = vector(11)*0
+let n = 0
+while n < 11
+  let ta = (n+5)*15.625n + 12n
+  let tb = (n+6)*15.625n + 4n
+  let sa = 1e9
+  let sb = 1e9
+  meas tran sa find xa at=$&ta
+  meas tran sb find xb at=$&tb
+  if (abs(sa) ge 1e9) or (abs(sb) ge 1e9)
+    echo "error: state sample $&n of the positive run failed"
+    quit 1
+  end
+  let pa[n] = sa
+  let pb[n] = sb
+  let n = n + 1
+end
+meas tran vocm_v avg v(vocm) from=100n to=255n
+meas tran vcmi_v avg v(vcmi) from=100n to=255n
+meas tran vb1_v  avg v(vb1)  from=100n to=255n
 set vocm_s = "$&vocm_v"
 set vcmi_s = "$&vcmi_v"
 set vb1_s = "$&vb1_v"
+set positive = $curplot
 
 alterparam sign=-1
 reset
-tran 0.1n 169n
-let xa = v(axap)-v(axan)
-let xb = v(bxbp)-v(bxbn)
-meas tran a0 find xa at=90.125n
-meas tran a1 find xa at=168.25n
-meas tran b0 find xb at=82.125n
-meas tran b1 find xb at=160.25n
+tran 0.1n 255n
+let xa = v(xap)-v(xan)
+let xb = v(xbp)-v(xbn)
+let na = vector(11)*0
+let nb = vector(11)*0
+let n = 0
+while n < 11
+  let ta = (n+5)*15.625n + 12n
+  let tb = (n+6)*15.625n + 4n
+  let sa = 1e9
+  let sb = 1e9
+  meas tran sa find xa at=$&ta
+  meas tran sb find xb at=$&tb
+  if (abs(sa) ge 1e9) or (abs(sb) ge 1e9)
+    echo "error: state sample $&n of the negative run failed"
+    quit 1
+  end
+  let na[n] = sa
+  let nb[n] = sb
+  let n = n + 1
+end
 
-let sa0 = ($a0p - a0)/2
-let sa1 = ($a1p - a1)/2
-let sb0 = ($b0p - b0)/2
-let sb1 = ($b1p - b1)/2
-if (sa0 lt 5e-3) or (sa1 le 0) or (sb0 lt 3e-3) or (sb1 le 0)
-  echo "error: no decaying state (A: $&sa0, $&sa1 V; B: $&sb0, $&sb1 V)"
+* -----------------------------------------------------------------------------
+* Least squares of both rows of the update
+* -----------------------------------------------------------------------------
+let a = ({$positive}.pa - na)/2
+let b = ({$positive}.pb - nb)/2
+let state_a = a[0]
+let state_b = b[0]
+if (abs(state_a) lt 2e-3) or (abs(state_b) lt 2e-3)
+  echo "error: no ring to fit (first states $&state_a, $&state_b V)"
   quit 1
 end
-let retention_a = (sa1/sa0)^(1/5)
-let retention_b = (sb1/sb0)^(1/5)
+
+* row A: a[n+1] from a[n] and b[n]
+let a0 = vector(10)*0
+let a1 = vector(10)*0
+let b0 = vector(10)*0
+let b1 = vector(10)*0
+let n = 0
+while n < 10
+  let a0[n] = a[n]
+  let a1[n] = a[n+1]
+  let b0[n] = b[n]
+  let b1[n] = b[n+1]
+  let n = n + 1
+end
+let saa = mean(a0*a0)
+let sab = mean(a0*b0)
+let sbb = mean(b0*b0)
+let sya = mean(a1*a0)
+let syb = mean(a1*b0)
+let det_a = saa*sbb - sab*sab
+let retention_a = (sya*sbb - syb*sab)/det_a
+let loop_a = -(saa*syb - sab*sya)/det_a
+let res_a = a1 - retention_a*a0 + loop_a*b0
+
+* row B: b[n+1] from b[n] and a[n+1]
+let sbb = mean(b0*b0)
+let sba = mean(b0*a1)
+let saa = mean(a1*a1)
+let syb = mean(b1*b0)
+let sya = mean(b1*a1)
+let det_b = sbb*saa - sba*sba
+let retention_b = (syb*saa - sya*sba)/det_b
+let loop_b = (sbb*sya - sba*syb)/det_b
+let res_b = b1 - retention_b*b0 - loop_b*a1
+let fit_residual = sqrt((mean(res_a*res_a) + mean(res_b*res_b))/(mean(a1*a1) + mean(b1*b1)))
+
+* poles of [[pA, -gA], [gB pA, pB - gA gB]]
 let pole_product = retention_a*retention_b
+let trace = retention_a + retention_b - loop_a*loop_b
+let radius = sqrt(pole_product)
+let cosine = trace/(2*radius)
+if (pole_product ge 1) or (abs(cosine) ge 1)
+  echo "error: the fitted update has no decaying ring (product $&pole_product, cosine $&cosine)"
+  quit 1
+end
+let angle = atan(sqrt(1 - cosine*cosine)/cosine)
+let sigma = -ln(radius)*64e6
+let omega_d = angle*64e6
+let omega_0 = sqrt(sigma*sigma + omega_d*omega_d)
+let f0_core_mhz = omega_0/(2*pi)/1e6
+let q_core = omega_0/(2*sigma)
 let trim_gain = 1 + (pole_product - radius_sq)/product_slope
-let state_gain = 1 + (retention_a - r0)/arefresh
-echo "state_a = $&sa0"
-echo "state_b = $&sb0"
+
+echo "state_a = $&state_a"
+echo "state_b = $&state_b"
 echo "retention_a = $&retention_a"
 echo "retention_b = $&retention_b"
+echo "loop_a = $&loop_a"
+echo "loop_b = $&loop_b"
 echo "pole_product = $&pole_product"
+echo "f0_core_mhz = $&f0_core_mhz"
+echo "q_core = $&q_core"
+echo "fit_residual = $&fit_residual"
 echo "trim_gain = $&trim_gain"
-echo "state_gain = $&state_gain"
 echo "vocm = $vocm_s"
 echo "vcmi = $vcmi_s"
 echo "vb1 = $vb1_s"

@@ -136,7 +136,8 @@ proc bench::figure {figures name deck} {
 # -----------------------------------------------------------------------------
 # The uga bench prints trim_gain, the UGA gain error that its measured pole
 # product pA pB implies; the search aims it at 1. The dc bench gives the
-# static gain at every code in one short run, which places the code.
+# static gain at every code in one short run, and one clocked run at code 16
+# fixes the offset of the clocked gain from it, which places the code.
 proc bench::trim_folder {environment} {
     set folder [file join [dict get $environment SIGNOFF_DIR] trim]
     file mkdir $folder
@@ -163,6 +164,7 @@ proc bench::clocked_runs {} {
 }
 
 proc bench::static_curve {environment} {
+    variable static
     set deck [file join [trim_folder $environment] uga_dc.sp]
     deck benches/uga_dc.sp $deck {} $environment
     set figures [run $deck]
@@ -170,7 +172,18 @@ proc bench::static_curve {environment} {
     for {set code 0} {$code < 32} {incr code} {
         lappend curve $code [figure $figures static_gain_$code $deck]
     }
+    set static $curve
     return $curve
+}
+
+# The static curve of the last search, for the model's gains at a code
+# that no clocked run measured
+proc bench::static_gains {} {
+    variable static
+    if {![info exists static]} {
+        return {}
+    }
+    return $static
 }
 
 # A mismatch sample takes the trim code of its corner: the search runs on a
@@ -206,7 +219,8 @@ proc bench::corner_environment {environment} {
 proc bench::trim {environment} {
     lassign [corner_environment $environment] search_environment from_corner
     set curve [static_curve $search_environment]
-    set result [trim::place $curve [list bench::trim_gain $search_environment] -target 1.0 -start 16]
+    set result [trim::place $curve [list bench::trim_gain $search_environment] -target 1.0 \
+            -start 16 -runs 1]
     dict set result from_corner $from_corner
     return $result
 }

@@ -40,40 +40,36 @@ proc model::coefficients {} {
 # Amplifier gains from the clocked runs of the trim search
 # -----------------------------------------------------------------------------
 # AA from A's retention, pA = r0 - arefresh (1 - AA), and AB from B's,
-# pB = 1 - dB - b1 (1 - AB). A code that the search placed without running
-# it takes the retentions on the line through the two codes it ran, as the
-# placement itself does. Returns {AA AB measured}.
-proc model::state_gains {runs code coefficients} {
+# pB = 1 - dB - b1 (1 - AB), at the code of the clocked run. A code that
+# the search placed without running it moves both gains by the step of the
+# static curve between the two codes, as the placement itself assumes.
+# Returns {AA AB measured}.
+proc model::state_gains {runs code coefficients static} {
     if {[dict size $runs] == 0} {
         error "model::state_gains: the trim search ran no clocked amplifier bench"
     }
-    foreach name {retention_a retention_b} {
-        dict for {run figures} $runs {
+    dict for {run figures} $runs {
+        foreach name {retention_a retention_b} {
             if {![dict exists $figures $name]} {
                 error "model::state_gains: the clocked run at code $run printed no $name"
             }
         }
     }
-    if {[dict exists $runs $code]} {
-        set measured 1
-        set pa [dict get $runs $code retention_a]
-        set pb [dict get $runs $code retention_b]
-    } elseif {[dict size $runs] >= 2} {
-        set measured 0
-        lassign [lrange [lsort -integer [dict keys $runs]] 0 1] low high
-        set weight [expr {double($code - $low) / ($high - $low)}]
-        foreach name {retention_a retention_b} variable {pa pb} {
-            set at_low [dict get $runs $low $name]
-            set at_high [dict get $runs $high $name]
-            set $variable [expr {$at_low + $weight * ($at_high - $at_low)}]
+    set measured [dict exists $runs $code]
+    set run [expr {$measured ? $code : [lindex [lsort -integer [dict keys $runs]] 0]}]
+    set shift 0.0
+    if {!$measured} {
+        if {![dict exists $static $code] || ![dict exists $static $run]} {
+            error "model::state_gains: code $code was not run and the static curve\
+                    does not hold it and code $run"
         }
-    } else {
-        error "model::state_gains: code $code was not run and one clocked run\
-                gives no slope"
+        set shift [expr {[dict get $static $code] - [dict get $static $run]}]
     }
+    set pa [dict get $runs $run retention_a]
+    set pb [dict get $runs $run retention_b]
     dict with coefficients {
-        set gain_a [expr {1 - ($r0 - $pa) / $arefresh}]
-        set gain_b [expr {1 - (1 - $dB - $pb) / $b1}]
+        set gain_a [expr {1 - ($r0 - $pa) / $arefresh + $shift}]
+        set gain_b [expr {1 - (1 - $dB - $pb) / $b1 + $shift}]
     }
     return [list $gain_a $gain_b $measured]
 }
@@ -137,7 +133,7 @@ proc model::block_parameters {environment code runs coefficients} {
             vocm [bench::figure $large vocm_v $large_deck]] $environment
     set follower [bench::run $follower_deck]
 
-    lassign [state_gains $runs $code $coefficients] gain_a gain_b measured
+    lassign [state_gains $runs $code $coefficients [bench::static_gains]] gain_a gain_b measured
     set swing [bench::figure $large swing_v $large_deck]
     set k3 [dict get $fit k3]
     set bandwidth [expr {1e6 * [bench::figure $settle bw_mhz $settle_deck]}]

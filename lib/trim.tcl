@@ -19,9 +19,11 @@ namespace eval trim {}
 # where that is the start code itself). The two measurements then fix
 # offset and scale, and the code nearest the target on the scaled curve is
 # taken. It has been measured when it is one of the two, which the result
-# tells as confirmed.
+# tells as confirmed. With -runs 1 the clocked gain is taken to follow the
+# static curve at its own scale, and the start code's measurement alone
+# places the code.
 proc trim::place {curve measure args} {
-    set options [dict create -target 1.0 -start {}]
+    set options [dict create -target 1.0 -start {} -runs 2]
     if {[llength $args] % 2} {
         error "trim::place: options must come in pairs: '$args'"
     }
@@ -32,6 +34,10 @@ proc trim::place {curve measure args} {
         dict set options $key $value
     }
     set target [dict get $options -target]
+    set runs [dict get $options -runs]
+    if {$runs ni {1 2}} {
+        error "trim::place: -runs must be 1 or 2, not '$runs'"
+    }
     if {![wave::is_number $target]} {
         error "trim::place: target '$target' is not a number"
     }
@@ -52,10 +58,14 @@ proc trim::place {curve measure args} {
 
     # A start code that already looks nearest still gets a neighbour on the
     # target's side, because the scale of the clocked gain is not known yet.
-    if {$second_code == $start} {
+    if {$second_code == $start && $runs == 2} {
         set second_code [neighbour $static $codes $start [expr {$target - $offset}]]
     }
-    if {$second_code eq ""} {
+    if {$runs == 1} {
+        set code $second_code
+        set value [predict $static $code $first 1.0 $start]
+        set slope 1.0
+    } elseif {$second_code eq ""} {
         set code $start
         set value $first
         set slope 1.0

@@ -155,6 +155,40 @@ test trim-1.7 {clocked slope against the curve's sense keeps the closer measured
 # Saturated trim
 # -----------------------------------------------------------------------------
 
+test trim-1.9 {one run: offset only, best code from the start code's measurement} -body {
+    set misses {}
+    foreach direction {1 -1} offset {0.012 -0.008} {
+        set command [list curve::clocked $direction 1.0 $offset 0.0]
+        for {set k 0} {$k < 30} {incr k} {
+            set target [curve::between $command [expr {$k * 7 % 31}] [expr {0.05 + 0.9 * $k / 29.0}]]
+            set curve::calls 0
+            set result [trim::place [curve::static_list $direction] $command -target $target \
+                    -start 16 -runs 1]
+            set best [curve::best $command $target]
+            if {[dict get $result code] != $best || [dict get $result calls] != 1} {
+                lappend misses [list $direction $k [dict get $result code] $best]
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test trim-1.10 {one run: the value is the prediction, confirmed only at the start code} -body {
+    set command {curve::clocked 1 1.0 0.01 0.0}
+    set target [curve::between $command 5 0.4]
+    set result [trim::place [curve::static_list 1] $command -target $target -start 16 -runs 1]
+    set predicted [expr {[curve::clocked 1 1.0 0.01 0.0 16] + [curve::static 1 5] - [curve::static 1 16]}]
+    list [dict get $result code] [dict get $result confirmed] \
+            [expr {abs([dict get $result value] - $predicted) < 1e-12}]
+} -result {5 0 1}
+
+test trim-1.11 {one run: a clocked scale of 1.5 leaves the code off by the scale error} -body {
+    set command {curve::clocked 1 1.5 0.01 0.0}
+    set target [curve::between $command 6 0.3]
+    set result [trim::place [curve::static_list 1] $command -target $target -start 16 -runs 1]
+    list [dict get $result code] [curve::best $command $target]
+} -result {1 6}
+
 test trim-2.1 {target above a rising range clamps at code 31} -body {
     curve::place 1 {curve::clocked 1 1.0 0.0 0.0} 1.05
 } -result {31 2 2 1 1}
@@ -230,6 +264,10 @@ test trim-3.11 {target not a number} -body {
 test trim-3.12 {start code off the curve} -body {
     trim::place [curve::static_list 1] {curve::clocked 1 1.0 0.0 0.0} -start 40
 } -returnCodes error -match glob -result {*start code '40' is not on the curve}
+
+test trim-3.14 {runs other than one or two} -body {
+    trim::place [curve::static_list 1] {curve::clocked 1 1.0 0.0 0.0} -runs 3
+} -returnCodes error -match glob -result {*-runs must be 1 or 2*}
 
 test trim-3.13 {unknown option} -body {
     trim::place [curve::static_list 1] {curve::clocked 1 1.0 0.0 0.0} -codes {0 31}
