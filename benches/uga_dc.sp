@@ -3,7 +3,8 @@
 * =============================================================================
 * One amplifier on the bias and trim string, inputs at VCMI. The trim search
 * places its code on this curve and confirms it on the clocked uga bench,
-* and the drawn UGA's configuration takes its trim span from it.
+* and the drawn UGA's configuration takes its trim span from it. The levels,
+* the operating point and the cubic term at code 16 are printed as well.
 
 .include blocks/uga.sp
 .include blocks/bias.sp
@@ -42,6 +43,70 @@ if ibias < 100e-6
   quit 1
 end
 
+* -----------------------------------------------------------------------------
+* Operating point at code 16
+* -----------------------------------------------------------------------------
+* The device figures read the schematic's instance names, so this part needs
+* the schematic cell.
+alter vt4 = $&v(vdd)
+op
+let supply_ua = -1e6*i(vdd)
+let vcmi_v = v(vcmi)
+let vocm_v = v(vocm)
+let vb1_v = v(vb1)
+let vpw_16_v = v(vpw)
+let tail_v = v(xg.tail)
+let pair_ov_v = v(sgp) - v(xg.tail) - @m.xg.xm1.msky130_fd_pr__nfet_01v8_lvt[vth]
+let load_ov_v = v(vb1) - v(ogp) - @m.xg.xm3.msky130_fd_pr__nfet_01v8_lvt[vth]
+let pair_vds_v = v(ogn) - v(xg.tail)
+let pair_vdsat_v = @m.xg.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let tail_ua = 1e6*@m.xg.xm5.msky130_fd_pr__nfet_01v8[id]
+let tail_margin_v = v(xg.tail) - @m.xg.xm5.msky130_fd_pr__nfet_01v8[vdsat]
+echo "supply_ua = $&supply_ua"
+echo "tail_ua = $&tail_ua"
+echo "vcmi_v = $&vcmi_v"
+echo "vocm_v = $&vocm_v"
+echo "vb1_v = $&vb1_v"
+echo "vpw_16_v = $&vpw_16_v"
+echo "tail_v = $&tail_v"
+echo "pair_ov_v = $&pair_ov_v"
+echo "load_ov_v = $&load_ov_v"
+echo "pair_vds_v = $&pair_vds_v"
+echo "pair_vdsat_v = $&pair_vdsat_v"
+echo "tail_margin_v = $&tail_margin_v"
+
+* -----------------------------------------------------------------------------
+* Cubic term at code 16
+* -----------------------------------------------------------------------------
+* Least-squares fit of y = c0 + c1 x + c2 x^2 + c3 x^3 over +-0.2 V. The
+* sweep is symmetric about zero, so the odd coefficients solve apart from
+* the even ones.
+dc vsg -0.2 0.2 0.01
+let x = v(sg)
+let y = v(ogp) - v(ogn)
+let s2 = mean(x^2)
+let s4 = mean(x^4)
+let s6 = mean(x^6)
+let sy1 = mean(x*y)
+let sy3 = mean(x^3*y)
+let det = s2*s6 - s4*s4
+let c1 = (sy1*s6 - sy3*s4)/det
+let c3 = (s2*sy3 - s4*sy1)/det
+let k3 = c3/c1
+echo "k3 = $&k3"
+
+* Pair headroom at a differential output of 0.15 V, on the side that
+* carries more current
+let peak_in = 0.15/c1
+alter vsg = $&peak_in
+op
+let pair_peak_margin_v = v(ogn) - v(xg.tail) - @m.xg.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "pair_peak_margin_v = $&pair_peak_margin_v"
+alter vsg = 0
+
+* -----------------------------------------------------------------------------
+* Static gain at every code
+* -----------------------------------------------------------------------------
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let level0 = ($code - 2*floor($code/2))*vdd
   let level1 = (floor($code/2) - 2*floor($code/4))*vdd
@@ -57,6 +122,18 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let gain = (v(ogp)[2]-v(ogn)[2]-v(ogp)[0]+v(ogn)[0])/0.02
   echo "static_gain_$code = $&gain"
   set gain_$code = "$&gain"
+  if $code = 0
+    let vpw_0_v = v(vpw)[1]
+    let vb1_margin_0_v = v(vdd)[1] - v(vb1)[1]
+    echo "vpw_0_v = $&vpw_0_v"
+    echo "vb1_margin_0_v = $&vb1_margin_0_v"
+  end
+  if $code = 31
+    let vpw_31_v = v(vpw)[1]
+    let vb1_margin_31_v = v(vdd)[1] - v(vb1)[1]
+    echo "vpw_31_v = $&vpw_31_v"
+    echo "vb1_margin_31_v = $&vb1_margin_31_v"
+  end
 end
 
 * Each dc run starts a new plot, so the end and mid gains are carried as

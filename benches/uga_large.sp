@@ -62,5 +62,22 @@ let top = out[120]
 let bottom = out[0]
 let swing_v = (top - bottom)/2
 echo "swing_v = $&swing_v"
+
+* Least-squares cubic over +-0.2 V (points 40 to 80 of the sweep). The
+* window is symmetric about zero, so the odd coefficients solve apart from
+* the even ones.
+let x = v(sg)[40,80]
+let y = out[40,80]
+let s2 = mean(x^2)
+let s4 = mean(x^4)
+let s6 = mean(x^6)
+let sy1 = mean(x*y)
+let sy3 = mean(x^3*y)
+let det = s2*s6 - s4*s4
+let c1 = (sy1*s6 - sy3*s4)/det
+let c3 = (s2*sy3 - s4*sy1)/det
+let k3 = c3/c1
+echo "gain_fit = $&c1"
+echo "k3 = $&k3"
 .endc
 .end

@@ -5,7 +5,8 @@ uga settling bench: output time constant under the branch load
 * One amplifier on the bias and trim string at the chosen code drives the
 * branch capacitors that hang on an output in its busiest phase, about 1 pF
 * a side (C3 or C4 of 512 fF, its own refresh branches and the follower).
-* A 20 mV differential input step is read at 63.2 % of its final change.
+* A 20 mV differential input step is read at 63.2 % of its final change,
+* and the output's last exit from 0.1 % of that change gives its settling.
 
 .param trim=16
 .param cload=1p
@@ -55,5 +56,10 @@ let tau_ns = (crossing - 10.005n)*1e9
 let bw_mhz = 1e3/(2*pi*tau_ns)
 echo "tau_ns = $&tau_ns"
 echo "bw_mhz = $&bw_mhz"
+
+let settle_error = abs(out - final)/abs(final - start)
+meas tran last_exit when settle_error=1e-3 cross=last from=10n
+let settle_ns = (last_exit - 10.005n)*1e9
+echo "settle_ns = $&settle_ns"
 .endc
 .end

@@ -7,8 +7,9 @@
 * -----------------------------------------------------------------------------
 * Beta multiplier
 * -----------------------------------------------------------------------------
-* 12.5 uA per branch. Long core devices, K = 4, and the resistor sets 25 uA
-* in the tail unit at tt (0.65 to 1.5 times over the corners).
+* 12.5 uA per branch at tt, 0.65 to 1.5 times over the corners. Its units
+* feed the follower sinks, part of the pair VDS, BIASOK and the start of the
+* tail reference.
 xn1  vn  vn  vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn2a n2d vn  vr  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn2b n2d vn  vr  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -52,12 +53,28 @@ xno3 vcmi pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xno4 vb1 pd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------
+* Tail reference
+* -----------------------------------------------------------------------------
+* The sense device's VGS sits across xrq, so each unit carries VGS/R, about
+* 12 uA. VGS and the poly sheet both rise at the slow corner and fall at the
+* fast one, and the tail stays within 394 to 407 uA over the three corners.
+* Short lvt units and an lvt sense device keep the stack within 1.62 V.
+xq1  qd  vq  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xq2  vq  vq  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xqs  qd  qg  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xqf  vq  qd  qg  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrq  qg  vss vss sky130_fd_pr__res_high_po w=0.69 l=116
+* A trickle from the beta multiplier lifts qd out of the zero-current state.
+xqk  qd  vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqo  vq  pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqc  qd  pd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* -----------------------------------------------------------------------------
 * Tail mirror master
 * -----------------------------------------------------------------------------
-* two pfet units into one tail unit (W = 5, 25 uA at tt)
-xpt1 vb2 vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpt2 vb2 vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnt  vb2 vb2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* one tail-reference unit into W 2.5, the density of the W 80 tail at 400 uA
+xpt1 vb2 vq  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnt  vb2 vb2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * -----------------------------------------------------------------------------
 * Follower sink leg
@@ -69,28 +86,39 @@ xnv  vbo vbo vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.
 * -----------------------------------------------------------------------------
 * Tail and pair replica
 * -----------------------------------------------------------------------------
-* A quarter of one pair device (W = 16 at 100 uA) carries 25 uA from vcmi
-* down to vt, the amplifier's tail node. vt = 50 uA x xrt tracks the overdrive
-* of the tail unit, because the constant-gm loop sets I x R to a fixed multiple
-* of it. The tail keeps VDS - Vdsat of 63 mV at ss and 77 mV at ff, 1.62 V.
-xpa1 vcmi vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpa2 vcmi vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xna  vcmi vcmi vt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrt  vt  vss vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+* An eighth of one pair device at two units sits from vcmi down to vt, the
+* amplifier's tail node, about 0.2 V. xrt carries every replica current.
+xpa1 vcmi vq  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpa2 vcmi vq  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xna  vcmi vcmi vt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt  vt  vss vss sky130_fd_pr__res_high_po w=1.41 l=8.5
 
 * -----------------------------------------------------------------------------
 * Load replica
 * -----------------------------------------------------------------------------
-* A quarter of one load device (W = 10 at 100 uA), body at vpw, sits on vocm,
-* so vb1 = VOCM + VGS2(VPW). VOCM - vt is set by xro1 and xro2 for a pair
-* VDS of Vov1 + 0.18 V or more at ss. At ff, 85 C, 1.62 V with VPW = 0 V
-* (the crossing), VB1 reaches 1.39 V, 0.23 V below VDD. vpwtop is the tap that
-* feeds the trim string.
-xpb1 vb1 vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpb2 vb1 vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlb  vb1 vb1 vocm vpw sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xro1 vocm vpwtop vss sky130_fd_pr__res_high_po w=1.41 l=31
-xro2 vpwtop vt vss sky130_fd_pr__res_high_po w=1.41 l=46
+* An eighth of one load device at two units, body at vpw, sits on vocm, so
+* vb1 = VOCM + VGS2(VPW). xrc carries these two units, whose drop follows
+* VGS/R, and one beta-multiplier unit, whose drop rises with temperature.
+* The pair's VDS = VOCM - vt is 0.43 V at ss_cold, 0.50 V at tt and 0.56 V
+* at ff_hot. The low cold value keeps VB1 0.17 V below 1.62 V at code 0, and
+* the rise with temperature makes up the gain that the loads' body factor
+* takes when hot.
+xpb1 vb1 vq  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpb2 vb1 vq  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlb  vb1 vb1 vocm vpw sky130_fd_pr__nfet_01v8_lvt w=1.93 l=0.5 ad=0.56 as=0.56 pd=4.44 ps=4.44
+xpx  vocm vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrc  vocm vt vss sky130_fd_pr__res_high_po w=1.41 l=63
+
+* -----------------------------------------------------------------------------
+* Trim string top
+* -----------------------------------------------------------------------------
+* A second pair replica at a higher density puts vpwtop near VCMI, 0.3 to
+* 0.46 V above VOCM. Four units feed it, and the string takes about 10 uA.
+xpw1 vpwtop vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpw2 vpwtop vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpw3 vpwtop vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpw4 vpwtop vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnw  vpwtop vpwtop vt vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * -----------------------------------------------------------------------------
 * Bias-good detector

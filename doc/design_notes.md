@@ -536,3 +536,87 @@ core copies on one bias (entry 26). At tt, where both agree, the match is
 Fix: none yet. The loop terms a3 AB and b1 AA, read from a clocked run of
 one core copy as the split deck does, would carry the switch loss into the
 model, and the same one-core bench would serve the trim search.
+
+## 30 UGA at equal overdrive and its levels
+
+The amplifier now runs pair and loads at the same current and near the same
+overdrive, so the cubic terms of their transfers cancel and the gain settles
+at 0.828 at tt. Dc runs with ideal replicas (tail 400 uA, pair VDS 0.45 V,
+VPW at the code-16 tap) set the sizes before the bias was built.
+
+- Pair W 16, L 0.5 and loads W 15.45, L 0.5 (gate areas 8.0 and 7.7 um2).
+  Load widths of 15.0 to 15.8 moved k3 from -0.02 to +0.03 /V2 at tt, and
+  15.45 puts the three corners between +0.008 and +0.033 /V2.
+- Tail W 80, L 0.5 at 400 uA, the density of the old W 40 at 200 uA, so vb2
+  keeps its level.
+- At equal tail current and pair VDS the code-16 gain of ss_cold sat 1.45 %
+  above tt and that of ff_hot 1.29 % below. The drift follows the
+  temperature (the loads' body factor) and the supply (the loads' VDS), not
+  the inversion level, so current alone could not remove it: the gain moved
+  only -0.4 to -1.0 % per 100 uA.
+
+The bias keeps the beta multiplier for BIASOK, the follower sinks and one
+unit of the pair VDS, and adds a VGS/R tail reference for every replica and
+the tail. Its current stays within 3 % over the three corners (326 to
+498 uA at the crossings), because the sense VGS and the poly sheet drift
+together. The pair VDS comes
+from xrc with two tail-reference units, whose drop follows VGS/R, and one
+beta-multiplier unit, whose drop rises with temperature, so VDS runs from
+0.43 V cold to 0.56 V hot. That slope makes up the body-factor drift, and
+the low cold value keeps VB1 below VDD - 0.15 V at 1.62 V. The trim string
+top is a second pair replica at 1.4 times the density, near VCMI, and the
+upper half of the selector tree carries transmission gates.
+
+The table gives the figures of `signoff sim signoff/uga.toml span --corner C
+--schematic --samples 0` (with `--at temp=85`, `--at temp=-40`, `--at
+vdd=1.62` and `--at vdd=1.98` for the crossings), code 16 unless named.
+
+| figure                  | tt     | ss_cold | ff_hot | slow 85 C 1.62 V | fast -40 C 1.98 V | fast 85 C 1.62 V | slow -40 C 1.98 V |
+|-------------------------|--------|---------|--------|------------------|-------------------|------------------|-------------------|
+| static gain, code 0     | 0.8441 | 0.8376  | 0.8491 | 0.8383           | 0.8426            | 0.8399           | 0.8423            |
+| static gain, code 16    | 0.8284 | 0.8281  | 0.8306 | 0.8244           | 0.8300            | 0.8260           | 0.8296            |
+| static gain, code 31    | 0.7997 | 0.8043  | 0.8018 | 0.7982           | 0.8078            | 0.8013           | 0.8041            |
+| code 16 against tt (%)  | 0      | -0.04   | +0.26  | -0.49            | +0.20             | -0.29            | +0.14             |
+| span_pct                | 5.36   | 4.02    | 5.70   | 4.85             | 4.19              | 4.68             | 4.60              |
+| k3 (/V2)                | +0.022 | +0.033  | +0.008 | -0.033           | +0.063            | -0.037           | +0.078            |
+| pair overdrive (V)      | 0.196  | 0.162   | 0.230  | 0.215            | 0.176             | 0.226            | 0.167             |
+| load overdrive (V)      | 0.191  | 0.158   | 0.224  | 0.212            | 0.169             | 0.223            | 0.160             |
+| pair VDS (V)            | 0.500  | 0.435   | 0.563  | 0.474            | 0.497             | 0.497            | 0.480             |
+| pair Vdsat (V)          | 0.181  | 0.146   | 0.212  | 0.201            | 0.154             | 0.209            | 0.149             |
+| pair VDS - Vdsat, peak  | 0.199  | 0.175   | 0.227  | 0.148            | 0.229             | 0.164            | 0.217             |
+| tail VDS - Vdsat (V)    | 0.076  | 0.091   | 0.064  | 0.055            | 0.099             | 0.053            | 0.103             |
+| tail current (uA)       | 394    | 407     | 397    | 326              | 498               | 377              | 433               |
+| VOCM (V)                | 0.700  | 0.631   | 0.768  | 0.673            | 0.700             | 0.702            | 0.685             |
+| VCMI (V)                | 0.955  | 0.988   | 0.929  | 0.941            | 0.971             | 0.908            | 1.010             |
+| VB1 (V)                 | 1.442  | 1.398   | 1.490  | 1.400            | 1.452             | 1.397            | 1.468             |
+| VDD - VB1, code 0 (V)   | 0.296  | 0.173   | 0.426  | 0.178            | 0.461             | 0.186            | 0.441             |
+| VPW, code 31 (V)        | 1.054  | 1.075   | 1.038  | 1.038            | 1.065             | 1.014            | 1.100             |
+| bench supply (uA)       | 567    | 552     | 609    | 472              | 704               | 578              | 588               |
+
+The peak row reads the pair device that carries more current at 0.15 V of
+differential output. It misses 0.15 V by 2 mV at slow process, 85 C and
+1.62 V. Into 1 pF a side the output settles to 0.1 % of a 20 mV step in
+2.6 to 4.3 ns over the three corners and four crossings (benches/uga_settle.sp
+run in ngspice on the sign-off header). The bias bench (`signoff sim
+signoff/biquad.toml bias --schematic`) read bias_start 0.074, 0.093 and
+0.027 us at tt, ss_cold and ff_hot, and VDD - VB1 of 0.186 V at fast
+process, 85 C, 1.62 V and code 0. The drawn uga and bias cells no longer
+match these schematics.
+
+## 31 Tail reference out of headroom
+
+Cause: the first tail reference had an nfet_01v8 sense device (W 2, L 1)
+and pfet units of L 2. At tt its VGS of 0.81 V and the diode's 0.87 V left
+the follower at 0.12 V of VDS and the sense branch's pfet in triode, and
+the tail ran at 597 uA.
+Fix: an lvt sense device (W 4, L 1), an lvt follower of W 8 and pfet units
+of L 1. The sense VGS is 0.60 V at tt and 0.65 V at ss_cold.
+
+## 32 Tail reference stuck at zero current
+
+Cause: the dc runs found the running state, but the transient of the bias
+bench after PD release left vb2 and vcmi at 0 V. The start trickle into qd
+came from a standard-threshold pfet (W 0.42, L 8) on vp, whose VSG of
+0.87 V lies below its threshold.
+Fix: an lvt pfet of W 0.42, L 4. The sense node settles to 1 % within
+0.10 us of PD release at ss_cold.
