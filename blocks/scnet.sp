@@ -7,7 +7,10 @@
 * opposite-side output of its own UGA, so the capacitor leaves carrying the
 * state and no common-mode shift. In the update phase the top plate joins the
 * X node and the bottom plate moves to the branch input. C22 is floating
-* between X+ and X- and carries the state across both phases.
+* between X+ and X- and carries the state across both phases. The undamping
+* branches move their bottom plate from the opposite-side to the same-side
+* output of their own UGA, which returns the refresh loss of a UGA gain
+* below one.
 
 .subckt scnet inp inn xap xan xbp xbn oap oan obp obn tap tan tbp tbn vcmi
 + p1 p1b p1e p1eb p2 p2b p2e p2eb rst vdd vss
@@ -30,7 +33,7 @@ xsa2nn tan p2e  vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 
 xsa2np tan p2eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * -----------------------------------------------------------------------------
-* Integrator A, input branch C1 (2 units and a 3.6 um cap)
+* Integrator A, input branch C1 (2 units and a 2.91 um cap)
 * -----------------------------------------------------------------------------
 * input common mode 0.50 V, so an nfet passes it through the 1 kohm source
 xsi1p b1p p1 inp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,46 +48,57 @@ xsi2np b1n p2b oap vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd
 xc1p1 tap b1p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc1p2 tap b1p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * rest of C1 for 0 dB at f0, outside the unit match
-xc1p3 tap b1p sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc1p3 tap b1p sky130_fd_pr__cap_mim_m3_1 w=2.91 l=2.91
 xc1n1 tan b1n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc1n2 tan b1n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xc1n3 tan b1n sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc1n3 tan b1n sky130_fd_pr__cap_mim_m3_1 w=2.91 l=2.91
 
 * -----------------------------------------------------------------------------
-* Integrator A, damping C2 (24 fF)
+* Integrator A, undamping branch (4 units)
 * -----------------------------------------------------------------------------
-* Bottom plate on VSS: charge sharing with a plate held at VCMI damps the
-* difference and pulls the X common mode to VCMI. Sized with the retentions
-* that the uga bench measures, so that pA pB sits on the pole radius of Q = 8
-* at mid code (scripts/coefficients.tcl).
-xc2p tap vss sky130_fd_pr__cap_mim_m3_1 w=3.49 l=3.49
-xc2n tan vss sky130_fd_pr__cap_mim_m3_1 w=3.49 l=3.49
+* The bottom plate steps by twice the output inside the update, in a loop
+* through UGA A, so its switches get twice the conductance per fF of C1's.
+* precharge on the opposite output
+xsu2pn buap p2  oan vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsu2pp buap p2b oan vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsu2nn buan p2  oap vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsu2np buan p2b oap vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* update on the same-side output
+xsu1pn buap p1  oap vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsu1pp buap p1b oap vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsu1nn buan p1  oan vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsu1np buan p1b oan vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xcuap tap buap mim_units4
+xcuan tan buan mim_units4
 
 * -----------------------------------------------------------------------------
-* Integrator A, feedback branch C3 from UGA B (16 units)
+* Integrator A, feedback branch C3 from UGA B (26 units)
 * -----------------------------------------------------------------------------
-* cross-coupled to UGA B for negative loop gain
-xs31pn b3p p1  obn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs31pp b3p p1b obn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs31nn b3n p1  obp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs31np b3n p1b obp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cross-coupled to UGA B for negative loop gain; W 6.5 keeps the settling
+* time of the 16-unit branch with W 4
+xs31pn b3p p1  obn vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xs31pp b3p p1b obn vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.35 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xs31nn b3n p1  obp vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xs31np b3n p1b obp vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.35 ad=1.885 as=1.885 pd=13.58 ps=13.58
 
-xs32pn b3p p2  oan vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs32pp b3p p2b oan vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs32nn b3n p2  oap vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs32np b3n p2b oap vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs32pn b3p p2  oan vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xs32pp b3p p2b oan vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.35 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xs32nn b3n p2  oap vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xs32np b3n p2b oap vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.35 ad=1.885 as=1.885 pd=13.58 ps=13.58
 
-xc3p tap b3p mim_unit16
-xc3n tan b3n mim_unit16
+xc3p tap b3p mim_units26
+xc3n tan b3n mim_units26
 
 * -----------------------------------------------------------------------------
 * Integrator A, C22
 * -----------------------------------------------------------------------------
-* predistorted for the extracted UGA input and the estimated switch and run
-* parasitics, two halves in anti-parallel so that each X node sees one
-* bottom plate
-xc22a1 xap xan sky130_fd_pr__cap_mim_m3_1 w=10.96 l=10.96
-xc22a2 xan xap sky130_fd_pr__cap_mim_m3_1 w=10.96 l=10.96
+* predistorted for the estimated UGA input, switch and run parasitics (the
+* UGA input changes with the equal-overdrive sizing), two halves in
+* anti-parallel so that each X node sees one bottom plate
+xc22a1 xap xan sky130_fd_pr__cap_mim_m3_1 w=5.98 l=5.98
+xc22a2 xan xap sky130_fd_pr__cap_mim_m3_1 w=5.98 l=5.98
 
 * -----------------------------------------------------------------------------
 * Integrator B, top plates
@@ -100,7 +114,7 @@ xsb2nn tbn p1e  vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 
 xsb2np tbn p1eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * -----------------------------------------------------------------------------
-* Integrator B, branch C4 from UGA A (16 units)
+* Integrator B, branch C4 from UGA A (13 units)
 * -----------------------------------------------------------------------------
 xs41pn b4p p2  oap vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs41pp b4p p2b oap vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -112,11 +126,32 @@ xs42pp b4p p1b obn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd
 xs42nn b4n p1  obp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs42np b4n p1b obp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xc4p tbp b4p mim_unit16
-xc4n tbn b4n mim_unit16
+xc4p tbp b4p mim_units13
+xc4n tbn b4n mim_units13
 
-xc22b1 xbp xbn sky130_fd_pr__cap_mim_m3_1 w=7.62 l=7.62
-xc22b2 xbn xbp sky130_fd_pr__cap_mim_m3_1 w=7.62 l=7.62
+* -----------------------------------------------------------------------------
+* Integrator B, undamping branch (3 units)
+* -----------------------------------------------------------------------------
+* precharge on the opposite output
+xsv1pn bubp p1  obn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsv1pp bubp p1b obn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsv1nn bubn p1  obp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsv1np bubn p1b obp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* update on the same-side output
+xsv2pn bubp p2  obp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsv2pp bubp p2b obp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsv2nn bubn p2  obn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsv2np bubn p2b obn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xcubp tbp bubp mim_units3
+xcubn tbn bubn mim_units3
+
+* -----------------------------------------------------------------------------
+* Integrator B, C22
+* -----------------------------------------------------------------------------
+xc22b1 xbp xbn sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1
+xc22b2 xbn xbp sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1
 
 * -----------------------------------------------------------------------------
 * Reset
@@ -141,10 +176,10 @@ xcdec vcmi vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 .ends scnet
 
 * -----------------------------------------------------------------------------
-* Sixteen unit capacitors
+* Unit arrays
 * -----------------------------------------------------------------------------
 * Units are separate instances so that each takes its own mismatch draw.
-.subckt mim_unit16 top bottom
+.subckt mim_units26 top bottom
 xu1  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xu2  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xu3  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -161,4 +196,43 @@ xu13 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xu14 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xu15 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xu16 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-.ends mim_unit16
+xu17 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu18 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu19 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu20 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu21 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu22 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu23 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu24 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu25 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu26 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+.ends mim_units26
+
+.subckt mim_units13 top bottom
+xu1  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu2  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu3  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu4  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu5  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu6  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu7  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu8  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu9  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu10 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu11 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu12 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu13 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+.ends mim_units13
+
+.subckt mim_units4 top bottom
+xu1 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu2 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu3 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu4 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+.ends mim_units4
+
+.subckt mim_units3 top bottom
+xu1 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu2 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu3 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+.ends mim_units3

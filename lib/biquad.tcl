@@ -2,30 +2,39 @@
 # biquad.tcl    z-domain model of the LDI-timed UGA biquad
 # =============================================================================
 #
-# One clock period T = 1/fs, integrator A updated in phase 1, B in phase 2:
-#   xA(n) = pA xA(n-1) - a3 AB xB(n-1) + a1 u(n)
-#   xB(n) = pB xB(n-1) + b1 AA xA(n)
-#   y(n)  = Aout AA xA(n)
-# with pA = 1 - a2 - (a1 + a3)(1 - AA) - dA and pB = 1 - b1 (1 - AB) - dB.
-# A coefficient set is a dict of fs a1 a2 a3 b1 AA AB dA dB Aout.
+# Integrator A is updated in phase 1 and B in phase 2, once per period T.
+# Each node keeps a fraction 1 - sigma - u of its state, gets r + u of its
+# own amplifier output f(x) back from the precharge, and takes u f(x') from
+# its undamping branch during the update, so the update is implicit:
+#   xA' - uA fA(xA') = (1 - sA - uA) xA + (rA + uA) fA(xA) + a1 v - a3 fB(xB)
+#   xB' - uB fB(xB') = (1 - sB - uB) xB + (rB + uB) fB(xB) + b1 fA(xA')
+#   y = Aout fA(xA')
+# with sA = a1 + a2 + a3 + dA, rA = a1 + a3, sB = b1 + dB, rB = b1 and
+# f(x) = A x (1 + k3 x^2). A coefficient set is a dict of fs a1 a2 a3 b1 uA
+# uB dA dB AA AB k3A k3B Aout; a2 is a lossy branch with its bottom plate
+# on a fixed level.
 
-source [file join [file dirname [file normalize [info script]]] wave.tcl]
+source [file join [file dirname [file normalize [info script]]] spectrum.tcl]
 
 package provide biquad 1.0
 
 namespace eval biquad {
     variable pi [expr {acos(-1)}]
-    variable defaults {AA 1.0 AB 1.0 dA 0.0 dB 0.0 Aout 1.0 a1 0.0}
+    variable defaults {AA 1.0 AB 1.0 dA 0.0 dB 0.0 Aout 1.0 a1 0.0 a2 0.0
+                       uA 0.0 uB 0.0 k3A 0.0 k3B 0.0}
+    variable keys {fs a1 a2 a3 b1 uA uB AA AB dA dB k3A k3B Aout}
+    variable newton_steps 4
 }
 
 # -----------------------------------------------------------------------------
-# Update matrix and poles
+# Coefficient set
 # -----------------------------------------------------------------------------
 
 proc biquad::complete {coefficients} {
     variable defaults
+    variable keys
     set full [dict merge $defaults $coefficients]
-    foreach key {fs a1 a2 a3 b1 AA AB dA dB Aout} {
+    foreach key $keys {
         if {![dict exists $full $key]} {
             error "biquad: coefficient $key missing"
         }
@@ -37,28 +46,83 @@ proc biquad::complete {coefficients} {
     if {[dict get $full fs] <= 0} {
         error "biquad: clock frequency fs must be positive"
     }
+    foreach {node gain} {uA AA uB AB} {
+        if {[dict get $full $node] * [dict get $full $gain] >= 1} {
+            error "biquad: undamping $node times $gain reaches 1, so the update\
+                    has no solution"
+        }
+    }
     return $full
 }
 
-# Returns {pA pB k}: the diagonal retention of each integrator and the loop
-# product k = a3 b1 AA AB.
-proc biquad::retention {coefficients} {
+# Returns {sigma refresh undamping gain k3} of node A or B.
+proc biquad::node {coefficients name} {
     dict with coefficients {
-        set pA [expr {1 - $a2 - ($a1 + $a3) * (1 - $AA) - $dA}]
-        set pB [expr {1 - $b1 * (1 - $AB) - $dB}]
-        set k [expr {$a3 * $b1 * $AA * $AB}]
+        if {$name eq "A"} {
+            return [list [expr {$a1 + $a2 + $a3 + $dA}] [expr {$a1 + $a3}] $uA $AA $k3A]
+        }
+        return [list [expr {$b1 + $dB}] $b1 $uB $AB $k3B]
     }
-    return [list $pA $pB $k]
+}
+
+# -----------------------------------------------------------------------------
+# Implicit update of one node
+# -----------------------------------------------------------------------------
+
+proc biquad::amplify {x gain k3} {
+    return [expr {$gain * $x * (1 + $k3 * $x * $x)}]
+}
+
+# New state x' of a node from its old state x and the charge of its input
+# branches (drive), both in volts of the node. Newton steps from the linear
+# solution; their count is fixed so that a run costs the same at every k3.
+proc biquad::node_update {x sigma refresh undamping gain k3 drive} {
+    variable newton_steps
+    set right [expr {(1 - $sigma - $undamping) * $x \
+            + ($refresh + $undamping) * [amplify $x $gain $k3] + $drive}]
+    set next [expr {$right / (1 - $undamping * $gain)}]
+    for {set step 0} {$step < $newton_steps} {incr step} {
+        set residue [expr {$next - $undamping * [amplify $next $gain $k3] - $right}]
+        set slope [expr {1 - $undamping * $gain * (1 + 3 * $k3 * $next * $next)}]
+        set next [expr {$next - $residue / $slope}]
+    }
+    return $next
+}
+
+# -----------------------------------------------------------------------------
+# Update matrix and poles
+# -----------------------------------------------------------------------------
+
+# Returns {pA pB k}: the retention of each node with a linear amplifier and
+# the loop product k = gA gB.
+proc biquad::retention {coefficients} {
+    lassign [loop_gains $coefficients] gA gB
+    foreach name {A B} {
+        lassign [node $coefficients $name] sigma refresh undamping gain
+        set p$name [expr {(1 - $sigma - $undamping + ($refresh + $undamping) * $gain) \
+                / (1 - $undamping * $gain)}]
+    }
+    return [list $pA $pB [expr {$gA * $gB}]]
+}
+
+# Returns {gA gB hA}: the feedback of B into A, of A into B and of the input
+# into A, each divided by its node's implicit term 1 - u A.
+proc biquad::loop_gains {coefficients} {
+    dict with coefficients {
+        set scale_a [expr {1 - $uA * $AA}]
+        set scale_b [expr {1 - $uB * $AB}]
+        return [list [expr {$a3 * $AB / $scale_a}] [expr {$b1 * $AA / $scale_b}] \
+                [expr {$a1 / $scale_a}]]
+    }
 }
 
 # State update over one period, state {xA xB}.
 proc biquad::update_matrix {coefficients} {
     set coefficients [complete $coefficients]
     lassign [retention $coefficients] pA pB
-    dict with coefficients {
-        return [list [list $pA [expr {-$a3 * $AB}]] \
-                [list [expr {$b1 * $AA * $pA}] [expr {$pB - $a3 * $AB * $b1 * $AA}]]]
-    }
+    lassign [loop_gains $coefficients] gA gB
+    return [list [list $pA [expr {-$gA}]] \
+            [list [expr {$gB * $pA}] [expr {$pB - $gA * $gB}]]]
 }
 
 # Eigenvalues z of the update matrix, mapped by z = exp(sT) to
@@ -109,25 +173,7 @@ proc biquad::cdiv {x y} {
     return [list [expr {($a * $c + $b * $d) / $norm}] [expr {($b * $c - $a * $d) / $norm}]]
 }
 
-# H(z) = y/u = Aout AA a1 (1 - pB/z) / ((1 - pA/z)(1 - pB/z) + k/z)
-# at z = exp(j 2 pi freq / fs).
-proc biquad::response {coefficients freq} {
-    variable pi
-    set coefficients [complete $coefficients]
-    lassign [retention $coefficients] pA pB k
-    set phase [expr {2 * $pi * $freq / [dict get $coefficients fs]}]
-    set inverse [list [expr {cos($phase)}] [expr {-sin($phase)}]]
-    lassign $inverse re im
-    set numerator_b [list [expr {1 - $pB * $re}] [expr {-$pB * $im}]]
-    set factor_a [list [expr {1 - $pA * $re}] [expr {-$pA * $im}]]
-    set denominator [cmul $factor_a $numerator_b]
-    set denominator [list [expr {[lindex $denominator 0] + $k * $re}] \
-            [expr {[lindex $denominator 1] + $k * $im}]]
-    dict with coefficients {
-        set scale [expr {$Aout * $AA * $a1}]
-    }
-    set h [cdiv [list [expr {$scale * [lindex $numerator_b 0]}] \
-            [expr {$scale * [lindex $numerator_b 1]}]] $denominator]
+proc biquad::polar {h} {
     set magnitude [expr {hypot([lindex $h 0], [lindex $h 1])}]
     if {$magnitude <= 0} {
         return [dict create magnitude 0.0 gain_db -Inf phase 0.0]
@@ -136,21 +182,108 @@ proc biquad::response {coefficients freq} {
             phase [expr {atan2([lindex $h 1], [lindex $h 0])}]]
 }
 
-# Runs the difference equations on an input list, returns the output list.
-proc biquad::simulate {coefficients inputs} {
+# H(z) = y/v = Aout AA hA (1 - pB/z) / ((1 - pA/z)(1 - pB/z) + k/z)
+# at z = exp(j 2 pi freq / fs).
+proc biquad::response {coefficients freq} {
+    variable pi
+    set coefficients [complete $coefficients]
+    lassign [retention $coefficients] pA pB k
+    lassign [loop_gains $coefficients] gA gB hA
+    set phase [expr {2 * $pi * $freq / [dict get $coefficients fs]}]
+    set re [expr {cos($phase)}]
+    set im [expr {-sin($phase)}]
+    set numerator_b [list [expr {1 - $pB * $re}] [expr {-$pB * $im}]]
+    set factor_a [list [expr {1 - $pA * $re}] [expr {-$pA * $im}]]
+    set denominator [cmul $factor_a $numerator_b]
+    set denominator [list [expr {[lindex $denominator 0] + $k * $re}] \
+            [expr {[lindex $denominator 1] + $k * $im}]]
+    set scale [expr {[dict get $coefficients Aout] * [dict get $coefficients AA] * $hA}]
+    return [polar [cdiv [list [expr {$scale * [lindex $numerator_b 0]}] \
+            [expr {$scale * [lindex $numerator_b 1]}]] $denominator]]
+}
+
+# |xB / xA| at freq: xB = gB xA / (1 - pB/z).
+proc biquad::swing_ratio {coefficients freq} {
+    variable pi
     set coefficients [complete $coefficients]
     lassign [retention $coefficients] pA pB
-    dict with coefficients {
-        set xa 0.0
-        set xb 0.0
-        set outputs {}
-        foreach u $inputs {
-            set xa [expr {$pA * $xa - $a3 * $AB * $xb + $a1 * $u}]
-            set xb [expr {$pB * $xb + $b1 * $AA * $xa}]
-            lappend outputs [expr {$Aout * $AA * $xa}]
-        }
+    lassign [loop_gains $coefficients] gA gB
+    set phase [expr {2 * $pi * $freq / [dict get $coefficients fs]}]
+    return [expr {abs($gB) / hypot(1 - $pB * cos($phase), $pB * sin($phase))}]
+}
+
+# -----------------------------------------------------------------------------
+# Time domain
+# -----------------------------------------------------------------------------
+
+# Runs the updates on an input list, one value per period, and returns the
+# output list. With k3A and k3B at zero this is the linear network.
+proc biquad::simulate {coefficients inputs} {
+    set coefficients [complete $coefficients]
+    lassign [node $coefficients A] sigma_a refresh_a undamping_a gain_a k3_a
+    lassign [node $coefficients B] sigma_b refresh_b undamping_b gain_b k3_b
+    set a1 [dict get $coefficients a1]
+    set a3 [dict get $coefficients a3]
+    set b1 [dict get $coefficients b1]
+    set out [dict get $coefficients Aout]
+    set xa 0.0
+    set xb 0.0
+    set outputs {}
+    foreach v $inputs {
+        set drive [expr {$a1 * $v - $a3 * [amplify $xb $gain_b $k3_b]}]
+        set xa [node_update $xa $sigma_a $refresh_a $undamping_a $gain_a $k3_a $drive]
+        set oa [amplify $xa $gain_a $k3_a]
+        set xb [node_update $xb $sigma_b $refresh_b $undamping_b $gain_b $k3_b \
+                [expr {$b1 * $oa}]]
+        lappend outputs [expr {$out * $oa}]
     }
     return $outputs
+}
+
+# Two tones of equal output level (rms, differential) through the network
+# with its k3A and k3B. The input amplitudes start from the linear response
+# and are corrected four times from the measured output tones, so that
+# compression does not lower the level. The record settles for settle_periods and is
+# read over whole periods of both tones and products.
+proc biquad::two_tone {coefficients {level 0.05} {f1 3.95e6} {f2 4.05e6}
+                       {settle_periods 640} {window_periods 1280}} {
+    variable pi
+    set coefficients [complete $coefficients]
+    set fs [dict get $coefficients fs]
+    set target [expr {$level * sqrt(2)}]
+    set passes 5
+    set amplitudes {}
+    foreach frequency [list $f1 $f2] {
+        lappend amplitudes [expr {$target / [dict get [response $coefficients $frequency] magnitude]}]
+    }
+    set last [expr {$settle_periods + $window_periods}]
+    set times {}
+    for {set n 0} {$n <= $last} {incr n} {
+        lappend times [expr {double($n) / $fs}]
+    }
+    set from [lindex $times $settle_periods]
+    set to [lindex $times end]
+
+    for {set pass 0} {$pass < $passes} {incr pass} {
+        lassign $amplitudes amplitude1 amplitude2
+        set inputs {}
+        foreach t $times {
+            lappend inputs [expr {$amplitude1 * cos(2 * $pi * $f1 * $t) \
+                    + $amplitude2 * cos(2 * $pi * $f2 * $t)}]
+        }
+        set outputs [simulate $coefficients $inputs]
+        set result [spectrum::two_tone $times $outputs $f1 $f2 $from $to]
+        if {$pass < $passes - 1} {
+            set measured [list [tone::amplitude $times $outputs $f1 $from $to] \
+                    [tone::amplitude $times $outputs $f2 $from $to]]
+            set amplitudes [lmap amplitude $amplitudes out $measured {
+                expr {$amplitude * $target / $out}
+            }]
+        }
+    }
+    dict set result input_low [lindex $amplitudes 0]
+    dict set result input_high [lindex $amplitudes 1]
+    return $result
 }
 
 # -----------------------------------------------------------------------------
@@ -177,24 +310,38 @@ proc biquad::ideal {f0 q fs} {
     return [dict create a2 $a2 a3 [expr {sqrt($k)}] b1 [expr {sqrt($k)}]]
 }
 
-# Node totals that put the poles exactly on f0 and q for given unit counts.
-# With xA = 1/CtotA and xB = 1/CtotB the retentions are pA = 1 - LA xA and
-# pB = 1 - LB xB, and k = G xA xB. The pole conditions pA pB = r^2 and
-# pA + pB - k = trace then make pA and pB the two roots of
-# p^2 - S p + r^2 with S = (trace + K (1 + r^2)) / (1 + K), K = G / (LA LB).
-# Returns a list of {CtotA CtotB}, one for each assignment of the roots.
-proc biquad::totals {design counts} {
-    lassign $counts n1 n2 n3 n4
+# Net loss and undamping of each node, in farads, for branch capacitors
+# {C1 C3 C4 CUA CUB}. In y = x / (1 - U x), x = 1/Ctot, the retention is
+# p = 1 - lambda y with lambda = L - U, and gA gB = G yA yB.
+proc biquad::losses {design branches} {
+    lassign $branches c1 c3 c4 cua cub
+    dict with design {
+        set undamp_a [expr {$cua * $AA}]
+        set undamp_b [expr {$cub * $AB}]
+        set net_a [expr {($c1 + $c3 + $cua) * (1 - $AA) + $CptA - $undamp_a}]
+        set net_b [expr {($c4 + $cub) * (1 - $AB) + $CptB - $undamp_b}]
+        set loop [expr {$AA * $AB * $c3 * $c4}]
+    }
+    return [list $net_a $undamp_a $net_b $undamp_b $loop]
+}
+
+# Node totals that put the poles exactly on f0 and q. The pole conditions
+# pA pB = r^2 and pA + pB - gA gB = trace make pA and pB the two roots of
+# p^2 - S p + r^2 with S = (trace + K (1 + r^2)) / (1 + K) and
+# K = G / (lambdaA lambdaB). Returns a list of {CtotA CtotB}, one for each
+# assignment of the roots that gives positive totals.
+proc biquad::totals {design branches} {
     dict with design {
         lassign [targets $f0 $q $fs] radius trace
-        set loss_a [expr {$Cu * ($n2 + ($n1 + $n3) * (1 - $AA)) + $CptA}]
-        set loss_b [expr {$Cu * $n4 * (1 - $AB) + $CptB}]
-        set gain [expr {$AA * $AB * $n3 * $n4 * $Cu ** 2}]
     }
-    if {$loss_a <= 0 || $loss_b <= 0} {
-        error "biquad::totals: an integrator has no loss, so its total is free"
+    lassign [losses $design $branches] net_a undamp_a net_b undamp_b loop
+    if {$net_a == 0 || $net_b == 0} {
+        error "biquad::totals: a node has no net loss, so its total is free"
     }
-    set ratio [expr {$gain / ($loss_a * $loss_b)}]
+    set ratio [expr {$loop / ($net_a * $net_b)}]
+    if {$ratio == -1} {
+        return {}
+    }
     set sum [expr {($trace + $ratio * (1 + $radius ** 2)) / (1 + $ratio)}]
     set discriminant [expr {$sum ** 2 - 4 * $radius ** 2}]
     if {$discriminant < 0} {
@@ -204,59 +351,114 @@ proc biquad::totals {design counts} {
     set high [expr {0.5 * ($sum + sqrt($discriminant))}]
     set solutions {}
     foreach {pA pB} [list $low $high $high $low] {
-        if {$pA > 0 && $pA < 1 && $pB > 0 && $pB < 1} {
-            lappend solutions [list [expr {$loss_a / (1 - $pA)}] \
-                    [expr {$loss_b / (1 - $pB)}]]
+        set y_a [expr {(1 - $pA) / $net_a}]
+        set y_b [expr {(1 - $pB) / $net_b}]
+        if {$pA <= 0 || $pB <= 0 || $y_a <= 0 || $y_b <= 0} {
+            continue
         }
+        lappend solutions [list [expr {1 / $y_a + $undamp_a}] [expr {1 / $y_b + $undamp_b}]]
     }
     return $solutions
 }
 
-# Coefficient set and capacitors of unit counts at given node totals.
-proc biquad::realize {design counts ctot_a ctot_b} {
-    lassign $counts n1 n2 n3 n4
+# Coefficient set and C22 of branch capacitors at given node totals.
+proc biquad::realize {design branches ctot_a ctot_b} {
+    lassign $branches c1 c3 c4 cua cub
     dict with design {
-        set coefficients [dict create fs $fs AA $AA AB $AB Aout $Aout \
-                a1 [expr {$n1 * $Cu / $ctot_a}] a2 [expr {$n2 * $Cu / $ctot_a}] \
-                a3 [expr {$n3 * $Cu / $ctot_a}] b1 [expr {$n4 * $Cu / $ctot_b}] \
-                dA [expr {$CptA / $ctot_a}] dB [expr {$CptB / $ctot_b}]]
-        set c22_a [expr {0.5 * ($ctot_a - ($n1 + $n2 + $n3) * $Cu - $CptA - $CpA)}]
-        set c22_b [expr {0.5 * ($ctot_b - $n4 * $Cu - $CptB - $CpB)}]
+        set coefficients [dict create fs $fs AA $AA AB $AB Aout $Aout a2 0.0 \
+                a1 [expr {$c1 / $ctot_a}] a3 [expr {$c3 / $ctot_a}] \
+                uA [expr {$cua / $ctot_a}] dA [expr {$CptA / $ctot_a}] \
+                b1 [expr {$c4 / $ctot_b}] uB [expr {$cub / $ctot_b}] \
+                dB [expr {$CptB / $ctot_b}]]
+        set c22_a [expr {0.5 * ($ctot_a - $c1 - $c3 - $cua - $CptA - $CpA)}]
+        set c22_b [expr {0.5 * ($ctot_b - $c4 - $cub - $CptB - $CpB)}]
     }
     return [dict create coefficients $coefficients CtotA $ctot_a CtotB $ctot_b \
             C22A $c22_a C22B $c22_b]
 }
 
-# Figures of a coefficient set: poles, and H at the pole frequency omega_0.
+# Figures of a coefficient set: poles, H at the pole frequency omega_0 and
+# the swing of node B against node A there.
 proc biquad::figures {coefficients} {
     set poles [poles $coefficients]
-    set response [response $coefficients [dict get $poles f0_hz]]
-    return [dict merge $poles [dict create gain_db [dict get $response gain_db]]]
+    set f0 [dict get $poles f0_hz]
+    return [dict merge $poles [dict create \
+            gain_db [dict get [response $coefficients $f0] gain_db] \
+            swing_ratio [swing_ratio $coefficients $f0]]]
 }
 
-# Unit counts of the lossy coefficients at the target total.
+# Continuous coefficients at the target total of both nodes, with node B
+# neither losing nor gaining on its own (pB = 1), so that node A carries
+# the damping of Q, and B's swing at the design ratio.
 proc biquad::seed {design} {
+    variable pi
     dict with design {
         lassign [targets $f0 $q $fs] radius trace
         set dA [expr {$CptA / $Ctot}]
         set dB [expr {$CptB / $Ctot}]
-        set pB [expr {1 - $dB}]
-        set pA [expr {$radius ** 2 / $pB}]
-        set a2 [expr {1 - $pA - $dA}]
-        set a3 [expr {sqrt(($pA + $pB - $trace) / ($AA * $AB))}]
-        set trial [dict create fs $fs a1 1.0 a2 $a2 a3 $a3 b1 $a3 AA $AA AB $AB \
-                dA $dA dB $dB Aout $Aout]
-        set a1 [expr {1.0 / [dict get [response $trial $f0] magnitude]}]
-        set seed [dict create a1 $a1 a2 $a2 a3 $a3 b1 $a3 dA $dA dB $dB]
-        foreach {name coefficient} {n1 a1 n2 a2 n3 a3 n4 b1} {
+        set k [expr {1 + $radius ** 2 - $trace}]
+        set gB [expr {2 * $swing * sin($pi * $f0 / $fs)}]
+        set gA [expr {$k / $gB}]
+        set uB [expr {($gB * (1 - $AB) / $AA + $dB) \
+                / (2 * $AB - 1 + $gB * $AB * (1 - $AB) / $AA)}]
+        set b1 [expr {$gB * (1 - $uB * $AB) / $AA}]
+        set c [expr {$radius ** 2 + $gA * (1 - $AA) / $AB}]
+        set a1 0.0
+        for {set pass 0} {$pass < 3} {incr pass} {
+            set uA [expr {(1 - $dA - $a1 * (1 - $AA) - $c) / (1 - $AA - $AA * $c)}]
+            set a3 [expr {$gA * (1 - $uA * $AA) / $AB}]
+            set trial [dict create fs $fs a1 [expr {max($a1, 0.01)}] a3 $a3 b1 $b1 \
+                    uA $uA uB $uB AA $AA AB $AB dA $dA dB $dB Aout $Aout]
+            set a1 [expr {[dict get $trial a1] / [dict get [response $trial $f0] magnitude]}]
+        }
+        set seed [dict create a1 $a1 a3 $a3 b1 $b1 uA $uA uB $uB dA $dA dB $dB]
+        foreach {name coefficient} {n1 a1 n3 a3 n4 b1 nuA uA nuB uB} {
             dict set seed $name [expr {[dict get $seed $coefficient] * $Ctot / $Cu}]
         }
     }
     return $seed
 }
 
+# Input branch of a candidate: C1 is set for 0 dB at f0 with the node
+# totals solved again each time, because with a gain below one C1 is part
+# of A's refresh and moves its retention. Returns the candidate or {}.
+proc biquad::candidate {design units c1} {
+    lassign $units n3 n4 nua nub
+    set cu [dict get $design Cu]
+    set best {}
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set branches [list $c1 [expr {$n3 * $cu}] [expr {$n4 * $cu}] \
+                [expr {$nua * $cu}] [expr {$nub * $cu}]]
+        set solutions [totals $design $branches]
+        if {$solutions eq {}} {
+            return {}
+        }
+        set best {}
+        foreach solution $solutions {
+            set trial [realize $design $branches {*}$solution]
+            if {[dict get $trial C22A] <= 0 || [dict get $trial C22B] <= 0} {
+                continue
+            }
+            set spread [expr {abs(log([dict get $trial CtotA] / [dict get $design Ctot]))}]
+            if {$best eq {} || $spread < [dict get $best spread]} {
+                set best [dict merge $trial [dict create spread $spread branches $branches]]
+            }
+        }
+        if {$best eq {}} {
+            return {}
+        }
+        set gain_db [dict get [figures [dict get $best coefficients]] gain_db]
+        set c1 [expr {$c1 * 10 ** (-$gain_db / 20.0)}]
+    }
+    dict set best figures [figures [dict get $best coefficients]]
+    dict set best C1 [lindex [dict get $best branches] 0]
+    return $best
+}
+
 # Relative errors are weighed against a 0.1 % f0 step, a 1 % Q step, a
-# 0.1 dB gain step and a 25 % departure of a node total from its target.
+# 0.1 dB gain step, a 25 % departure of a node total from its target, a
+# 3 % departure of B's swing from its ratio and a 1 % retention of B away
+# from one.
 proc biquad::cost {design candidate} {
     set figures [dict get $candidate figures]
     set f0_error [expr {[dict get $figures f0_hz] / [dict get $design f0] - 1}]
@@ -265,51 +467,49 @@ proc biquad::cost {design candidate} {
     set target [dict get $design Ctot]
     set spread_a [expr {log([dict get $candidate CtotA] / $target)}]
     set spread_b [expr {log([dict get $candidate CtotB] / $target)}]
+    set swing_error [expr {[dict get $figures swing_ratio] / [dict get $design swing] - 1}]
+    lassign [retention [complete [dict get $candidate coefficients]]] pA pB
     return [expr {($f0_error / 0.001) ** 2 + ($q_error / 0.01) ** 2 \
             + ($gain_error / 0.1) ** 2 + ($spread_a / 0.25) ** 2 \
-            + ($spread_b / 0.25) ** 2}]
+            + ($spread_b / 0.25) ** 2 + ($swing_error / 0.03) ** 2 \
+            + ((1 - $pB) / 0.01) ** 2}]
 }
 
-# Exhaustive search of the unit counts around the seed. Every candidate's
-# node totals are solved for exact poles, so the ranking falls to the gain
-# at f0 and the distance of the totals from their target.
+# Exhaustive search of the unit counts of C3, C4 and both undamping
+# branches around the seed. Every candidate's node totals are solved for
+# exact poles and its C1 for 0 dB, so the ranking falls to the distance of
+# the totals from their target, B's swing and B's own retention.
 proc biquad::search {design} {
     set seed [seed $design]
     set ranges {}
-    foreach {name reach} {n1 2 n2 2 n3 3 n4 3} {
+    foreach {name reach} {n3 3 n4 3 nuA 2 nuB 2} {
         set centre [expr {int(round([dict get $seed $name]))}]
         lappend ranges [list [expr {max(1, $centre - $reach)}] [expr {$centre + $reach}]]
     }
-    lassign $ranges r1 r2 r3 r4
+    lassign $ranges r3 r4 ra rb
+    set c1 [expr {[dict get $seed a1] * [dict get $design Ctot]}]
 
     set best {}
     set count 0
-    for {set n1 [lindex $r1 0]} {$n1 <= [lindex $r1 1]} {incr n1} {
-    for {set n2 [lindex $r2 0]} {$n2 <= [lindex $r2 1]} {incr n2} {
     for {set n3 [lindex $r3 0]} {$n3 <= [lindex $r3 1]} {incr n3} {
     for {set n4 [lindex $r4 0]} {$n4 <= [lindex $r4 1]} {incr n4} {
-        # Equal loop branches keep both integrators at the same refresh
-        # share, so one trim serves both amplifiers.
-        if {$n3 != $n4} {
+    for {set nua [lindex $ra 0]} {$nua <= [lindex $ra 1]} {incr nua} {
+    for {set nub [lindex $rb 0]} {$nub <= [lindex $rb 1]} {incr nub} {
+        set units [list $n3 $n4 $nua $nub]
+        set candidate [candidate $design $units $c1]
+        if {$candidate eq {}} {
             continue
         }
-        set counts [list $n1 $n2 $n3 $n4]
-        foreach solution [totals $design $counts] {
-            set candidate [realize $design $counts {*}$solution]
-            if {[dict get $candidate C22A] <= 0 || [dict get $candidate C22B] <= 0} {
-                continue
-            }
-            dict set candidate counts $counts
-            dict set candidate figures [figures [dict get $candidate coefficients]]
-            dict set candidate cost [cost $design $candidate]
-            incr count
-            if {$best eq {} || [dict get $candidate cost] < [dict get $best cost]} {
-                set best $candidate
-            }
+        dict set candidate units $units
+        dict set candidate cost [cost $design $candidate]
+        incr count
+        if {$best eq {} || [dict get $candidate cost] < [dict get $best cost]} {
+            set best $candidate
         }
     }}}}
     if {$best eq {}} {
-        error "biquad::search: no unit counts near the seed give positive C22"
+        error "biquad::search: no unit counts near the seed give exact poles\
+                and positive C22"
     }
     return [dict merge $best [dict create seed $seed candidates $count]]
 }
@@ -318,25 +518,63 @@ proc biquad::search {design} {
 # Sensitivity
 # -----------------------------------------------------------------------------
 
-# Relative change of Q and f0 per relative change of AA = AB, by a central
-# difference of +-step at fixed capacitors. A small gain error eps = 1 - A
-# moves Q by -q_per_gain * eps. 1/Q is close to linear in eps, so a step of
-# 1 % would already overstate the slope by several percent.
-proc biquad::gain_sensitivity {coefficients {step 1e-4}} {
+# Relative change of Q and f0 per relative change of a coefficient set's
+# parameters, by a central difference of +-step. change is a list of
+# {key weight}: each key moves by weight * step relative. 1/Q is close to
+# linear in a gain error, so a step of 1 % would already overstate the
+# slope by several percent.
+proc biquad::slope {coefficients change {step 1e-4}} {
     set coefficients [complete $coefficients]
     set nominal [poles $coefficients]
     foreach sign {1 -1} {
         set shifted $coefficients
-        foreach key {AA AB} {
-            dict set shifted $key [expr {[dict get $coefficients $key] * (1 + $sign * $step)}]
+        foreach {key weight} $change {
+            dict set shifted $key [expr {[dict get $coefficients $key] \
+                    * (1 + $sign * $weight * $step)}]
         }
         set figures($sign) [poles $shifted]
     }
     set result {}
-    foreach {name key} {q_per_gain q f0_per_gain f0_hz} {
+    foreach {name key} {q q f0 f0_hz} {
         set up [dict get $figures(1) $key]
         set down [dict get $figures(-1) $key]
         dict set result $name [expr {($up - $down) / (2 * $step * [dict get $nominal $key])}]
     }
     return $result
+}
+
+# Common gain error of both amplifiers at fixed capacitors. A small error
+# eps of A moves Q by q_per_gain * eps.
+proc biquad::gain_sensitivity {coefficients {step 1e-4}} {
+    set result [slope $coefficients {AA 1 AB 1} $step]
+    return [dict create q_per_gain [dict get $result q] f0_per_gain [dict get $result f0]]
+}
+
+# AA up and AB down by half the mismatch each.
+proc biquad::mismatch_sensitivity {coefficients {step 1e-4}} {
+    set result [slope $coefficients {AA 0.5 AB -0.5} $step]
+    return [dict create q_per_mismatch [dict get $result q] \
+            f0_per_mismatch [dict get $result f0]]
+}
+
+# One branch capacitor of a node off by a relative error: its own fraction
+# grows and every fraction of that node shrinks with the node total.
+proc biquad::branch_sensitivity {coefficients key {step 1e-4}} {
+    set coefficients [complete $coefficients]
+    if {$key in {a1 a2 a3 uA dA}} {
+        set members {a1 a2 a3 uA dA}
+    } else {
+        set members {b1 uB dB}
+    }
+    set share [dict get $coefficients $key]
+    set change {}
+    foreach member $members {
+        if {$member eq $key} {
+            lappend change $member [expr {1 - $share}]
+        } else {
+            lappend change $member [expr {-$share}]
+        }
+    }
+    set result [slope $coefficients $change $step]
+    return [dict create q_per_error [dict get $result q] f0_per_error [dict get $result f0]]
 }

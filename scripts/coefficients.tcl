@@ -18,19 +18,25 @@ proc coefficients::estimates {} {
     set density 2e-15
     set side 4.0
     set rows {
-        fs    64e6     Hz   "clock"
-        f0    4.00e6   Hz   "centre frequency"
-        q     8        {}   "quality factor"
-        Aout  0.88     {}   "output follower gain, outbuf bench at tt"
-        AA    1.0      {}   "UGA A state-carrying gain"
-        AB    1.0      {}   "UGA B state-carrying gain"
-        Ctot  1.4e-12  F    "target node total per side"
-        CpA   64.15e-15 F   "X node A parasitic: UGA input 41.2 fF extracted, switches and run 22.95 fF estimate"
-        CpB   64.15e-15 F   "X node B parasitic, the same"
-        CptA  19e-15   F    "branch top plates on node A, estimate"
-        CptB  19e-15   F    "branch top plates on node B, estimate"
-        pAm   0.96233  {}   "retention of A, uga bench at tt, code 16, C2 one unit"
-        pBm   0.98472  {}   "retention of B, same run"
+        fs          64e6      Hz   "clock"
+        f0          4.00e6    Hz   "centre frequency"
+        q           8         {}   "quality factor"
+        Aout        0.88      {}   "output follower gain, outbuf bench at tt"
+        AA          0.86      {}   "UGA A gain at equal overdrive, design value"
+        AB          0.86      {}   "UGA B gain, the same"
+        swing       0.7       {}   "swing of node B against node A at f0"
+        Ctot        1.4e-12   F    "target node total per side"
+        CpA         64.15e-15 F    "X node A parasitic: UGA input 41.2 fF extracted, switches and run 22.95 fF estimate"
+        CpB         64.15e-15 F    "X node B parasitic, the same"
+        CptA        19e-15    F    "branch top plates on node A, estimate"
+        CptB        19e-15    F    "branch top plates on node B, estimate"
+        trim_span   0.02      {}   "trim reach of the clocked gain each way"
+        pA_tt       0.95796   {}   "retention of A, one clocked core copy at tt, placeholder equal to the ideal value at AA = AB = 0.86"
+        pB_tt       0.99388   {}   "retention of B, the same run, placeholder equal to the ideal value"
+        pA_ss_cold  0.95796   {}   "retention of A at ss_cold, placeholder equal to the ideal value"
+        pB_ss_cold  0.99388   {}   "retention of B at ss_cold, placeholder equal to the ideal value"
+        pA_ff_hot   0.95796   {}   "retention of A at ff_hot, placeholder equal to the ideal value"
+        pB_ff_hot   0.99388   {}   "retention of B at ff_hot, placeholder equal to the ideal value"
     }
     lappend rows density $density F/um2 "cap_mim_m3_1 area capacitance" \
             side $side um "unit cap_mim_m3_1, square side" \
@@ -42,7 +48,16 @@ proc coefficients::estimates {} {
 proc coefficients::design {rows} {
     set design {}
     foreach {name value unit note} $rows {
+        if {![string is double -strict $value]} {
+            error "estimate $name is '$value', not a number"
+        }
         dict set design $name $value
+    }
+    foreach name {fs f0 q Aout AA AB swing Ctot CpA CpB CptA CptB trim_span
+                  pA_tt pB_tt pA_ss_cold pB_ss_cold pA_ff_hot pB_ff_hot density Cu} {
+        if {![dict exists $design $name]} {
+            error "estimate row $name missing"
+        }
     }
     return $design
 }
@@ -66,12 +81,11 @@ proc coefficients::mim_halves {c22 density} {
 }
 
 # Figures with C22 as drawn: each node total moves by twice the rounding of
-# its halves, and every coefficient of that node scales with it, those of
-# the drawn C1 and C2 included.
+# its halves, and every fraction of that node scales with it.
 proc coefficients::as_drawn {design result} {
     set density [dict get $design density]
     set coefficients [dict get $result coefficients]
-    foreach node {A B} names {{a1 a2 a3 dA} {b1 dB}} {
+    foreach node {A B} names {{a1 a2 a3 uA dA} {b1 uB dB}} {
         set c22 [dict get $result C22$node]
         set ctot [dict get $result Ctot$node]
         set scale [expr {$ctot / ($ctot + 2 * ([lindex [mim_halves $c22 $density] 1] - $c22))}]
@@ -86,65 +100,85 @@ proc coefficients::as_drawn {design result} {
 # Input branch
 # -----------------------------------------------------------------------------
 
-# The gain at f0 goes with a1 alone, and C22 absorbs any change of C1, so
-# C1 is set for 0 dB without moving the poles. It is drawn as n1 - 1 units
-# and one square cap for the rest. Returns the result with C1 and its side.
+# C1 is drawn as n1 - 1 units and one square cap for the rest, which stays
+# above a quarter unit. C1 is part of A's refresh, so the node totals are
+# solved again for exact poles with C1 as drawn. Returns the result with C1,
+# its side and n1.
 proc coefficients::input_branch {design result} {
-    set coefficients [dict get $result coefficients]
-    set scale [expr {10 ** (-[dict get $result figures gain_db] / 20.0)}]
-    set a1 [expr {[dict get $coefficients a1] * $scale}]
-    set c1 [expr {$a1 * [dict get $result CtotA]}]
-    set n1 [lindex [dict get $result counts] 0]
-    set rest [expr {$c1 - ($n1 - 1) * [dict get $design Cu]}]
-    if {$rest <= 0} {
-        error "input branch of [format %.1f [expr {$c1 * 1e15}]] fF is below $n1 - 1 units"
+    set cu [dict get $design Cu]
+    set density [dict get $design density]
+    lassign [dict get $result branches] c1 c3 c4 cua cub
+    set units [expr {int(floor($c1 / $cu))}]
+    if {$c1 - $units * $cu < 0.25 * $cu && $units > 0} {
+        incr units -1
     }
-    lassign [square_cap $rest [dict get $design density]] side square
-    set drawn [expr {($n1 - 1) * [dict get $design Cu] + $square}]
-    dict set coefficients a1 [expr {$drawn / [dict get $result CtotA]}]
-    dict set result coefficients $coefficients
-    dict set result C22A [expr {[dict get $result C22A] + 0.5 * ($n1 * [dict get $design Cu] - $drawn)}]
+    lassign [square_cap [expr {$c1 - $units * $cu}] $density] side square
+    set drawn [expr {$units * $cu + $square}]
+    set branches [list $drawn $c3 $c4 $cua $cub]
+
+    set best {}
+    foreach solution [biquad::totals $design $branches] {
+        set trial [biquad::realize $design $branches {*}$solution]
+        set distance [expr {abs(log([dict get $trial CtotA] / [dict get $result CtotA]))}]
+        if {$best eq {} || $distance < [dict get $best distance]} {
+            set best [dict merge $trial [dict create distance $distance]]
+        }
+    }
+    if {$best eq {} || [dict get $best C22A] <= 0 || [dict get $best C22B] <= 0} {
+        error "C1 as drawn ([format %.1f [expr {$drawn * 1e15}]] fF) leaves no\
+                exact poles with positive C22"
+    }
+    foreach key {coefficients CtotA CtotB C22A C22B} {
+        dict set result $key [dict get $best $key]
+    }
+    dict set result branches $branches
     dict set result C1 $drawn
     dict set result C1_side_um $side
-    dict set result figures [biquad::figures $coefficients]
+    dict set result n1 [expr {$units + 1}]
+    dict set result figures [biquad::figures [dict get $best coefficients]]
     return $result
 }
 
 # -----------------------------------------------------------------------------
-# Damping branch from the measured retentions
+# Retentions of the clocked core
 # -----------------------------------------------------------------------------
 
-# The estimated losses dA and dB leave out what the switches do to the
-# state when they open and close; the uga bench, clocked by the phase
-# generator, measures the retentions pA and pB instead (pAm, pBm, with C2
-# at n2 units). Only the product pA pB sets the pole radius, so C2 is
-# redrawn as one square cap that puts pA pB on the radius of f0 and Q with
-# the measured rest of the losses, and C22A takes up the difference so that
-# the node total stays. The losses of the set become the measured ones.
-# Returns the result with C2, its side and the calibrated coefficients.
-proc coefficients::damping_branch {design result} {
-    set coefficients [dict get $result coefficients]
+# Slopes of the retentions at the design gains. dpX/dX is the change of a
+# node's retention per change of its own amplifier gain; product_slope is
+# the change of pA pB per relative change of both gains, the divisor by
+# which the uga bench turns its measured product into a gain error.
+# Returns {pA pB dpA dpB product_slope}.
+proc coefficients::retention_slopes {coefficients} {
+    set coefficients [biquad::complete $coefficients]
+    lassign [biquad::retention $coefficients] p_a p_b
+    foreach name {A B} retention [list $p_a $p_b] {
+        lassign [biquad::node $coefficients $name] sigma refresh undamping gain
+        set slope($name) [expr {($refresh + $undamping + $undamping * $retention) \
+                / (1 - $undamping * $gain)}]
+    }
+    dict with coefficients {
+        set product [expr {$AA * $slope(A) * $p_b + $AB * $slope(B) * $p_a}]
+    }
+    return [list $p_a $p_b $slope(A) $slope(B) $product]
+}
+
+# The gain error that each corner's measured pole product implies, as the
+# uga bench computes it, and whether the trim reaches it.
+# Returns a dict by corner of pA pB product trim_gain reached.
+proc coefficients::corners {design coefficients} {
     lassign [biquad::targets [dict get $design f0] [dict get $design q] \
             [dict get $design fs]] radius
-    set ctot_a [dict get $result CtotA]
-    set loss_a [expr {1 - [dict get $coefficients a2] - [dict get $design pAm]}]
-    set p_b [dict get $design pBm]
-    set p_a [expr {$radius ** 2 / $p_b}]
-    set a2 [expr {1 - $loss_a - $p_a}]
-    if {$a2 <= 0} {
-        error "the measured losses of A alone exceed the damping: no C2"
+    lassign [retention_slopes $coefficients] p_a p_b slope_a slope_b product_slope
+    set result {}
+    foreach corner {tt ss_cold ff_hot} {
+        set measured_a [dict get $design pA_$corner]
+        set measured_b [dict get $design pB_$corner]
+        set product [expr {$measured_a * $measured_b}]
+        set gain [expr {1 + ($product - $radius ** 2) / $product_slope}]
+        dict set result $corner [dict create pA $measured_a pB $measured_b \
+                product $product trim_gain $gain \
+                reached [expr {abs($gain - 1) <= [dict get $design trim_span]}]]
     }
-    lassign [square_cap [expr {$a2 * $ctot_a}] [dict get $design density]] side drawn
-    set n2 [lindex [dict get $result counts] 1]
-    dict set coefficients a2 [expr {$drawn / $ctot_a}]
-    dict set coefficients dA $loss_a
-    dict set coefficients dB [expr {1 - $p_b}]
-    dict set result coefficients $coefficients
-    dict set result C22A [expr {[dict get $result C22A] + 0.5 * ($n2 * [dict get $design Cu] - $drawn)}]
-    dict set result C2 $drawn
-    dict set result C2_side_um $side
-    dict set result radius_sq [expr {$radius ** 2}]
-    dict set result figures [biquad::figures $coefficients]
     return $result
 }
 
@@ -155,52 +189,73 @@ proc coefficients::damping_branch {design result} {
 proc coefficients::summary {design result} {
     set coefficients [dict get $result coefficients]
     set figures [dict get $result figures]
-    set sensitivity [biquad::gain_sensitivity $coefficients]
-    lassign [dict get $result counts] n1 n2 n3 n4
-    set summary [dict create fs [dict get $design fs] n1 $n1 n2 $n2 n3 $n3 n4 $n4 Cu [dict get $design Cu] \
-            C1 [dict get $result C1] C1_side_um [dict get $result C1_side_um] \
-            C2 [dict get $result C2] C2_side_um [dict get $result C2_side_um]]
+    set cu [dict get $design Cu]
+    set density [dict get $design density]
+    lassign [dict get $result units] n3 n4 nua nub
+    lassign [dict get $result branches] c1 c3 c4 cua cub
+    set summary [dict create fs [dict get $design fs] n1 [dict get $result n1] \
+            n3 $n3 n4 $n4 nuA $nua nuB $nub Cu $cu \
+            C1 $c1 C1_side_um [dict get $result C1_side_um] \
+            C3 $c3 C4 $c4 CUA $cua CUB $cub]
     foreach key {CtotA CtotB C22A C22B} {
         dict set summary $key [dict get $result $key]
     }
     foreach key {C22A C22B} {
-        dict set summary ${key}_side_um [lindex [mim_halves [dict get $result $key] \
-                [dict get $design density]] 0]
+        dict set summary ${key}_side_um [lindex [mim_halves [dict get $result $key] $density] 0]
     }
-    foreach key {a1 a2 a3 b1 dA dB} {
+    foreach key {a1 a2 a3 b1 uA uB dA dB AA AB} {
         dict set summary $key [dict get $coefficients $key]
     }
+
+    # constants of the uga bench: each retention as a straight line of its
+    # own gain through the design point, written as the retention that the
+    # line gives at a gain of one and the line's slope
+    lassign [biquad::targets [dict get $design f0] [dict get $design q] \
+            [dict get $design fs]] radius
+    lassign [retention_slopes $coefficients] p_a p_b slope_a slope_b product_slope
     dict with coefficients {
-        dict set summary alphaA [expr {$a1 + $a2 + $a3}]
-        dict set summary alphaB $b1
-        # constants of the uga bench: A's retention at unity gain, its
-        # refresh share, the squared pole radius and d(pA pB)/dA there
-        set p_a [expr {1 - $a2 - $dA}]
-        set p_b [expr {1 - $dB}]
-        dict set summary r0 $p_a
-        dict set summary arefresh [expr {$a1 + $a3}]
-        dict set summary radius_sq [dict get $result radius_sq]
-        dict set summary product_slope [expr {($a1 + $a3) * $p_b + $b1 * $p_a}]
+        dict set summary alphaA [expr {$a1 + $a2 + $a3 + $uA}]
+        dict set summary alphaB [expr {$b1 + $uB}]
+        dict set summary pA $p_a
+        dict set summary pB $p_b
+        dict set summary r0 [expr {$p_a + $slope_a * (1 - $AA)}]
+        dict set summary arefresh $slope_a
+        dict set summary r0B [expr {$p_b + $slope_b * (1 - $AB)}]
+        dict set summary brefresh $slope_b
     }
-    foreach key {f0_hz q gain_db} {
+    dict set summary radius_sq [expr {$radius ** 2}]
+    dict set summary product_slope $product_slope
+
+    foreach key {f0_hz q gain_db swing_ratio} {
         dict set summary $key [dict get $figures $key]
     }
-    dict set summary q_per_gain [dict get $sensitivity q_per_gain]
-    dict set summary f0_per_gain [dict get $sensitivity f0_per_gain]
-    set low [dict merge $coefficients {AA 0.99 AB 0.99}]
-    dict set summary q_change_a099 [expr {[dict get [biquad::poles $low] q] / [dict get $figures q] - 1}]
+    set gain [biquad::gain_sensitivity $coefficients]
+    dict set summary q_per_gain [dict get $gain q_per_gain]
+    dict set summary f0_per_gain [dict get $gain f0_per_gain]
+    dict set summary q_per_mismatch [dict get [biquad::mismatch_sensitivity $coefficients] q_per_mismatch]
+    foreach key {uA uB} {
+        dict set summary q_per_$key [dict get [biquad::branch_sensitivity $coefficients $key] q_per_error]
+    }
+    set low $coefficients
+    foreach key {AA AB} {
+        dict set low $key [expr {0.99 * [dict get $coefficients $key]}]
+    }
+    dict set summary q_change_low [expr {[dict get [biquad::poles $low] q] / [dict get $figures q] - 1}]
+    dict for {corner figures} [corners $design $coefficients] {
+        dict set summary trim_gain_$corner [dict get $figures trim_gain]
+    }
     return $summary
 }
 
 proc coefficients::print_tcl {summary} {
     dict for {key value} $summary {
-        puts [format "%-14s %s" $key $value]
+        puts [format "%-16s %s" $key $value]
     }
 }
 
 proc coefficients::display {value unit} {
     switch -- $unit {
-        F       { return [list [format %.1f [expr {$value * 1e15}]] fF] }
+        F       { return [list [format %.2f [expr {$value * 1e15}]] fF] }
         F/um2   { return [list [format %.2f [expr {$value * 1e15}]] fF/um2] }
         Hz      { return [list [format %.3f [expr {$value * 1e-6}]] MHz] }
         default { return [list [format %g $value] $unit] }
@@ -218,80 +273,99 @@ proc coefficients::print_text {rows design result summary} {
     rule "Estimates"
     foreach {name value unit note} $rows {
         lassign [display $value $unit] shown unit
-        puts [format "%-8s %10s %-7s %s" $name $shown $unit $note]
+        puts [format "%-11s %10s %-7s %s" $name $shown $unit $note]
     }
 
-    rule "Ideal coefficients"
-    set ideal [biquad::ideal [dict get $design f0] [dict get $design q] [dict get $design fs]]
+    rule "Seed coefficients at the target total"
     set seed [dict get $result seed]
-    puts [format "%-8s %10s %10s %10s" coeff lossless "at Ctot" units]
-    foreach {name count} {a1 n1 a2 n2 a3 n3 b1 n4} {
-        set lossless -
-        if {[dict exists $ideal $name]} {
-            set lossless [format %.5f [dict get $ideal $name]]
-        }
-        puts [format "%-8s %10s %10.5f %10.3f" $name $lossless \
-                [dict get $seed $name] [dict get $seed $count]]
+    puts [format "%-8s %10s %10s" coeff "at Ctot" units]
+    foreach {name count} {a1 n1 a3 n3 b1 n4 uA nuA uB nuB} {
+        puts [format "%-8s %10.5f %10.3f" $name [dict get $seed $name] [dict get $seed $count]]
     }
 
     rule "Chosen unit counts ([dict get $result candidates] candidates searched)"
-    set cu [dict get $design Cu]
-    puts [format "%-8s %6s %10s %10s" branch units "C (fF)" coeff]
-    foreach {name count coefficient} {C1 n1 a1 C2 n2 a2 C3 n3 a3 C4 n4 b1} {
-        set units [dict get $summary $count]
-        set capacitance [expr {$units * $cu}]
-        if {$name in {C1 C2}} {
-            set capacitance [dict get $summary $name]
-        }
-        puts [format "%-8s %6d %10.1f %10.5f" $name $units [expr {$capacitance * 1e15}] \
-                [dict get $summary $coefficient]]
+    puts [format "%-22s %6s %10s %10s" branch units "C (fF)" coeff]
+    foreach {name label count coefficient} {
+        C1  "C1 input"          n1  a1
+        C3  "C3 feedback of B"  n3  a3
+        CUA "undamping of A"    nuA uA
+        C4  "C4 from A"         n4  b1
+        CUB "undamping of B"    nuB uB
+    } {
+        puts [format "%-22s %6d %10.2f %10.5f" $label [dict get $summary $count] \
+                [expr {[dict get $summary $name] * 1e15}] [dict get $summary $coefficient]]
     }
     puts [format "C1 is %d units less one, plus a square cap of %.2f um." \
             [dict get $summary n1] [dict get $summary C1_side_um]]
-    puts [format "C2 is one square cap of %.2f um, from the measured retentions." \
-            [dict get $summary C2_side_um]]
     puts ""
-    puts [format "%-22s %10.5f" "radius^2 (pA pB)" [dict get $summary radius_sq]]
-    puts [format "%-22s %10.5f" "r0 (pA at unity)" [dict get $summary r0]]
-    puts [format "%-22s %10.5f" "refresh a1 + a3" [dict get $summary arefresh]]
-    puts [format "%-22s %10.5f" "d(pA pB)/dA" [dict get $summary product_slope]]
-    puts ""
-    puts [format "%-12s %10s %10s" "" "A" "B"]
-    puts [format "%-12s %10.2f %10.2f" "Ctot (fF)" [expr {[dict get $summary CtotA] * 1e15}] \
+    puts [format "%-14s %10s %10s" "" "A" "B"]
+    puts [format "%-14s %10.2f %10.2f" "Ctot (fF)" [expr {[dict get $summary CtotA] * 1e15}] \
             [expr {[dict get $summary CtotB] * 1e15}]]
-    puts [format "%-12s %10.5f %10.5f" "alpha" [dict get $summary alphaA] [dict get $summary alphaB]]
-    puts [format "%-12s %10.5f %10.5f" "d (loss)" [dict get $summary dA] [dict get $summary dB]]
-    puts [format "%-12s %10.2f %10.2f" "C22 (fF)" [expr {[dict get $summary C22A] * 1e15}] \
+    puts [format "%-14s %10.5f %10.5f" "alpha" [dict get $summary alphaA] [dict get $summary alphaB]]
+    puts [format "%-14s %10.5f %10.5f" "top plates" [dict get $summary dA] [dict get $summary dB]]
+    puts [format "%-14s %10.5f %10.5f" "retention" [dict get $summary pA] [dict get $summary pB]]
+    puts [format "%-14s %10.5f %10.5f" "dp per gain" [dict get $summary arefresh] [dict get $summary brefresh]]
+    puts [format "%-14s %10.5f %10.5f" "p at gain 1" [dict get $summary r0] [dict get $summary r0B]]
+    puts [format "%-14s %10.2f %10.2f" "C22 (fF)" [expr {[dict get $summary C22A] * 1e15}] \
             [expr {[dict get $summary C22B] * 1e15}]]
     set density [dict get $design density]
-    lassign [coefficients::mim_halves [dict get $summary C22A] $density] side_a drawn_a
-    lassign [coefficients::mim_halves [dict get $summary C22B] $density] side_b drawn_b
-    puts [format "%-12s %10s %10s" "C22 halves" [format "2 x %.2f" $side_a] [format "2 x %.2f" $side_b]]
-    puts [format "%-12s %10.2f %10.2f" "drawn (fF)" [expr {$drawn_a * 1e15}] [expr {$drawn_b * 1e15}]]
+    lassign [mim_halves [dict get $summary C22A] $density] side_a drawn_a
+    lassign [mim_halves [dict get $summary C22B] $density] side_b drawn_b
+    puts [format "%-14s %10s %10s" "C22 halves" [format "2 x %.2f" $side_a] [format "2 x %.2f" $side_b]]
+    puts [format "%-14s %10.2f %10.2f" "drawn (fF)" [expr {$drawn_a * 1e15}] [expr {$drawn_b * 1e15}]]
     puts "C22 halves are square cap_mim_m3_1 sides in um, placed in anti-parallel."
+    puts ""
+    puts [format "%-24s %10.5f" "radius^2 (pA pB)" [dict get $summary radius_sq]]
+    puts [format "%-24s %10.5f" "d(pA pB) per gain (rel)" [dict get $summary product_slope]]
 
     rule "Figures from the z-domain poles"
-    set drawn [coefficients::as_drawn $design $result]
-    puts [format "%-16s %12s %12s" figure "counts" "C22 drawn"]
-    puts [format "%-16s %12.4f %12.4f" "f0 (MHz)" [expr {[dict get $summary f0_hz] / 1e6}] \
+    set drawn [as_drawn $design $result]
+    puts [format "%-18s %12s %12s" figure "counts" "C22 drawn"]
+    puts [format "%-18s %12.4f %12.4f" "f0 (MHz)" [expr {[dict get $summary f0_hz] / 1e6}] \
             [expr {[dict get $drawn f0_hz] / 1e6}]]
-    puts [format "%-16s %12.4f %12.4f" "Q" [dict get $summary q] [dict get $drawn q]]
-    puts [format "%-16s %12.4f %12.4f" "gain at f0 (dB)" [dict get $summary gain_db] \
+    puts [format "%-18s %12.4f %12.4f" "Q" [dict get $summary q] [dict get $drawn q]]
+    puts [format "%-18s %12.4f %12.4f" "gain at f0 (dB)" [dict get $summary gain_db] \
             [dict get $drawn gain_db]]
+    puts [format "%-18s %12.4f %12.4f" "swing B / A" [dict get $summary swing_ratio] \
+            [dict get $drawn swing_ratio]]
 
-    rule "Sensitivity to the UGA gain (AA = AB, capacitors fixed)"
-    set q_per [dict get $summary q_per_gain]
-    set f_per [dict get $summary f0_per_gain]
-    puts [format "%-28s %+8.3f %%" "dQ/Q per +1 % of A (slope)" $q_per]
-    puts [format "%-28s %+8.3f %%" "df0/f0 per +1 % of A (slope)" $f_per]
-    puts [format "%-28s %+8.2f eps" "Q moves by (eps = 1 - A)" [expr {-$q_per}]]
-    puts [format "%-28s %+8.2f eps" "f0 moves by (eps = 1 - A)" [expr {-$f_per}]]
-    puts [format "%-28s %+8.3f %%" "Q change at A = 0.99" [expr {100 * [dict get $summary q_change_a099]}]]
+    rule "Sensitivity of Q (capacitors fixed unless named)"
+    puts [format "%-40s %+8.2f" "Q per common gain error (eps)" [dict get $summary q_per_gain]]
+    puts [format "%-40s %+8.3f" "f0 per common gain error (eps)" [dict get $summary f0_per_gain]]
+    puts [format "%-40s %+8.2f" "Q per gain mismatch AA/AB - 1" [dict get $summary q_per_mismatch]]
+    puts [format "%-40s %+8.2f %%" "Q per 1 % error of the undamping of A" [dict get $summary q_per_uA]]
+    puts [format "%-40s %+8.2f %%" "Q per 1 % error of the undamping of B" [dict get $summary q_per_uB]]
+    puts [format "%-40s %+8.2f %%" "Q change at 1 % below the design gain" \
+            [expr {100 * [dict get $summary q_change_low]}]]
+
+    rule "Retentions of the clocked core by corner"
+    puts [format "%-10s %10s %10s %10s %10s %s" corner pA pB "pA pB" "gain err" "trim"]
+    dict for {corner figures} [corners $design [dict get $result coefficients]] {
+        dict with figures {
+            puts [format "%-10s %10.5f %10.5f %10.5f %+9.2f%% %s" $corner $pA $pB $product \
+                    [expr {100 * ($trim_gain - 1)}] [expr {$reached ? "within span" : "OUTSIDE span"}]]
+        }
+    }
+
+    rule "Two-tone IM3 of the behavioural network"
+    puts "y = A x (1 + k3 x^2) in both amplifiers, one sample per phase, tones at"
+    puts "3.95 and 4.05 MHz of 50 mVrms differential output each."
+    puts [format "%-10s %10s" "k3 (1/V2)" "IM3 (dBc)"]
+    foreach k3 {0 0.05 -0.05 0.08 -0.08} {
+        set record [dict merge [dict get $result coefficients] [list k3A $k3 k3B $k3]]
+        puts [format "%-10s %10.1f" $k3 [dict get [biquad::two_tone $record] im3_dbc]]
+    }
 }
 
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
+
+proc coefficients::solve {rows} {
+    set design [design $rows]
+    set result [input_branch $design [biquad::search $design]]
+    return [list $design $result [summary $design $result]]
+}
 
 proc coefficients::main {arguments} {
     set format text
@@ -305,9 +379,7 @@ proc coefficients::main {arguments} {
         error "usage: tclsh scripts/coefficients.tcl ?-format tcl|text?"
     }
     set rows [estimates]
-    set design [design $rows]
-    set result [damping_branch $design [input_branch $design [biquad::search $design]]]
-    set summary [summary $design $result]
+    lassign [solve $rows] design result summary
     if {$format eq "tcl"} {
         print_tcl $summary
     } else {

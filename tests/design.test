@@ -29,16 +29,40 @@ tcltest::test design-1.1b {input branch rest cap has the computed side} -body {
     llength [regexp -all -inline -line "^xc1\[pn\]\\d+ .*cap_mim_m3_1 w=$side l=$side" $scnet]
 } -result 2
 
-tcltest::test design-1.2 {damping cap has the side from the measured retentions} -body {
-    set side [dict get $coefficients C2_side_um]
-    llength [regexp -all -inline -line "^xc2\[pn\] .*cap_mim_m3_1 w=$side l=$side" $scnet]
-} -result 2
+# Unit capacitors inside one array subcircuit
+proc array_units {text name} {
+    if {![regexp -- "\\.subckt $name top bottom\n(.*?)\\.ends $name" $text -> body]} {
+        return "no subcircuit $name"
+    }
+    llength [regexp -all -inline -line {^xu\d+ +top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4$} $body]
+}
 
-tcltest::test design-1.3 {loop branches are sixteen-unit arrays} -body {
-    set unit16 [units $scnet xu]
-    set arrays [llength [regexp -all -inline -line {^xc[34][pn] \S+ \S+ mim_unit16} $scnet]]
-    list $unit16 $arrays
-} -result [list [dict get $coefficients n3] 4]
+# Array subcircuit of a branch instance pair, or the pair's mismatch
+proc branch_array {text prefix} {
+    set names [lmap {line name} [regexp -all -inline -line "^$prefix\[pn\] \\S+ \\S+ (\\S+)\$" $text] {
+        set name
+    }]
+    if {[llength $names] != 2 || [lindex $names 0] ne [lindex $names 1]} {
+        return "instances $prefix p and n use '$names'"
+    }
+    return [lindex $names 0]
+}
+
+tcltest::test design-1.2 {undamping branches are unit arrays of the coefficient set} -body {
+    lmap prefix {xcua xcub} key {nuA nuB} {
+        array_units $scnet [branch_array $scnet $prefix]
+    }
+} -result [list [dict get $coefficients nuA] [dict get $coefficients nuB]]
+
+tcltest::test design-1.3 {loop branches are unit arrays of the coefficient set} -body {
+    lmap prefix {xc3 xc4} {
+        array_units $scnet [branch_array $scnet $prefix]
+    }
+} -result [list [dict get $coefficients n3] [dict get $coefficients n4]]
+
+tcltest::test design-1.3b {no damping capacitor is left on node A} -body {
+    regexp -all -line {^xc2[pn] } $scnet
+} -result 0
 
 tcltest::test design-1.4 {C22 halves have the predistorted sides} -body {
     list [regexp -all "w=[dict get $coefficients C22A_side_um] l=[dict get $coefficients C22A_side_um]" $scnet] \
@@ -49,9 +73,8 @@ tcltest::test design-2.1 {uga bench constants match the coefficient set} -body {
     set text [read_text benches/uga.sp]
     regexp -line {^\.param r0=(\S+) arefresh=(\S+)$} $text -> r0 refresh
     regexp -line {^\.param radius_sq=(\S+) product_slope=(\S+)$} $text -> radius_sq slope
-    set expected_r0 [expr {1 - [dict get $coefficients a2] - [dict get $coefficients dA]}]
-    set expected_refresh [expr {[dict get $coefficients a1] + [dict get $coefficients a3]}]
-    list [within $r0 $expected_r0 1e-4] [within $refresh $expected_refresh 1e-4] \
+    list [within $r0 [dict get $coefficients r0] 1e-4] \
+        [within $refresh [dict get $coefficients arefresh] 1e-4] \
         [within $radius_sq [dict get $coefficients radius_sq] 1e-4] \
         [within $slope [dict get $coefficients product_slope] 1e-4]
 } -result {ok ok ok ok}

@@ -536,3 +536,97 @@ core copies on one bias (entry 26). At tt, where both agree, the match is
 Fix: none yet. The loop terms a3 AB and b1 AA, read from a clocked run of
 one core copy as the split deck does, would carry the switch loss into the
 model, and the same one-core bench would serve the trim search.
+
+## 30 Undamping branches for an amplifier gain of 0.86
+
+At equal overdrive the UGA is linear but its gain is about 0.86, and with
+the refreshed fractions of the LDI network (about 0.37 of node A and 0.48
+of node B) that loss put the poles far inside the radius of Q = 8. C2 of
+node A is replaced by an undamping branch, and node B gets one too.
+
+An undamping capacitor is precharged with its top plate at VCMI and its
+bottom plate at the opposite-side output, -f(x), so it carries C f(x). In
+the update its top plate joins the X node and its bottom plate moves to
+the same-side output, f(x'), and then carries C (x' - f(x')). A refresh
+branch (C1 and C3 on A, C4 on B) carries C f(x) in and C (x' - v) out,
+where v is its input in the update: the signal on C1, -fB(xB) on C3 and
+fA(xA') on C4. A top-plate parasitic carries nothing in and Cpt x' out.
+Charge conservation on one side of the node, with C22 counted twice
+because it floats between X+ and X-, then gives
+
+    xA' - uA fA(xA') = (1 - sA - uA) xA + (rA + uA) fA(xA) + a1 v - a3 fB(xB)
+    xB' - uB fB(xB') = (1 - sB - uB) xB + (rB + uB) fB(xB) + b1 fA(xA')
+
+with rA = a1 + a3, sA = rA + dA, rB = b1 and sB = b1 + dB, each fraction
+taken of its node total, which holds uA and uB. For a linear amplifier the
+retention is p = (1 - s - u + (r + u) A) / (1 - u A), which stays at 1 for
+u = ((1 - A) r + d) / (2A - 1). The loop terms become gA = a3 AB / (1 - uA AA)
+and gB = b1 AA / (1 - uB AB). Node B is taken lossless on its own (pB near
+1), so node A carries the damping of Q, and B's swing at f0,
+gB / |1 - pB/z|, is 0.7 of A's. In the search every set of unit counts gets
+node totals solved in closed form for exact poles. C1 is part of A's
+refresh at a gain below one, so its size for 0 dB moves pA, and the totals
+are solved again each time C1 is resized (the script of the first network
+let C22 absorb C1 on the assumption that it did not move the poles).
+
+The chosen network (`make coefficients`, unit 4 x 4 um cap_mim_m3_1) is
+listed below.
+
+| branch              | units          | capacitance | fraction  |
+|---------------------|----------------|-------------|-----------|
+| C1 input            | 2 and 2.91 um  | 80.9 fF     | a1 0.0574 |
+| C3 feedback of B    | 26             | 832 fF      | a3 0.5901 |
+| undamping of A      | 4              | 128 fF      | uA 0.0908 |
+| C4 from A           | 13             | 416 fF      | b1 0.2949 |
+| undamping of B      | 3              | 96 fF       | uB 0.0681 |
+
+Both node totals are 1.41 pF, C22A is 142.9 fF (halves of 5.98 um) and
+C22B 407.6 fF (halves of 10.10 um), estimated for CpA = CpB = 64.15 fF and
+CptA = CptB = 19 fF. The retentions at AA = AB = 0.86 are pA 0.95796 and
+pB 0.99388. The poles sit at 4.000 MHz and Q 8.000, the gain at f0 is
+0.0005 dB, and B swings 0.693 of A.
+
+The sensitivities of Q from the z-domain poles of this set are listed
+below.
+
+| cause                                   | Q change          |
+|-----------------------------------------|-------------------|
+| common gain error eps of both UGAs      | 25.1 eps          |
+| the same on equal swings (swing 1.0)    | 23.5 eps          |
+| the first network at a gain of 1.00     | 18.3 eps          |
+| gain mismatch AA/AB - 1                 | 4.1 per unit      |
+| 1 % more undamping capacitor on A       | +1.49 %           |
+| 1 % more undamping capacitor on B       | +1.04 %           |
+
+The split of the undamping between the nodes barely moves the gain
+sensitivity or IM3. With 2 units on A and 5 on B (node B then grows by
+3 % a period on its own) the unit errors move Q by 0.76 % and 1.73 %, with
+4 and 3 by 1.49 % and 1.04 %, which is the smaller sum of squares.
+
+A two-tone run of the behavioural network (`biquad::two_tone`, one sample
+per phase, y = A x (1 + k3 x^2) in both amplifiers, 3.95 and 4.05 MHz at
+50 mVrms of differential output each) gave the IM3 below. The first
+network at a gain of 1.00 with k3 = -0.73 /V^2 read -23.5 dBc.
+
+| k3 (1/V^2) | IM3       |
+|------------|-----------|
+| 0          | -162 dBc  |
+| +0.05      | -43.7 dBc |
+| -0.05      | -44.1 dBc |
+| +0.08      | -39.4 dBc |
+| -0.08      | -40.2 dBc |
+
+Only the schematic was run with the new network, and on the unity-gain
+amplifier of the first circuit, so its figures say nothing of the design
+(`signoff sim signoff/biquad.toml uga --corner tt --schematic --samples 0`).
+The uga bench read retentions of 1.0899 (A) and 1.0481 (B), where the
+model gives 1.085 and 1.059 at a gain of 1.00: both nodes grow, as an
+undamping branch must at unity gain. The undamping bottom plates follow
+the opposite output in the precharge and the same-side output in the
+update within 0.1 mV. The X common mode steps by 85 to 95 mV between the
+update and hold phases, as it does in the first network.
+Fix: the uga bench constants, the SystemVerilog model, the model's state
+gains, the noise estimate and the integrator timing comparison still use
+the first network's equations and must follow the implicit update. The
+measured retentions of one core copy at tt, ss_cold and ff_hot replace the
+placeholder rows of the coefficient script once the amplifier is sized.
