@@ -30,8 +30,8 @@
 * design values from scripts/coefficients.tcl (tests/design.test keeps them
 * equal): r0 = 1 - a2 - dA, arefresh = a1 + a3, radius_sq from f0 and Q,
 * product_slope = d(pA pB)/dA at unity gain
-.param r0=0.96690 arefresh=0.36026
-.param radius_sq=0.95210 product_slope=0.82179
+.param r0=1.12973 arefresh=1.00301
+.param radius_sq=0.95210 product_slope=1.27608
 .csparam r0={r0}
 .csparam arefresh={arefresh}
 .csparam radius_sq={radius_sq}

@@ -33,7 +33,7 @@ xsa2nn tan p2e  vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 
 xsa2np tan p2eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * -----------------------------------------------------------------------------
-* Integrator A, input branch C1 (2 units and a 2.91 um cap)
+* Integrator A, input branch C1 (2 units and a 3.3 um cap)
 * -----------------------------------------------------------------------------
 * input common mode 0.50 V, so an nfet passes it through the 1 kohm source
 xsi1p b1p p1 inp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -48,33 +48,33 @@ xsi2np b1n p2b oap vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd
 xc1p1 tap b1p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc1p2 tap b1p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * rest of C1 for 0 dB at f0, outside the unit match
-xc1p3 tap b1p sky130_fd_pr__cap_mim_m3_1 w=2.91 l=2.91
+xc1p3 tap b1p sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 xc1n1 tan b1n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc1n2 tan b1n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xc1n3 tan b1n sky130_fd_pr__cap_mim_m3_1 w=2.91 l=2.91
+xc1n3 tan b1n sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 
 * -----------------------------------------------------------------------------
-* Integrator A, undamping branch (4 units)
+* Integrator A, undamping branch (6 units)
 * -----------------------------------------------------------------------------
 * The bottom plate steps by twice the output inside the update, in a loop
 * through UGA A, so its switches get twice the conductance per fF of C1's.
 * precharge on the opposite output
-xsu2pn buap p2  oan vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsu2pp buap p2b oan vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsu2nn buan p2  oap vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsu2np buan p2b oap vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsu2pn buap p2  oan vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsu2pp buap p2b oan vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsu2nn buan p2  oap vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsu2np buan p2b oap vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * update on the same-side output
-xsu1pn buap p1  oap vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsu1pp buap p1b oap vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsu1nn buan p1  oan vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsu1np buan p1b oan vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsu1pn buap p1  oap vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsu1pp buap p1b oap vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsu1nn buan p1  oan vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsu1np buan p1b oan vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-xcuap tap buap mim_units4
-xcuan tan buan mim_units4
+xcuap tap buap mim_units6
+xcuan tan buan mim_units6
 
 * -----------------------------------------------------------------------------
-* Integrator A, feedback branch C3 from UGA B (26 units)
+* Integrator A, feedback branch C3 from UGA B (27 units)
 * -----------------------------------------------------------------------------
 * cross-coupled to UGA B for negative loop gain; W 6.5 keeps the settling
 * time of the 16-unit branch with W 4
@@ -88,8 +88,8 @@ xs32pp b3p p2b oan vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.35 ad=1.885 as=1.88
 xs32nn b3n p2  oap vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
 xs32np b3n p2b oap vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.35 ad=1.885 as=1.885 pd=13.58 ps=13.58
 
-xc3p tap b3p mim_units26
-xc3n tan b3n mim_units26
+xc3p tap b3p mim_units27
+xc3n tan b3n mim_units27
 
 * -----------------------------------------------------------------------------
 * Integrator A, C22
@@ -97,8 +97,8 @@ xc3n tan b3n mim_units26
 * predistorted for the estimated UGA input, switch and run parasitics (the
 * UGA input changes with the equal-overdrive sizing), two halves in
 * anti-parallel so that each X node sees one bottom plate
-xc22a1 xap xan sky130_fd_pr__cap_mim_m3_1 w=5.98 l=5.98
-xc22a2 xan xap sky130_fd_pr__cap_mim_m3_1 w=5.98 l=5.98
+xc22a1 xap xan sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
+xc22a2 xan xap sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
 
 * -----------------------------------------------------------------------------
 * Integrator B, top plates
@@ -114,7 +114,7 @@ xsb2nn tbn p1e  vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 
 xsb2np tbn p1eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * -----------------------------------------------------------------------------
-* Integrator B, branch C4 from UGA A (13 units)
+* Integrator B, branch C4 from UGA A (14 units)
 * -----------------------------------------------------------------------------
 xs41pn b4p p2  oap vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs41pp b4p p2b oap vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -126,32 +126,32 @@ xs42pp b4p p1b obn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd
 xs42nn b4n p1  obp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs42np b4n p1b obp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xc4p tbp b4p mim_units13
-xc4n tbn b4n mim_units13
+xc4p tbp b4p mim_units14
+xc4n tbn b4n mim_units14
 
 * -----------------------------------------------------------------------------
-* Integrator B, undamping branch (3 units)
+* Integrator B, undamping branch (5 units)
 * -----------------------------------------------------------------------------
 * precharge on the opposite output
-xsv1pn bubp p1  obn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsv1pp bubp p1b obn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsv1nn bubn p1  obp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsv1np bubn p1b obp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsv1pn bubp p1  obn vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsv1pp bubp p1b obn vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsv1nn bubn p1  obp vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsv1np bubn p1b obp vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * update on the same-side output
-xsv2pn bubp p2  obp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsv2pp bubp p2b obp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsv2nn bubn p2  obn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsv2np bubn p2b obn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsv2pn bubp p2  obp vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsv2pp bubp p2b obp vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsv2nn bubn p2  obn vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsv2np bubn p2b obn vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-xcubp tbp bubp mim_units3
-xcubn tbn bubn mim_units3
+xcubp tbp bubp mim_units5
+xcubn tbn bubn mim_units5
 
 * -----------------------------------------------------------------------------
 * Integrator B, C22
 * -----------------------------------------------------------------------------
-xc22b1 xbp xbn sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1
-xc22b2 xbn xbp sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1
+xc22b1 xbp xbn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+xc22b2 xbn xbp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 
 * -----------------------------------------------------------------------------
 * Reset
@@ -179,7 +179,7 @@ xcdec vcmi vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * Unit arrays
 * -----------------------------------------------------------------------------
 * Units are separate instances so that each takes its own mismatch draw.
-.subckt mim_units26 top bottom
+.subckt mim_units27 top bottom
 xu1  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xu2  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xu3  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -206,9 +206,10 @@ xu23 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xu24 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xu25 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xu26 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-.ends mim_units26
+xu27 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+.ends mim_units27
 
-.subckt mim_units13 top bottom
+.subckt mim_units14 top bottom
 xu1  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xu2  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xu3  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -222,17 +223,22 @@ xu10 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xu11 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xu12 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xu13 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-.ends mim_units13
+xu14 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+.ends mim_units14
 
-.subckt mim_units4 top bottom
-xu1 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xu2 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xu3 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xu4 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-.ends mim_units4
+.subckt mim_units6 top bottom
+xu1  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu2  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu3  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu4  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu5  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu6  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+.ends mim_units6
 
-.subckt mim_units3 top bottom
-xu1 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xu2 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xu3 top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-.ends mim_units3
+.subckt mim_units5 top bottom
+xu1  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu2  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu3  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu4  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xu5  top bottom sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+.ends mim_units5

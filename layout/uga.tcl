@@ -7,9 +7,9 @@
 # -----------------------------------------------------------------------------
 set pair_w       16.0
 set pair_l       0.5
-set load_w       10.28
+set load_w       15.45
 set load_l       0.5
-set tail_w       40.0
+set tail_w       80.0
 set tail_l       0.5
 set tail_fingers 10
 

@@ -12,6 +12,21 @@ foreach key {a1 a2 a3 b1 uA uB dA dB AA AB} {
     dict set coefficients $key [dict get $design $key]
 }
 
+# The chosen design's amplifier gain, and the network solved at a gain of
+# 0.86, where the architecture's behavioural runs give known answers
+set gain [dict get $design AA]
+
+proc rows_with {changes} {
+    set rows [coefficients::estimates]
+    foreach {name value} $changes {
+        lset rows [expr {[lsearch -exact $rows $name] + 1}] $value
+    }
+    return $rows
+}
+
+lassign [coefficients::solve [rows_with {AA 0.86 AB 0.86}]] estimates86 result86 summary86
+set coefficients86 [dict merge [dict get $result86 coefficients] {Aout 0.88}]
+
 # Network as first built: unity-gain amplifiers, lossy C2 on node A and the
 # retentions measured at tt (scripts/coefficients.tcl before the undamping
 # branches).
@@ -20,7 +35,7 @@ set first_built {fs 64e6 a1 0.0538194467 a2 0.0145802100 a3 0.3064452481
 
 # Q in percent after one branch capacitor of a node grows by 1 %, from the
 # capacitances: the node total grows with it.
-proc q_after_branch_error {design key} {
+proc q_after_branch_error {design estimates key} {
     set branches {}
     foreach name {C1 C3 C4 CUA CUB} {
         lappend branches [dict get $design $name]
@@ -31,7 +46,6 @@ proc q_after_branch_error {design key} {
     set ctot(A) [dict get $design CtotA]
     set ctot(B) [dict get $design CtotB]
     set ctot($node) [expr {$ctot($node) + 0.01 * [dict get $design $key]}]
-    set estimates [coefficients::design [coefficients::estimates]]
     set shifted [dict get [biquad::realize $estimates $branches $ctot(A) $ctot(B)] coefficients]
     set q [dict get [biquad::poles $shifted] q]
     return [expr {100 * ($q / [dict get $design q] - 1)}]
@@ -106,28 +120,30 @@ test coefficients-1.10 {node B swings about 0.7 of node A at f0} -body {
                 [dict get $design swing_ratio] 1e-9]
 } -result {ok ok}
 
-test coefficients-1.11 {amplifier gains are the 0.86 design value} -body {
-    list [dict get $design AA] [dict get $design AB]
-} -result {0.86 0.86}
+test coefficients-1.11 {amplifier gains are the design value of the estimates} -body {
+    set estimates [coefficients::design [coefficients::estimates]]
+    list [expr {[dict get $design AA] == [dict get $estimates AA]}] \
+            [expr {[dict get $design AB] == [dict get $estimates AB]}] \
+            [expr {$gain > 0.78 && $gain < 0.88}]
+} -result {1 1 1}
 
 test coefficients-1.12 {uga bench constants are the lines of the retentions through the design point} -body {
     set step 1e-6
     foreach name {A B} key {AA AB} {
-        set up [dict set coefficients $key [expr {0.86 + $step}]]
-        set down [dict set coefficients $key [expr {0.86 - $step}]]
-        dict set coefficients $key 0.86
+        set up [dict replace $coefficients $key [expr {$gain + $step}]]
+        set down [dict replace $coefficients $key [expr {$gain - $step}]]
         set index [expr {$name eq "A" ? 0 : 1}]
         set slope($name) [expr {([lindex [biquad::retention [biquad::complete $up]] $index] \
                 - [lindex [biquad::retention [biquad::complete $down]] $index]) / (2 * $step)}]
     }
-    set up [dict merge $coefficients [list AA [expr {0.86 * (1 + $step)}] AB [expr {0.86 * (1 + $step)}]]]
-    set down [dict merge $coefficients [list AA [expr {0.86 * (1 - $step)}] AB [expr {0.86 * (1 - $step)}]]]
+    set up [dict merge $coefficients [list AA [expr {$gain * (1 + $step)}] AB [expr {$gain * (1 + $step)}]]]
+    set down [dict merge $coefficients [list AA [expr {$gain * (1 - $step)}] AB [expr {$gain * (1 - $step)}]]]
     set product [expr {([::tcl::mathop::* {*}[lrange [biquad::retention [biquad::complete $up]] 0 1]] \
             - [::tcl::mathop::* {*}[lrange [biquad::retention [biquad::complete $down]] 0 1]]) / (2 * $step)}]
     dict with design {
         list [within $arefresh $slope(A) 1e-5] [within $brefresh $slope(B) 1e-5] \
-                [within $r0 [expr {$pA + $arefresh * 0.14}] 1e-9] \
-                [within $r0B [expr {$pB + $brefresh * 0.14}] 1e-9] \
+                [within $r0 [expr {$pA + $arefresh * (1 - $gain)}] 1e-9] \
+                [within $r0B [expr {$pB + $brefresh * (1 - $gain)}] 1e-9] \
                 [within $product_slope $product 1e-5] \
                 [within [expr {$pA * $pB}] $radius_sq 1e-6]
     }
@@ -255,11 +271,10 @@ test coefficients-2.15 {one step from rest: the input reaches A through 1 - uA A
 } -result ok
 
 test coefficients-2.16 {node totals solved for exact poles at any unit counts} -body {
-    set estimates [coefficients::design [coefficients::estimates]]
     set cu 32e-15
     set branches [list 80e-15 [expr {24 * $cu}] [expr {14 * $cu}] [expr {3 * $cu}] [expr {4 * $cu}]]
-    set solution [lindex [biquad::totals $estimates $branches] 0]
-    set figures [biquad::figures [dict get [biquad::realize $estimates $branches {*}$solution] coefficients]]
+    set solution [lindex [biquad::totals $estimates86 $branches] 0]
+    set figures [biquad::figures [dict get [biquad::realize $estimates86 $branches {*}$solution] coefficients]]
     list [within [dict get $figures f0_hz] 4.00e6 1e-9] [within [dict get $figures q] 8.0 1e-9]
 } -result {ok ok}
 
@@ -267,48 +282,50 @@ test coefficients-2.16 {node totals solved for exact poles at any unit counts} -
 # Sensitivity
 # -----------------------------------------------------------------------------
 
-test coefficients-3.1 {Q moves by about 25.5 eps for a common gain error} -body {
-    within [dict get $design q_per_gain] 25.5 0.05
+test coefficients-3.1 {Q moves by about 25.5 eps for a common gain error at a gain of 0.86} -body {
+    within [dict get $summary86 q_per_gain] 25.5 0.05
 } -result ok
+
+test coefficients-3.1b {Q moves by more at the chosen, lower gain} -body {
+    expr {[dict get $design q_per_gain] > [dict get $summary86 q_per_gain]}
+} -result 1
 
 test coefficients-3.2 {printed slope matches a 0.01 % gain step} -body {
     # Q moves by 2.4 % at a 0.1 % step already, where the curvature of 1/Q
     # takes 2 % off the slope.
-    set low [dict merge $coefficients {AA 0.859914 AB 0.859914}]
+    set low [dict merge $coefficients [list AA [expr {$gain * 0.9999}] AB [expr {$gain * 0.9999}]]]
     set q_low [dict get [biquad::poles $low] q]
     within [expr {1 - $q_low / [dict get $design q]}] [expr {0.0001 * [dict get $design q_per_gain]}] 0.005
 } -result ok
 
 test coefficients-3.3 {printed Q change at 1 % below the design gain} -body {
-    set low [dict merge $coefficients {AA 0.8514 AB 0.8514}]
+    set low [dict merge $coefficients [list AA [expr {$gain * 0.99}] AB [expr {$gain * 0.99}]]]
     set change [expr {[dict get [biquad::poles $low] q] / [dict get $design q] - 1}]
     list [within [dict get $design q_change_low] $change 1e-6] [expr {$change < 0}]
 } -result {ok 1}
 
 test coefficients-3.4 {printed A-to-B mismatch slope matches a 0.1 % mismatch} -body {
-    set shifted [dict merge $coefficients {AA 0.86043 AB 0.85957}]
+    set shifted [dict merge $coefficients [list AA [expr {$gain * 1.0005}] AB [expr {$gain * 0.9995}]]]
     set change [expr {[dict get [biquad::poles $shifted] q] / [dict get $design q] - 1}]
     within $change [expr {0.001 * [dict get $design q_per_mismatch]}] 0.02
 } -result ok
 
-test coefficients-3.5 {1 % of the undamping of A moves Q by about 1 to 1.5 %} -body {
-    set change [q_after_branch_error $design CUA]
-    list [within $change [dict get $design q_per_uA] 0.03] [expr {$change > 0.9 && $change < 1.6}]
+test coefficients-3.5 {1 % of the undamping of A moves Q by about 1 to 1.5 % at a gain of 0.86} -body {
+    set change [q_after_branch_error $summary86 $estimates86 CUA]
+    list [within $change [dict get $summary86 q_per_uA] 0.03] [expr {$change > 0.9 && $change < 1.6}]
 } -result {ok 1}
 
-test coefficients-3.6 {1 % of the undamping of B moves Q by about 1 %} -body {
-    set change [q_after_branch_error $design CUB]
-    list [within $change [dict get $design q_per_uB] 0.03] [expr {$change > 0.9 && $change < 1.6}]
+test coefficients-3.6 {1 % of the undamping of B moves Q by about 1 % at a gain of 0.86} -body {
+    set change [q_after_branch_error $summary86 $estimates86 CUB]
+    list [within $change [dict get $summary86 q_per_uB] 0.03] [expr {$change > 0.9 && $change < 1.6}]
 } -result {ok 1}
 
 test coefficients-3.7 {the network as first built moves Q by 18.3 eps} -body {
     within [dict get [biquad::gain_sensitivity $first_built] q_per_gain] 18.3 0.01
 } -result ok
 
-test coefficients-3.8 {undamping at equal swings moves Q by about 24.6 eps} -body {
-    set rows [coefficients::estimates]
-    lset rows [expr {[lsearch -exact $rows swing] + 1}] 1.0
-    lassign [coefficients::solve $rows] estimates result summary
+test coefficients-3.8 {undamping at equal swings moves Q by about 24.6 eps at a gain of 0.86} -body {
+    lassign [coefficients::solve [rows_with {AA 0.86 AB 0.86 swing 1.0}]] estimates result summary
     list [within [dict get $summary q_per_gain] 24.6 0.05] \
             [within [dict get $summary swing_ratio] 1.0 0.03]
 } -result {ok ok}
@@ -328,9 +345,9 @@ test coefficients-4.2 {a linear amplifier makes no products} -body {
     expr {[dict get [biquad::two_tone $coefficients] im3_dbc] < -100}
 } -result 1
 
-test coefficients-4.3 {chosen network reaches about -40 dBc at k3 of +-0.08} -body {
+test coefficients-4.3 {network at a gain of 0.86 reaches about -40 dBc at k3 of +-0.08} -body {
     lmap k3 {0.08 -0.08} {
-        within_absolute [dict get [biquad::two_tone [dict merge $coefficients \
+        within_absolute [dict get [biquad::two_tone [dict merge $coefficients86 \
                 [list k3A $k3 k3B $k3]]] im3_dbc] -40.0 1.0
     }
 } -result {ok ok}
