@@ -9,6 +9,7 @@
 * fit window of step.tcl.
 
 .param trim=16
+.param step_sign=1
 .param per=15.625n
 .param t4={floor(trim/16)} t3={floor(trim/8)-2*floor(trim/16)}
 + t2={floor(trim/4)-2*floor(trim/8)} t1={floor(trim/2)-2*floor(trim/4)}
@@ -42,9 +43,10 @@ vt2  trim2 0 {t2*vdd}
 vt3  trim3 0 {t3*vdd}
 vt4  trim4 0 {t4*vdd}
 
-* 1 kohm per side at a 0.50 V common mode
-vip sp 0 pwl(0 0.5 200n 0.5 200.1n 0.55)
-vin sn 0 pwl(0 0.5 200n 0.5 200.1n 0.45)
+* 1 kohm per side at a 0.50 V common mode. A step_sign of -1 gives the
+* negative step of the offset runs.
+vip sp 0 pwl(0 0.5 200n 0.5 200.1n {0.5+0.05*step_sign})
+vin sn 0 pwl(0 0.5 200n 0.5 200.1n {0.5-0.05*step_sign})
 rip sp inp 1k
 rin sn inn 1k
 

@@ -9,6 +9,23 @@ foreach library {wave ring trim bench} {
 
 set pd_release 20e-9
 
+# The offset runs (signoff sim --at step_sign=-1) pass the sign into the step
+# deck beside the trim code. The trim search keeps its own decks as they are.
+if {[info exists ::env(SIGNOFF_STEP_SIGN)]} {
+    set step_sign $::env(SIGNOFF_STEP_SIGN)
+    if {![string is double -strict $step_sign] || abs($step_sign) != 1} {
+        error "step sign '$step_sign' is not 1 or -1"
+    }
+    set step_sign [expr {int($step_sign)}]
+    rename bench::deck bench::deck_unsigned
+    proc bench::deck {template output params environment} {
+        if {$template eq "benches/step.sp"} {
+            dict set params step_sign $::step_sign
+        }
+        return [bench::deck_unsigned $template $output $params $environment]
+    }
+}
+
 set result [bench::trimmed step]
 set record [dict get $result record]
 set times [dict get $record time]
@@ -26,3 +43,6 @@ puts [format "f0_mhz = %.4f" [expr {[dict get $fit f0_hz] / 1e6}]]
 puts [format "q = %.3f" [dict get $fit q]]
 puts [format "release_us = %.4f" [expr {($release - $pd_release) * 1e6}]]
 puts [format "offset_mv = %.3f" [expr {1e3 * [dict get $fit baseline]}]]
+if {[info exists step_sign]} {
+    puts [format "step_sign = %d" $step_sign]
+}

@@ -124,27 +124,43 @@ xnw  vpwtop vpwtop vt vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.
 * Bias-good detector
 * -----------------------------------------------------------------------------
 * An eighth of a pfet unit charges cdly from the moment the core conducts, and
-* cdly is cleared in power-down. The comparator trips near VDD - |Vtp|, so
-* its threshold climbs with a supply ramp faster than cdly charges, and BIASOK
-* waits for the ramp to end. Capacitor size: 0.61 us at ss, 0.34 us at ff.
+* cdly is cleared in power-down. The comparator xnd1 trips once cdly reaches
+* its gate-source voltage at the current of the other eighth unit, xpd1. Both
+* sides are referred to vss and fed from the core, so the delay does not move
+* with the supply. Capacitor size: about 0.9 us at ss, 0.35 us at ff.
 xpc  cdly vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcd  cdly vss sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+xcd  cdly vss sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 xnr  cdly pd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpd1 early cdly vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* sink of about 0.5 uA, zero in power-down
-xnd1 early vb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long and narrow, so that its overdrive adds to the threshold where the core
+* current is high
+xnd1 early cdly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* weak pull-up of early
+xpd1 early vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* biasok = NOR(early, pd)
-* In a supply ramp with PD low, xpd1 holds early up only once VDD nears its
-* own |Vtp|. Below that early sits at the fraction of VDD that its capacitance
-* sets, about a quarter with the drawn wiring, which runs beside pd, cdly and
-* vss. The pull-ups therefore have the length of xpd1, so that they cannot
-* conduct at a lower supply than it does, and xcok holds biasok low while
-* neither side conducts.
-xpg1 nor  early vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Supply-ramp hold
+* While VDD rises faster than about 0.6 V/us, the current of xcr into rmp
+* exceeds the sink xns (a thirtieth of the core diode), rmp stands near the
+* clamp xnk's threshold, and xnh keeps cdly cleared. The delay then starts
+* only at the end of the ramp, when the reference has settled. At a constant
+* supply rmp sits at vss.
+xcr  rmp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xnk  rmp rmp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xns  rmp vb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* wide, because the kick drives xpc hard while the core starts in the ramp
+xnh  cdly rmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* biasok = NOR(early, rmp, pd)
+* In a supply ramp with PD low, early sits at the fraction of VDD that its
+* capacitance sets until the core runs, while rmp follows VDD up to the
+* clamp. xng3 therefore holds biasok low from the supply at which an nfet
+* conducts. The pull-ups have L 0.5, and xcok holds biasok low while
+* nothing conducts.
+xpg3 nor2 rmp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpg1 nor  early nor2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpg2 biasok pd nor vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xng1 biasok early vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xng2 biasok pd  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xng3 biasok rmp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * about 0.1 pF: half of it still let biasok reach 0.13 V in the ramp
 xcok biasok vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 

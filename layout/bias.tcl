@@ -24,16 +24,20 @@ set size(xnv)   {2.5   0.5}
 set size(xna)   {4.0   0.5}
 set size(xlb)   {2.5   0.5}
 set size(xnr)   {0.42  0.15}
-set size(xpd1)  {1.0   0.5}
+set size(xpd1)  {0.42  8.0}
 set size(xnd1)  {0.42  2.0}
+set size(xnk)   {0.42  1.0}
+set size(xns)   {0.42  1.5}
+set size(xnh)   {2.0   0.15}
 set size(xpg)   {1.0   0.5}
 set size(xng)   {0.5   0.15}
 set size(xrr)   {1.41  27.5}
 set size(xrt)   {1.41  18.5}
 set size(xro1)  {1.41  31}
 set size(xro2)  {1.41  46}
-set size(xcd)   {25.5  25.5}
+set size(xcd)   {20.5  20.5}
 set size(xcok)  {7.0   7.0}
+set size(xcr)   {20.0  20.0}
 
 # Decoupling capacitors to vss, one of size(xcdec) for each net listed. They
 # must be listed in blocks/bias.sp as well before they are drawn.
@@ -300,7 +304,11 @@ set nmisc_row [list \
     [mos xnt $nfet xnt $fingers(xnt) {vss vb2 vss} {vb2 vb2}] \
     [mos xng2 $nfet xng 1 {biasok vss} {pd}] \
     [mos xng1 $nfet xng 1 {vss biasok} {early}] \
-    [mos xnd1 $nfet xnd1 1 {vss early} {vb2}] \
+    [mos xng3 $nfet xng 1 {biasok vss} {rmp}] \
+    [mos xnd1 $nfet xnd1 1 {vss early} {cdly}] \
+    [mos xnk  $nfet xnk 1 {vss rmp} {rmp}] \
+    [mos xns  $nfet xns 1 {vss rmp} {vb2}] \
+    [mos xnh  $nfet xnh 1 {vss cdly} {rmp}] \
     [mos xnr  $nfet xnr 1 {vss cdly} {pd}] \
     [mos xno4 $nfet xno 1 {vss vb1} {pd}] \
     [mos xno3 $nfet xno 1 {vss vcmi} {pd}] \
@@ -369,8 +377,9 @@ lappend core_row [mos xdum1 $nfet xn2_half 1 {vss vss} {tie}]
 
 set pmisc_row [list \
     [mos xc1  $plvt xc1 $fingers(xc1) {n1d vn n1d vn n1d vn n1d vn n1d} {vp vp vp vp vp vp vp vp}] \
-    [mos xpd1 $pfet xpd1 1 {vdd early} {cdly}] \
-    [mos xpg1 $pfet xpg 1 {vdd nor} {early}] \
+    [mos xpd1 $pfet xpd1 1 {vdd early} {vss}] \
+    [mos xpg3 $pfet xpg 1 {vdd nor2} {rmp}] \
+    [mos xpg1 $pfet xpg 1 {nor2 nor} {early}] \
     [mos xpg2 $pfet xpg 1 {nor biasok} {pd}] \
     [mos xpi  $pfet xpi 1 {vdd pdb} {pd}] \
     [mos xpo  $pfet xpo 1 {vdd vp} {pdb}] \
@@ -414,7 +423,7 @@ foreach row [concat [list $load_row $nmisc_row $core_row $pmisc_row $array1_row 
         }
     }
 }
-foreach net [concat $ports cdly vss vdd] {
+foreach net [concat $ports cdly rmp vss vdd] {
     incr refs($net)
 }
 
@@ -498,7 +507,7 @@ rail_strap vdd $well_y2 $well_x2
 set right [expr {max($right, $well_x2 + 0.7)}]
 
 # -----------------------------------------------------------------------------
-# Resistors, delay and hold capacitors
+# Resistors, delay, hold and ramp capacitors
 # -----------------------------------------------------------------------------
 set band_y [expr {$well_y2 + 2.0}]
 set island_gap 2.0
@@ -521,6 +530,15 @@ dict set p w [lindex $size(xcok) 0]
 dict set p l [lindex $size(xcok) 1]
 magic::gencell sky130::$mim xcok {*}$p
 set hold_cap [concat biasok [cell_box xcok]]
+
+# The ramp capacitor above them has its bottom plate on vdd.
+lassign [cell_box xcok] x1 y1 x2 y2
+box values [um $cap_x1] [um [expr {$y2 + 2.0}]] [um $cap_x1] [um [expr {$y2 + 2.0}]]
+set p [sky130::${mim}_defaults]
+dict set p w [lindex $size(xcr) 0]
+dict set p l [lindex $size(xcr) 1]
+magic::gencell sky130::$mim xcr {*}$p
+set ramp_cap [concat rmp [cell_box xcr] vdd]
 
 # -----------------------------------------------------------------------------
 # Decoupling capacitors over the rows
@@ -550,7 +568,7 @@ foreach net $decoupling y $slots k [lsearch -all $decoupling *] {
     magic::gencell sky130::$mim xcdec$k {*}$p
     lappend caps [concat $net [cell_box xcdec$k]]
 }
-lappend caps [list cdly $cap_x1 $cap_y1 $cap_x2 $cap_y2] $hold_cap
+lappend caps [list cdly $cap_x1 $cap_y1 $cap_x2 $cap_y2] $hold_cap $ramp_cap
 
 # -----------------------------------------------------------------------------
 # Risers
@@ -572,15 +590,18 @@ foreach net $riser_nets k [lsearch -all $riser_nets *] {
     set riser_x($net) [expr {$bus_x + $k * $riser_pitch}]
 }
 
-# Capacitor straps on metal4: bottom plate from its contact strip on the
-# right, top plate out above the capacitor.
+# Capacitor straps on metal4: bottom plate (vss unless named) from its
+# contact strip on the right, top plate out above the capacitor.
 foreach cap $caps {
-    lassign $cap net x1 y1 x2 y2
+    lassign $cap net x1 y1 x2 y2 bottom
+    if {$bottom eq ""} {
+        set bottom vss
+    }
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
-    rect m4 [expr {$x2 - 0.5}] [expr {$cy - 0.25}] [expr {$riser_x(vss) + 0.25}] [expr {$cy + 0.25}]
-    via3_at $riser_x(vss) $cy
-    lappend riser_points [list vss $cy]
+    rect m4 [expr {$x2 - 0.5}] [expr {$cy - 0.25}] [expr {$riser_x($bottom) + 0.25}] [expr {$cy + 0.25}]
+    via3_at $riser_x($bottom) $cy
+    lappend riser_points [list $bottom $cy]
     set y [expr {$y2 + 0.8}]
     rect m4 [expr {$cx - 0.5}] $cy [expr {$cx + 0.5}] [expr {$y + 0.25}]
     rect m4 [expr {$cx - 0.5}] [expr {$y - 0.25}] [expr {$riser_x($net) + 0.25}] [expr {$y + 0.25}]
