@@ -68,7 +68,7 @@ vt1  trim1 0 {t1*vdd}
 vt2  trim2 0 {t2*vdd}
 vt3  trim3 0 {t3*vdd}
 vt4  trim4 0 {t4*vdd}
-vrst rst 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+vrst rst 0 pwl(0 {vdd} 260n {vdd} 260.1n 0)
 
 xbias vdd 0 pd vpw vb1 vb2 vbo vcmi vocm vpwtop biasok bias
 xtrim vdd 0 pd trim0 trim1 trim2 trim3 trim4 vpwtop vpw trimdac
@@ -78,8 +78,12 @@ xwtrim vdd 0 pd trim0 trim1 trim2 trim3 trim4 vpwtop vpw trimdac_wires
 * -----------------------------------------------------------------------------
 * Core copy, input pulse of 150 mV for three periods
 * -----------------------------------------------------------------------------
-vip sp 0 pwl(0 0.5 15.6n 0.5 15.7n {0.5+0.075*sign} 62.4n {0.5+0.075*sign} 62.5n 0.5)
-vin sn 0 pwl(0 0.5 15.6n 0.5 15.7n {0.5-0.075*sign} 62.4n {0.5-0.075*sign} 62.5n 0.5)
+* The integrators are held in reset for 16 periods, as the sequencer holds
+* them in the macro. The first phases pull VCMI down by about 0.15 V at
+* ss_cold, and it takes about 250 ns to come back, so a ring read earlier
+* sees a moving common mode.
+vip sp 0 pwl(0 0.5 265.6n 0.5 265.7n {0.5+0.075*sign} 312.4n {0.5+0.075*sign} 312.5n 0.5)
+vin sn 0 pwl(0 0.5 265.6n 0.5 265.7n {0.5-0.075*sign} 312.4n {0.5-0.075*sign} 312.5n 0.5)
 rip sp inp 1k
 rin sn inn 1k
 
@@ -107,17 +111,17 @@ if ibias < 300e-6
   quit 1
 end
 
-* Samples of periods 5 to 15, after the pulse and the reset. A run whose
-* measure fails stops, because a failed measure keeps its old value.
-tran 0.1n 255n
+* Samples of periods 21 to 31, after the pulse. A run whose measure fails
+* stops, because a failed measure keeps its old value.
+tran 0.1n 505n
 let xa = v(xap)-v(xan)
 let xb = v(xbp)-v(xbn)
 let pa = vector(11)*0
 let pb = vector(11)*0
 let n = 0
 while n < 11
-  let ta = (n+5)*15.625n + 12n
-  let tb = (n+6)*15.625n + 4n
+  let ta = (n+21)*15.625n + 12n
+  let tb = (n+22)*15.625n + 4n
   let sa = 1e9
   let sb = 1e9
   meas tran sa find xa at=$&ta
@@ -130,9 +134,9 @@ while n < 11
   let pb[n] = sb
   let n = n + 1
 end
-meas tran vocm_v avg v(vocm) from=100n to=255n
-meas tran vcmi_v avg v(vcmi) from=100n to=255n
-meas tran vb1_v  avg v(vb1)  from=100n to=255n
+meas tran vocm_v avg v(vocm) from=350n to=505n
+meas tran vcmi_v avg v(vcmi) from=350n to=505n
+meas tran vb1_v  avg v(vb1)  from=350n to=505n
 set vocm_s = "$&vocm_v"
 set vcmi_s = "$&vcmi_v"
 set vb1_s = "$&vb1_v"
@@ -140,15 +144,15 @@ set positive = $curplot
 
 alterparam sign=-1
 reset
-tran 0.1n 255n
+tran 0.1n 505n
 let xa = v(xap)-v(xan)
 let xb = v(xbp)-v(xbn)
 let na = vector(11)*0
 let nb = vector(11)*0
 let n = 0
 while n < 11
-  let ta = (n+5)*15.625n + 12n
-  let tb = (n+6)*15.625n + 4n
+  let ta = (n+21)*15.625n + 12n
+  let tb = (n+22)*15.625n + 4n
   let sa = 1e9
   let sb = 1e9
   meas tran sa find xa at=$&ta

@@ -34,6 +34,26 @@ esgp  sgp vcmi sg 0 0.5
 esgn  sgn vcmi sg 0 -0.5
 xg    sgp sgn ogp ogn vb1 vb2 vpw vdd 0 uga
 
+* -----------------------------------------------------------------------------
+* Probe devices
+* -----------------------------------------------------------------------------
+* The drawn cell's devices carry the extractor's names, so threshold, Vdsat
+* and current are read from lone copies of the schematic's pair, load and
+* tail devices, set to the terminal voltages that the cell's own operating
+* point gives.
+vp1g p1g 0 0
+vp1d p1d 0 0
+vp1s p1s 0 0
+xp1  p1d p1g p1s 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+vp3g p3g 0 0
+vp3d p3d 0 0
+vp3s p3s 0 0
+vp3b p3b 0 0
+xp3  p3d p3g p3s p3b sky130_fd_pr__nfet_01v8_lvt w=15.45 l=0.5 ad=4.48 as=4.48 pd=31.48 ps=31.48
+vp5g p5g 0 0
+vp5d p5d 0 0
+xp5  p5d p5g 0 0 sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
 .control
 set num_threads=1
 op
@@ -46,8 +66,6 @@ end
 * -----------------------------------------------------------------------------
 * Operating point at code 16
 * -----------------------------------------------------------------------------
-* The device figures read the schematic's instance names, so this part needs
-* the schematic cell.
 alter vt4 = $&v(vdd)
 op
 let supply_ua = -1e6*i(vdd)
@@ -56,22 +74,42 @@ let vocm_v = v(vocm)
 let vb1_v = v(vb1)
 let vpw_16_v = v(vpw)
 let tail_v = v(xg.tail)
-let pair_ov_v = v(sgp) - v(xg.tail) - @m.xg.xm1.msky130_fd_pr__nfet_01v8_lvt[vth]
-let load_ov_v = v(vb1) - v(ogp) - @m.xg.xm3.msky130_fd_pr__nfet_01v8_lvt[vth]
 let pair_vds_v = v(ogn) - v(xg.tail)
-let pair_vdsat_v = @m.xg.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let tail_ua = 1e6*@m.xg.xm5.msky130_fd_pr__nfet_01v8[id]
-let tail_margin_v = v(xg.tail) - @m.xg.xm5.msky130_fd_pr__nfet_01v8[vdsat]
+let sgp_v = v(sgp)
+let ogn_v = v(ogn)
+let ogp_v = v(ogp)
+let vdd_v = v(vdd)
+let vb2_v = v(vb2)
 echo "supply_ua = $&supply_ua"
-echo "tail_ua = $&tail_ua"
 echo "vcmi_v = $&vcmi_v"
 echo "vocm_v = $&vocm_v"
 echo "vb1_v = $&vb1_v"
 echo "vpw_16_v = $&vpw_16_v"
 echo "tail_v = $&tail_v"
+echo "pair_vds_v = $&pair_vds_v"
+alter vp1g = $&sgp_v
+alter vp1d = $&ogn_v
+alter vp1s = $&tail_v
+alter vp3g = $&vb1_v
+alter vp3d = $&vdd_v
+alter vp3s = $&ogp_v
+alter vp3b = $&vpw_16_v
+alter vp5g = $&vb2_v
+alter vp5d = $&tail_v
+op
+let pair_ov_v = v(p1g) - v(p1s) - @m.xp1.msky130_fd_pr__nfet_01v8_lvt[vth]
+let load_ov_v = v(p3g) - v(p3s) - @m.xp3.msky130_fd_pr__nfet_01v8_lvt[vth]
+let pair_vdsat_v = @m.xp1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let tail_ua = 1e6*@m.xp5.msky130_fd_pr__nfet_01v8[id]
+let tail_margin_v = v(p5d) - @m.xp5.msky130_fd_pr__nfet_01v8[vdsat]
+let probe_check = abs(v(xg.tail) - v(p1s))
+if probe_check > 1e-6
+  echo "error: the cell's operating point moved while the probes were set"
+  quit 1
+end
+echo "tail_ua = $&tail_ua"
 echo "pair_ov_v = $&pair_ov_v"
 echo "load_ov_v = $&load_ov_v"
-echo "pair_vds_v = $&pair_vds_v"
 echo "pair_vdsat_v = $&pair_vdsat_v"
 echo "tail_margin_v = $&tail_margin_v"
 
@@ -100,7 +138,14 @@ echo "k3 = $&k3"
 let peak_in = 0.15/c1
 alter vsg = $&peak_in
 op
-let pair_peak_margin_v = v(ogn) - v(xg.tail) - @m.xg.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let peak_sgp_v = v(sgp)
+let peak_ogn_v = v(ogn)
+let peak_tail_v = v(xg.tail)
+alter vp1g = $&peak_sgp_v
+alter vp1d = $&peak_ogn_v
+alter vp1s = $&peak_tail_v
+op
+let pair_peak_margin_v = v(p1d) - v(p1s) - @m.xp1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 echo "pair_peak_margin_v = $&pair_peak_margin_v"
 alter vsg = 0
 
