@@ -56,6 +56,11 @@ xp5  p5d p5g 0 0 sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps
 
 .control
 set num_threads=1
+
+* Figures are printed after the last analysis. ngspice buffers its output
+* but not its convergence notes, so a figure printed between analyses can
+* be split by a note in the log.
+let gains = vector(32)*0
 op
 let ibias = -i(vdd)
 if ibias < 100e-6
@@ -80,13 +85,13 @@ let ogn_v = v(ogn)
 let ogp_v = v(ogp)
 let vdd_v = v(vdd)
 let vb2_v = v(vb2)
-echo "supply_ua = $&supply_ua"
-echo "vcmi_v = $&vcmi_v"
-echo "vocm_v = $&vocm_v"
-echo "vb1_v = $&vb1_v"
-echo "vpw_16_v = $&vpw_16_v"
-echo "tail_v = $&tail_v"
-echo "pair_vds_v = $&pair_vds_v"
+set supply_ua = "$&supply_ua"
+set vcmi_v = "$&vcmi_v"
+set vocm_v = "$&vocm_v"
+set vb1_v = "$&vb1_v"
+set vpw_16_v = "$&vpw_16_v"
+set tail_v = "$&tail_v"
+set pair_vds_v = "$&pair_vds_v"
 alter vp1g = $&sgp_v
 alter vp1d = $&ogn_v
 alter vp1s = $&tail_v
@@ -107,11 +112,11 @@ if probe_check > 1e-6
   echo "error: the cell's operating point moved while the probes were set"
   quit 1
 end
-echo "tail_ua = $&tail_ua"
-echo "pair_ov_v = $&pair_ov_v"
-echo "load_ov_v = $&load_ov_v"
-echo "pair_vdsat_v = $&pair_vdsat_v"
-echo "tail_margin_v = $&tail_margin_v"
+set tail_ua = "$&tail_ua"
+set pair_ov_v = "$&pair_ov_v"
+set load_ov_v = "$&load_ov_v"
+set pair_vdsat_v = "$&pair_vdsat_v"
+set tail_margin_v = "$&tail_margin_v"
 
 * -----------------------------------------------------------------------------
 * Cubic term at code 16
@@ -131,7 +136,7 @@ let det = s2*s6 - s4*s4
 let c1 = (sy1*s6 - sy3*s4)/det
 let c3 = (s2*sy3 - s4*sy1)/det
 let k3 = c3/c1
-echo "k3 = $&k3"
+set k3 = "$&k3"
 
 * Pair headroom at a differential output of 0.15 V, on the side that
 * carries more current
@@ -146,7 +151,7 @@ alter vp1d = $&peak_ogn_v
 alter vp1s = $&peak_tail_v
 op
 let pair_peak_margin_v = v(p1d) - v(p1s) - @m.xp1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-echo "pair_peak_margin_v = $&pair_peak_margin_v"
+set pair_peak_margin_v = "$&pair_peak_margin_v"
 alter vsg = 0
 
 * -----------------------------------------------------------------------------
@@ -165,26 +170,53 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vt4 = $&level4
   dc vsg -0.01 0.01 0.01
   let gain = (v(ogp)[2]-v(ogn)[2]-v(ogp)[0]+v(ogn)[0])/0.02
-  echo "static_gain_$code = $&gain"
+  let const.gains[$code] = gain
   set gain_$code = "$&gain"
   if $code = 0
     let vpw_0_v = v(vpw)[1]
     let vb1_margin_0_v = v(vdd)[1] - v(vb1)[1]
-    echo "vpw_0_v = $&vpw_0_v"
-    echo "vb1_margin_0_v = $&vb1_margin_0_v"
+    set vpw_0_v = "$&vpw_0_v"
+    set vb1_margin_0_v = "$&vb1_margin_0_v"
   end
   if $code = 31
     let vpw_31_v = v(vpw)[1]
     let vb1_margin_31_v = v(vdd)[1] - v(vb1)[1]
-    echo "vpw_31_v = $&vpw_31_v"
-    echo "vb1_margin_31_v = $&vb1_margin_31_v"
+    set vpw_31_v = "$&vpw_31_v"
+    set vb1_margin_31_v = "$&vb1_margin_31_v"
   end
 end
 
 * Each dc run starts a new plot, so the end and mid gains are carried as
 * variables into the trim span.
 let span_pct = 100*($gain_0 - $gain_31)/$gain_16
-echo "span_pct = $&span_pct"
+set span_pct = "$&span_pct"
+
+* -----------------------------------------------------------------------------
+* Figures
+* -----------------------------------------------------------------------------
+echo "supply_ua = $supply_ua"
+echo "vcmi_v = $vcmi_v"
+echo "vocm_v = $vocm_v"
+echo "vb1_v = $vb1_v"
+echo "vpw_16_v = $vpw_16_v"
+echo "tail_v = $tail_v"
+echo "pair_vds_v = $pair_vds_v"
+echo "tail_ua = $tail_ua"
+echo "pair_ov_v = $pair_ov_v"
+echo "load_ov_v = $load_ov_v"
+echo "pair_vdsat_v = $pair_vdsat_v"
+echo "tail_margin_v = $tail_margin_v"
+echo "k3 = $k3"
+echo "pair_peak_margin_v = $pair_peak_margin_v"
+echo "vpw_0_v = $vpw_0_v"
+echo "vb1_margin_0_v = $vb1_margin_0_v"
+echo "vpw_31_v = $vpw_31_v"
+echo "vb1_margin_31_v = $vb1_margin_31_v"
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let gain = const.gains[$code]
+  echo "static_gain_$code = $&gain"
+end
+echo "span_pct = $span_pct"
 rusage totalcputime
 .endc
 .end

@@ -18,19 +18,20 @@
 * -----------------------------------------------------------------------------
 * Integrator A, top plates
 * -----------------------------------------------------------------------------
-* X-side gates: at ss_cold the X nodes sit near 0.85 V, where the nfet is
-* nearly off and the pfet carries the conduction; pfet 16 um and nfet 4 um
-* settle the update with about 0.8 ns on 0.6 pF there (8 um gave 1.5 ns)
-xsa1pn tap p1e  xap vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa1pp tap p1eb xap vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsa1nn tan p1e  xan vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa1np tan p1eb xan vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* X-side gates: at ss_cold the X nodes sit near 0.97 V, where the nfet is
+* nearly off and the pfet carries the conduction. A's branches hold 1.15 pF,
+* twice B's, so its gates are twice B's width: with B's size the loop term
+* of A read 7.6 % below tt at ss_cold on the uga bench, with this one 2.2 %
+xsa1pn tap p1e  xap vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsa1pp tap p1eb xap vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xsa1nn tan p1e  xan vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsa1np tan p1eb xan vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * precharge to VCMI, with the same gates as the X side
-xsa2pn tap p2e  vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa2pp tap p2eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsa2nn tan p2e  vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa2np tan p2eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsa2pn tap p2e  vcmi vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsa2pp tap p2eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xsa2nn tan p2e  vcmi vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsa2np tan p2eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * -----------------------------------------------------------------------------
 * Integrator A, input branch C1 (2 units and a 3.3 um cap)

@@ -31,12 +31,12 @@ proc coefficients::estimates {} {
         CptA        19e-15    F    "branch top plates on node A, estimate"
         CptB        19e-15    F    "branch top plates on node B, estimate"
         trim_span   0.02      {}   "trim reach of the clocked gain each way"
-        pA_tt       0.95796   {}   "retention of A, one clocked core copy at tt, placeholder equal to the ideal value at AA = AB = 0.86"
-        pB_tt       0.99388   {}   "retention of B, the same run, placeholder equal to the ideal value"
-        pA_ss_cold  0.95796   {}   "retention of A at ss_cold, placeholder equal to the ideal value"
-        pB_ss_cold  0.99388   {}   "retention of B at ss_cold, placeholder equal to the ideal value"
-        pA_ff_hot   0.95796   {}   "retention of A at ff_hot, placeholder equal to the ideal value"
-        pB_ff_hot   0.99388   {}   "retention of B at ff_hot, placeholder equal to the ideal value"
+        pA_tt       0.96289   {}   "retention of A, one clocked core copy on its own bias, uga bench at code 16, tt, schematic"
+        pB_tt       0.98961   {}   "retention of B, the same run"
+        pA_ss_cold  0.96238   {}   "retention of A, the same bench at ss_cold"
+        pB_ss_cold  0.99259   {}   "retention of B, the same bench at ss_cold"
+        pA_ff_hot   0.95947   {}   "retention of A, the same bench at ff_hot"
+        pB_ff_hot   0.99271   {}   "retention of B, the same bench at ff_hot"
     }
     lappend rows density $density F/um2 "cap_mim_m3_1 area capacitance" \
             side $side um "unit cap_mim_m3_1, square side" \

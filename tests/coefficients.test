@@ -149,10 +149,12 @@ test coefficients-1.12 {uga bench constants are the lines of the retentions thro
     }
 } -result {ok ok ok ok ok ok}
 
-test coefficients-1.13 {placeholder retentions give no trim correction} -body {
+test coefficients-1.13 {measured retentions give the trim gains that the uga bench printed} -body {
+    # benches/uga.sp at code 16 printed trim_gain 1.0006 (tt), 1.0025
+    # (ss_cold) and 1.0003 (ff_hot) for the retentions of the estimate rows
     dict with design {
-        list [within_absolute $trim_gain_tt 1.0 1e-4] [within_absolute $trim_gain_ss_cold 1.0 1e-4] \
-                [within_absolute $trim_gain_ff_hot 1.0 1e-4]
+        list [within_absolute $trim_gain_tt 1.0006 1e-4] [within_absolute $trim_gain_ss_cold 1.0025 1e-4] \
+                [within_absolute $trim_gain_ff_hot 1.0003 1e-4]
     }
 } -result {ok ok ok}
 

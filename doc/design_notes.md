@@ -713,3 +713,64 @@ gains, the noise estimate and the integrator timing comparison still use
 the first network's equations and must follow the implicit update. The
 measured retentions of one core copy at tt, ss_cold and ff_hot replace the
 placeholder rows of the coefficient script once the amplifier is sized.
+
+## 34 Design gain of 0.8206 from the one-copy bench
+
+Cause: the network of entry 33 was solved for a UGA gain of 0.86. The
+one-copy bench (benches/uga.sp at tt, code 16, on the first equal-overdrive
+core) read a trim gain of 0.954, so the clocked core ran 4.6 % below the
+gain that the network assumed, beyond the trim's reach of 2 % each way.
+Fix: the network is solved for a design gain of 0.8206, the gain that
+makes that run's pole product meet the radius of Q = 8. The unit counts
+became C1 2 units and a 3.3 um square (85.8 fF), C3 27, undamping of A 6,
+C4 14 and undamping of B 5, with C22A halves of 5.62 um and C22B halves of
+9.80 um. A design gain of 0.8238 moved the counts to C3 23 and 5 units of
+undamping on A for 0.4 % of gain that the trim takes anyway, so it was not
+kept.
+
+## 35 Reading the ring while VCMI recovers
+
+Cause: the one-copy bench released the integrators 10 ns into the run and
+fitted periods 5 to 15. At ss_cold the first clock phases pull VCMI down
+from 0.99 V to 0.83 V, and it takes about 250 ns to recover, so the fit
+read a moving common mode (residual 0.0068, q_core 11.4 against 9.99
+once settled).
+Fix: the bench holds the integrators in reset for 16 periods, as the
+sequencer does in the macro, and fits periods 21 to 31. The fit residual
+at ss_cold fell to 0.0003.
+
+## 36 Finger counts of the UGA schematic
+
+Cause: the schematic UGA had one device of W 16 per pair side, the drawn
+cell eight fingers of W 2. The kit's models are binned by the width of one
+finger, so the two differed: at tt the static gain at code 16 read 0.8284
+on the schematic and 0.8266 on the drawn cell, and the trim span 5.36 %
+against 4.28 % (uga_dc.sp through `signoff sim signoff/uga.toml span`).
+The one-copy bench on the schematic put the trim gain at 1.0039 (tt),
+1.0078 (ss_cold) and 0.9992 (ff_hot).
+Fix: the schematic devices carry the drawn finger counts (nf 8, 4 and 10).
+The schematic then reads 0.8263 and 4.28 % at tt, within 0.04 % of the drawn
+cell, and the match of the drawn cell still passes. The dc deck reads the
+operating point from probe copies of the schematic devices, so it runs on
+the drawn cell too.
+
+## 37 Top-plate switches of integrator A
+
+Cause: with the drawn finger counts, the one-copy bench at code 16 read
+loop_a 0.500 at ss_cold against 0.541 at tt, and q_core 6.99, 9.41 and
+13.72 at ss_cold, tt and ff_hot (trim gains 0.9959, 1.0053 and 1.0153).
+A's X-side and precharge gates (nfet W 4, pfet W 16 L 0.35) were sized for
+0.6 pF of branches, and A's branches now hold 1.15 pF, twice B's, so the
+update of A did not settle at ss_cold.
+Fix: A's top-plate gates are twice B's width (nfet W 8, pfet W 32). The
+same bench then read the figures below. Three times B's width raised
+loop_a at ss_cold to 0.537 but lowered pA at tt to 0.959 (q_core 7.36),
+from the larger junctions on the top plates, so the double width was kept.
+
+| corner  | pA      | pB      | loop_a  | loop_b  | f0_core   | q_core | trim gain |
+|---------|---------|---------|---------|---------|-----------|--------|-----------|
+| tt      | 0.96289 | 0.98961 | 0.54212 | 0.27666 | 4.024 MHz | 8.19   | 1.0006    |
+| ss_cold | 0.96238 | 0.99259 | 0.53011 | 0.27896 | 3.991 MHz | 8.56   | 1.0025    |
+| ff_hot  | 0.95947 | 0.99271 | 0.54105 | 0.27094 | 3.977 MHz | 8.02   | 1.0003    |
+
+These retentions replace the placeholder rows of scripts/coefficients.tcl.
