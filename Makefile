@@ -109,17 +109,22 @@ noise:
 	signoff sim $(CONFIG) noise --corner tt --out build/noise
 	$(TCLSH) scripts/noise.tcl $$(sed -n 's/^output_noise_uv = //p' build/noise/spec/noise/tt/*.log | head -1)
 
-# f0, Q and output offset at code 16 on each corner, before the trim search
+# f0, Q and output offset at code 16 on each corner, before the trim search.
+# The offset is half the sum of the baselines of a positive and a negative
+# step, since each baseline also holds the band-pass's dc response.
 untrimmed:
 	for corner in tt ss_cold ff_hot; do \
-	    signoff sim $(CONFIG) step --corner $$corner --at trim=16 --samples 0 \
-	        --out build/untrimmed/$$corner || exit 1; \
+	    signoff sim $(CONFIG) step --corner $$corner --at trim=16 --at step_sign=1,-1 \
+	        --samples 0 -j $(JOBS) --out build/untrimmed/$$corner || exit 1; \
+	    $(TCLSH) scripts/offset.tcl build/untrimmed/$$corner/spec/step || exit 1; \
 	done
 
 # f0, Q and output offset of 10 mismatch samples at tt, each on the code of
-# its corner (16 at tt, so before and after trim alike)
+# its corner (16 at tt, so before and after trim alike), with both step signs
 mismatch:
-	signoff sim $(CONFIG) step --corner tt --samples 10 -j $(JOBS) --out build/mismatch
+	signoff sim $(CONFIG) step --corner tt --samples 10 --at step_sign=1,-1 -j $(JOBS) \
+	    --out build/mismatch
+	$(TCLSH) scripts/offset.tcl build/mismatch/spec/step
 
 # Curves from the records of a sign-off run (RUNS, its spec folder)
 RUNS ?= build/signoff/biquad/spec

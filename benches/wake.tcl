@@ -19,15 +19,17 @@ set out [dict get $record out]
 set vdd $::env(SIGNOFF_VDD)
 
 set ready [bench::crossing $times [dict get $record ready_v] [expr {$vdd / 2.0}] rise]
-# An envelope still moving in the final window has no settling time, and
-# the settle row then gets no value, while the other figures still print.
+
+# The integrators are released with READY, where the approach starts. A fit
+# that fails or leaves a large residual gives no settling time, and the
+# settle row then gets no value, while the other figures still print.
 set settled [expr {![catch {
-    tone::settle $times $out $f0 $release 0.01 -reject [expr {2 * $f0}] -final $final
-} settle]}]
+    tone::approach $times $out $f0 $release 0.01 -reject [expr {2 * $f0}] -from $ready
+} approach]}]
 if {!$settled} {
-    puts stderr "wake: no settling time: $settle"
+    puts stderr "wake: no settling time: $approach"
 }
-# The final window starts at the settle limit and holds whole periods of
+# The gain window starts at the settle limit and holds whole periods of
 # both tones and of the clock.
 set at_f0 [tone::amplitude $times $out $f0 {*}$final]
 set at_2f0 [tone::amplitude $times $out [expr {2 * $f0}] {*}$final]
@@ -50,7 +52,10 @@ set model_gain [expr {20 * log10([tone::amplitude [dict get $model_record time] 
 bench::report_trim $result
 puts [format "ready_us = %.4f" [expr {($ready - $release) * 1e6}]]
 if {$settled} {
-    puts [format "settle_us = %.4f" [expr {$settle * 1e6}]]
+    puts [format "settle_us = %.4f" [expr {[dict get $approach settle] * 1e6}]]
+    puts [format "settle_tau_us = %.4f" [expr {[dict get $approach tau] * 1e6}]]
+    puts [format "settle_residual_pct = %.4f" [expr {[dict get $approach residual] * 100}]]
+    puts [format "settle_extrapolated = %d" [dict get $approach extrapolated]]
 }
 puts [format "gain_db = %.3f" $gain]
 puts [format "selectivity_db = %.3f" $selectivity]

@@ -93,7 +93,7 @@ proc tone::fit_window {times values freq from to} {
     }
     lassign [math::linearalgebra::solveGauss $normal $right] offset a b
     return [dict create amplitude [expr {hypot($a, $b)}] \
-            phase [expr {atan2(-$b, $a)}] offset $offset]
+            phase [expr {atan2(-$b, $a)}] offset $offset cosine $a sine $b]
 }
 
 # Returns {times values} inside [from, to], with interpolated end points.
@@ -142,6 +142,14 @@ proc tone::envelope {times values freq window step args} {
 
 # Returns {t amplitude} pairs for window ends from start to the record's end.
 proc tone::envelope_points {times values freq window step start} {
+    return [lmap point [phasor_points $times $values $freq $window $step $start] {
+        lrange $point 0 1
+    }]
+}
+
+# Returns {t amplitude real imaginary} for window ends from start to the
+# record's end. The phasor real - j imaginary is that of cos(wt).
+proc tone::phasor_points {times values freq window step start} {
     set last [lindex $times end]
     if {$start > $last} {
         error "tone::envelope: record of [expr {$last - [lindex $times 0]}] s\
@@ -151,9 +159,9 @@ proc tone::envelope_points {times values freq window step start} {
     set count [expr {int(floor(($last - $start) / $step + 1e-9))}]
     for {set k 0} {$k <= $count} {incr k} {
         set t [expr {$start + $k * $step}]
-        set amplitude [dict get [fit_window $times $values $freq \
-                [expr {$t - $window}] $t] amplitude]
-        lappend points [list $t $amplitude]
+        set fit [fit_window $times $values $freq [expr {$t - $window}] $t]
+        lappend points [list $t [dict get $fit amplitude] [dict get $fit cosine] \
+                [expr {-[dict get $fit sine]}]]
     }
     return $points
 }
@@ -194,10 +202,21 @@ proc tone::common_window {freq reject} {
 # Settling time
 # -----------------------------------------------------------------------------
 
+proc tone::settle {times values freq t_release tol args} {
+    return [dict get [approach $times $values $freq $t_release $tol {*}$args] settle]
+}
+
+# The final amplitude comes from a fit of the approach after the transient
+# start (-from), so an envelope still moving at the end of the record reads
+# unsettled. The band is judged on the measured envelope inside the record
+# and on the fit beyond it. Returns settle (after t_release), final, tau,
+# detuning, residual (rms misfit over the final amplitude) and extrapolated
+# (1 when the last exit from the band lies beyond the record).
 # Each envelope value is placed at its window centre. At the window end it
 # would lag by half a window (125 ns at 4 MHz, 4 % of a 2.95 us settling).
-proc tone::settle {times values freq t_release tol args} {
-    set options [parse_options tone::settle $args {-reject {} -final {} -step {}}]
+proc tone::approach {times values freq t_release tol args} {
+    set options [parse_options tone::settle $args \
+            {-reject {} -from {} -step {} -residual {}}]
     check_record tone::settle $times $values
     check_positive tone::settle frequency $freq
     check_positive tone::settle tolerance $tol
@@ -214,6 +233,11 @@ proc tone::settle {times values freq t_release tol args} {
         set step [expr {$window / 25}]
     }
     check_positive tone::settle step $step
+    set limit [dict get $options -residual]
+    if {$limit eq {}} {
+        set limit [expr {$tol / 4}]
+    }
+    check_positive tone::settle "residual limit" $limit
 
     set first [lindex $times 0]
     set last [lindex $times end]
@@ -221,51 +245,61 @@ proc tone::settle {times values freq t_release tol args} {
         error "tone::settle: release time '$t_release' outside the record\
                 $first to $last"
     }
-    lassign [final_window $options $window $last] final_from final_to
-    if {$final_from < $t_release + $window || $final_to > $last} {
-        error "tone::settle: record too short: final window $final_from to\
-                $final_to must lie after release plus one window and in the record"
+    set from [dict get $options -from]
+    if {$from eq {}} {
+        set from $t_release
     }
-    whole_periods tone::settle [expr {$final_to - $final_from}] $freq
-    if {$reject ne {}} {
-        whole_periods tone::settle [expr {$final_to - $final_from}] $reject
-    }
-    set final [dict get [fit_window $times $values $freq $final_from $final_to] amplitude]
-    if {$final <= 0} {
-        error "tone::settle: no tone at $freq Hz in the final window"
+    if {![wave::is_number $from] || $from < $t_release || $from >= $last} {
+        error "tone::settle: transient start '$from' is not between the release\
+                $t_release and the end of the record $last"
     }
 
     set start [expr {max($first + $window, $t_release + 0.5 * $window)}]
-    set points [envelope_points $times $values $freq $window $step $start]
-    return [expr {[settle_time $points $final $tol $window] - $t_release}]
-}
+    set points [phasor_points $times $values $freq $window $step $start]
 
-# Returns {from to}: -final as given, else the last whole windows in 1 us.
-proc tone::final_window {options window last} {
-    set final [dict get $options -final]
-    if {$final ne {}} {
-        if {[llength $final] != 2 || ![wave::is_number [lindex $final 0]] \
-                || ![wave::is_number [lindex $final 1]] \
-                || [lindex $final 0] >= [lindex $final 1]} {
-            error "tone::settle: -final must be {from to} with from < to, not '$final'"
+    # fit on windows wholly after the transient start, five to a window
+    set stride [expr {max(1, int(round($window / (5 * $step))))}]
+    set fit_points {}
+    set index 0
+    foreach point $points {
+        if {[lindex $point 0] >= $from + $window - 1e-3 * $step} {
+            if {$index % $stride == 0} {
+                lappend fit_points [lindex $point 0] [lindex $point 2] [lindex $point 3]
+            }
+            incr index
         }
-        return $final
     }
-    set count [expr {max(1, int(floor(1e-6 / $window + 1e-6)))}]
-    return [list [expr {$last - $count * $window}] $last]
-}
+    set fit [fit_approach $fit_points $freq $window]
+    set final [dict get $fit final]
+    if {[dict get $fit residual] > $limit} {
+        error "tone::settle: fit of the approach leaves an rms residual of\
+                [format %.3g [expr {100 * [dict get $fit residual]}]] % of the final\
+                amplitude, above [format %.3g [expr {100 * $limit}]] %"
+    }
 
-# Centre time where the error last comes within tol, interpolated between
-# the last envelope point outside and the first one after it.
-proc tone::settle_time {points final tol window} {
+    # measured envelope, then the fit until its mode is within half the band
+    set ends {}
     set errors {}
     foreach point $points {
+        lappend ends [lindex $point 0]
         lappend errors [expr {abs([lindex $point 1] - $final) / $final - $tol}]
     }
-    if {[lindex $errors end] > 0} {
-        error "tone::settle: envelope not within $tol of the final amplitude\
-                [format %.4g $final] at the end of the record"
+    set measured [llength $errors]
+    set t [lindex $ends end]
+    for {set count 0} {1} {incr count} {
+        if {$count > 100000} {
+            error "tone::settle: the fitted approach stays outside half the band\
+                    for 100000 steps after the record"
+        }
+        set t [expr {$t + $step}]
+        lassign [approach_at $fit $t] amplitude bound
+        lappend ends $t
+        lappend errors [expr {abs($amplitude - $final) / $final - $tol}]
+        if {$bound < 0.5 * $tol * $final} {
+            break
+        }
     }
+
     set outside -1
     for {set k [expr {[llength $errors] - 1}]} {$k >= 0} {incr k -1} {
         if {[lindex $errors $k] > 0} {
@@ -275,11 +309,257 @@ proc tone::settle_time {points final tol window} {
     }
     set half [expr {0.5 * $window}]
     if {$outside < 0} {
-        return [expr {[lindex $points 0 0] - $half}]
+        set settled [expr {[lindex $ends 0] - $half}]
+    } else {
+        set e0 [lindex $errors $outside]
+        set e1 [lindex $errors $outside+1]
+        set t0 [lindex $ends $outside]
+        set t1 [lindex $ends $outside+1]
+        set settled [expr {$t0 + ($t1 - $t0) * $e0 / ($e0 - $e1) - $half}]
     }
-    set e0 [lindex $errors $outside]
-    set e1 [lindex $errors $outside+1]
-    set t0 [lindex $points $outside 0]
-    set t1 [lindex $points $outside+1 0]
-    return [expr {$t0 + ($t1 - $t0) * $e0 / ($e0 - $e1) - $half}]
+    return [dict create settle [expr {$settled - $t_release}] final $final \
+            tau [dict get $fit tau] detuning [dict get $fit detuning] \
+            residual [dict get $fit residual] \
+            extrapolated [expr {$outside >= $measured - 1}]]
+}
+
+# -----------------------------------------------------------------------------
+# Fit of the approach
+# -----------------------------------------------------------------------------
+# The phasor points (flat t real imaginary) are fitted by Z + K m(t) +
+# conj(K) n(t): the final phasor Z and one decaying mode K exp(p t), with
+# p = -1/tau + j dw in the frame of the tone, both averaged over the window
+# as the tone fit sees them. The mode's image conj(K) exp(conj(p) t - 2jwt)
+# keeps about 1/(4Q) of the mode through the window, too much to leave out.
+# Its turn at 2w counts from t = 0, not from the first point.
+# Z and K are solved linearly, and tau and dw are searched on a grid, then
+# by the simplex method.
+proc tone::fit_approach {data freq window} {
+    set count [expr {[llength $data] / 3}]
+    if {$count < 12} {
+        error "tone::settle: only $count envelope points after the transient\
+                start, too few to fit the approach"
+    }
+    set omega [expr {2 * acos(-1) * $freq}]
+    set origin [lindex $data 0]
+    set span [expr {[lindex $data end-2] - $origin}]
+    set energy 0.0
+    foreach {t real imaginary} $data {
+        set energy [expr {$energy + $real ** 2 + $imaginary ** 2}]
+    }
+    if {$energy <= 0} {
+        error "tone::settle: no tone at $freq Hz after the transient start"
+    }
+
+    # grid of log tau and dw tau
+    set low [expr {log($span / 40)}]
+    set high [expr {log(2 * $span)}]
+    set best {}
+    for {set i 0} {$i <= 17} {incr i} {
+        set u [expr {$low + $i * ($high - $low) / 17}]
+        for {set j -8} {$j <= 8} {incr j} {
+            set v [expr {0.25 * $j}]
+            set s [approach_residual $data $omega $window $origin $u $v]
+            if {$best eq {} || $s < [lindex $best 2]} {
+                set best [list $u $v $s]
+            }
+        }
+    }
+
+    # simplex from the best grid point
+    lassign $best u v s
+    if {$s == Inf} {
+        error "tone::settle: fit of the approach is singular at every grid point"
+    }
+    set simplex [list [list $u $v $s]]
+    foreach {du dv} {0.1 0.0 0.0 0.1} {
+        set uu [expr {$u + $du}]
+        set vv [expr {$v + $dv}]
+        lappend simplex [list $uu $vv [approach_residual $data $omega $window $origin $uu $vv]]
+    }
+    set converged 0
+    for {set iteration 0} {$iteration < 400} {incr iteration} {
+        set simplex [lsort -real -index 2 $simplex]
+        lassign $simplex b g w
+        set size 0.0
+        foreach vertex [list $g $w] {
+            set size [expr {max($size, hypot([lindex $vertex 0] - [lindex $b 0], \
+                    [lindex $vertex 1] - [lindex $b 1]))}]
+        }
+        if {$size < 1e-6 && [lindex $w 2] - [lindex $b 2] <= 1e-9 * [lindex $b 2] + 1e-14 * $energy} {
+            set converged 1
+            break
+        }
+        set cu [expr {0.5 * ([lindex $b 0] + [lindex $g 0])}]
+        set cv [expr {0.5 * ([lindex $b 1] + [lindex $g 1])}]
+        set r [simplex_point $data $omega $window $origin $cu $cv $w -1.0]
+        if {[lindex $r 2] < [lindex $b 2]} {
+            set e [simplex_point $data $omega $window $origin $cu $cv $w -2.0]
+            if {[lindex $e 2] < [lindex $r 2]} {
+                set r $e
+            }
+            set simplex [list $b $g $r]
+        } elseif {[lindex $r 2] < [lindex $g 2]} {
+            set simplex [list $b $g $r]
+        } else {
+            set c [simplex_point $data $omega $window $origin $cu $cv $w 0.5]
+            if {[lindex $c 2] < [lindex $w 2]} {
+                set simplex [list $b $g $c]
+            } else {
+                set simplex [list $b]
+                foreach vertex [list $g $w] {
+                    set uu [expr {0.5 * ([lindex $b 0] + [lindex $vertex 0])}]
+                    set vv [expr {0.5 * ([lindex $b 1] + [lindex $vertex 1])}]
+                    lappend simplex [list $uu $vv \
+                            [approach_residual $data $omega $window $origin $uu $vv]]
+                }
+            }
+        }
+    }
+    if {!$converged} {
+        error "tone::settle: fit of the approach did not converge in 400 iterations"
+    }
+
+    lassign $b u v s
+    set tau [expr {exp($u)}]
+    if {$tau > $span} {
+        error "tone::settle: fitted time constant [format %.3g $tau] s is longer\
+                than the [format %.3g $span] s fitted, so the final amplitude\
+                is not resolved"
+    }
+    set model [approach_model $data $omega $window $origin $u $v]
+    lassign [dict get $model solution] z_real z_imaginary
+    set final [expr {hypot($z_real, $z_imaginary)}]
+    if {$final <= 0} {
+        error "tone::settle: fitted final amplitude is zero"
+    }
+    dict set model final $final
+    dict set model tau $tau
+    dict set model detuning [expr {$v / $tau / (2 * acos(-1))}]
+    dict set model residual [expr {sqrt(max(0.0, [dict get $model sum]) / $count) / $final}]
+    return $model
+}
+
+# Simplex vertex mirrored (-1), stretched (-2) or pulled in (0.5) about the
+# centre of the other two
+proc tone::simplex_point {data omega window origin cu cv worst factor} {
+    set u [expr {$cu + $factor * ([lindex $worst 0] - $cu)}]
+    set v [expr {$cv + $factor * ([lindex $worst 1] - $cv)}]
+    return [list $u $v [approach_residual $data $omega $window $origin $u $v]]
+}
+
+proc tone::approach_residual {data omega window origin u v} {
+    set model [approach_model $data $omega $window $origin $u $v]
+    if {[dict get $model solution] eq {}} {
+        return Inf
+    }
+    return [dict get $model sum]
+}
+
+# Window gain (1 - exp(-xT)) / (xT) of a mode exp(x t), x = a + jb, as {re im}
+proc tone::window_gain {a b window} {
+    set grow [expr {exp(-$a * $window)}]
+    set top_real [expr {1 - $grow * cos($b * $window)}]
+    set top_imaginary [expr {$grow * sin($b * $window)}]
+    set bottom_real [expr {$a * $window}]
+    set bottom_imaginary [expr {$b * $window}]
+    set norm [expr {$bottom_real ** 2 + $bottom_imaginary ** 2}]
+    return [list [expr {($top_real * $bottom_real + $top_imaginary * $bottom_imaginary) / $norm}] \
+            [expr {($top_imaginary * $bottom_real - $top_real * $bottom_imaginary) / $norm}]]
+}
+
+# Linear part of the fit at log tau u and dw tau v. Returns the solution
+# {Z real, Z imaginary, K real, K imaginary}, empty when singular, the sum
+# of squared misfits and what the mode needs beyond the record.
+proc tone::approach_model {data omega window origin u v} {
+    set sigma [expr {exp(-$u)}]
+    set shift [expr {$v * $sigma}]
+    set image [expr {$shift + 2 * $omega}]
+    lassign [window_gain [expr {-$sigma}] $shift $window] pr pi
+    lassign [window_gain [expr {-$sigma}] [expr {-$image}] $window] qr qi
+
+    lassign {0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0} n02 n03 n12 n13 n22 n23 n33 count
+    lassign {0.0 0.0 0.0 0.0 0.0} r0 r1 r2 r3 energy
+    foreach {t yr yi} $data {
+        set age [expr {$t - $origin}]
+        set decay [expr {exp(-$sigma * $age)}]
+        set er [expr {$decay * cos($shift * $age)}]
+        set ei [expr {$decay * sin($shift * $age)}]
+        set mr [expr {$er * $pr - $ei * $pi}]
+        set mi [expr {$er * $pi + $ei * $pr}]
+        set turn [expr {$shift * $age + 2 * $omega * $t}]
+        set fr [expr {$decay * cos($turn)}]
+        set fi [expr {-$decay * sin($turn)}]
+        set nr [expr {$fr * $qr - $fi * $qi}]
+        set ni [expr {$fr * $qi + $fi * $qr}]
+        # columns of K real (m + n) and K imaginary j (m - n)
+        set ar [expr {$mr + $nr}]
+        set ai [expr {$mi + $ni}]
+        set br [expr {$ni - $mi}]
+        set bi [expr {$mr - $nr}]
+        set n02 [expr {$n02 + $ar}]
+        set n03 [expr {$n03 + $br}]
+        set n12 [expr {$n12 + $ai}]
+        set n13 [expr {$n13 + $bi}]
+        set n22 [expr {$n22 + $ar * $ar + $ai * $ai}]
+        set n23 [expr {$n23 + $ar * $br + $ai * $bi}]
+        set n33 [expr {$n33 + $br * $br + $bi * $bi}]
+        set r0 [expr {$r0 + $yr}]
+        set r1 [expr {$r1 + $yi}]
+        set r2 [expr {$r2 + $ar * $yr + $ai * $yi}]
+        set r3 [expr {$r3 + $br * $yr + $bi * $yi}]
+        set energy [expr {$energy + $yr * $yr + $yi * $yi}]
+        set count [expr {$count + 1}]
+    }
+    set normal [list [list $count 0.0 $n02 $n03] [list 0.0 $count $n12 $n13] \
+            [list $n02 $n12 $n22 $n23] [list $n03 $n13 $n23 $n33]]
+    set model [dict create sigma $sigma shift $shift omega $omega origin $origin \
+            gains [list $pr $pi $qr $qi] solution {} sum Inf]
+    if {[catch {math::linearalgebra::solveGauss $normal [list $r0 $r1 $r2 $r3]} solution]
+            || [llength $solution] != 4} {
+        return $model
+    }
+    foreach x $solution {
+        if {![string is double -strict $x] || $x != $x} {
+            return $model
+        }
+    }
+    set sum 0.0
+    foreach {t yr yi} $data {
+        lassign [approach_phasor [dict replace $model solution $solution] $t] zr zi
+        set sum [expr {$sum + ($yr - $zr) ** 2 + ($yi - $zi) ** 2}]
+    }
+    dict set model solution $solution
+    dict set model sum $sum
+    return $model
+}
+
+# Fitted phasor at window end t, as {re im}
+proc tone::approach_phasor {model t} {
+    dict with model {}
+    lassign $solution zr zi kr ki
+    lassign $gains pr pi qr qi
+    set age [expr {$t - $origin}]
+    set decay [expr {exp(-$sigma * $age)}]
+    set er [expr {$decay * cos($shift * $age)}]
+    set ei [expr {$decay * sin($shift * $age)}]
+    set mr [expr {$er * $pr - $ei * $pi}]
+    set mi [expr {$er * $pi + $ei * $pr}]
+    set turn [expr {$shift * $age + 2 * $omega * $t}]
+    set fr [expr {$decay * cos($turn)}]
+    set fi [expr {-$decay * sin($turn)}]
+    set nr [expr {$fr * $qr - $fi * $qi}]
+    set ni [expr {$fr * $qi + $fi * $qr}]
+    return [list [expr {$zr + $kr * ($mr + $nr) + $ki * ($ni - $mi)}] \
+            [expr {$zi + $kr * ($mi + $ni) + $ki * ($mr - $nr)}]]
+}
+
+# Fitted amplitude at window end t and a bound on the mode's share of it
+proc tone::approach_at {model t} {
+    lassign [approach_phasor $model $t] real imaginary
+    lassign [dict get $model solution] zr zi kr ki
+    lassign [dict get $model gains] pr pi qr qi
+    set decay [expr {exp(-[dict get $model sigma] * ($t - [dict get $model origin]))}]
+    return [list [expr {hypot($real, $imaginary)}] \
+            [expr {hypot($kr, $ki) * $decay * (hypot($pr, $pi) + hypot($qr, $qi))}]]
 }

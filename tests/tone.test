@@ -13,10 +13,43 @@ set wake [wave::read [case_file wake.txt]]
 set wake_times [dict get $wake time]
 set wake_values [dict get $wake v(out)]
 
-# Settling of 1 - exp(-t/tau) to tol of its value at the record's end.
-proc expected_settle {tau tol span} {
-    set final [expr {1 - exp(-$span / $tau)}]
-    return [expr {-$tau * log($tol * $final + exp(-$span / $tau))}]
+set bursts {}
+foreach name {burst_q8 burst_q20} {
+    set record [wave::read [case_file $name.txt]]
+    dict set bursts $name [list [dict get $record time] [dict get $record v(out)] \
+            [dict get $record envelope]]
+}
+
+# Settling of 1 - exp(-t/tau) to tol of its final value
+proc expected_settle {tau tol} {
+    return [expr {-$tau * log($tol)}]
+}
+
+# Steady amplitude at freq of the case's band-pass, unit gain at f0
+proc burst_final {amplitude f0 q freq} {
+    set omega_0 [expr {2 * acos(-1) * $f0}]
+    set omega [expr {2 * acos(-1) * $freq}]
+    set bandwidth [expr {$omega_0 / $q}]
+    return [expr {$amplitude * $bandwidth * $omega \
+            / hypot($omega_0 ** 2 - $omega ** 2, $bandwidth * $omega)}]
+}
+
+# Last exit of the exact envelope from the band of tol about final
+proc envelope_settle {times envelope final tol} {
+    set exit {}
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            e0 [lrange $envelope 0 end-1] e1 [lrange $envelope 1 end] {
+        set d0 [expr {abs($e0 - $final) / $final - $tol}]
+        set d1 [expr {abs($e1 - $final) / $final - $tol}]
+        if {$d0 > 0 && $d1 <= 0} {
+            set exit [expr {$t0 + ($t1 - $t0) * $d0 / ($d0 - $d1)}]
+        }
+    }
+    return $exit
+}
+
+proc burst {name} {
+    return [dict get $::bursts $name]
 }
 
 # -----------------------------------------------------------------------------
@@ -128,40 +161,43 @@ test tone-3.5 {window not whole periods of the tone} -body {
 
 test tone-4.1 {settling to 1 % at 4.6 tau after release} -body {
     set settle [tone::settle $wake_times $wake_values 4e6 1.0e-6 0.01 -reject 8e6]
-    within $settle [expected_settle 0.64e-6 0.01 6.0e-6] 0.01
+    within $settle [expected_settle 0.64e-6 0.01] 0.01
 } -result ok
 
 test tone-4.2 {settling to 5 % at 3 tau} -body {
     set settle [tone::settle $wake_times $wake_values 4e6 1.0e-6 0.05 -reject 8e6]
-    within $settle [expected_settle 0.64e-6 0.05 6.0e-6] 0.01
+    within $settle [expected_settle 0.64e-6 0.05] 0.01
 } -result ok
 
-test tone-4.3 {settling counts from the release} -body {
-    set settle [tone::settle $wake_times $wake_values 4e6 0.5e-6 0.01 -reject 8e6]
-    within $settle [expr {[expected_settle 0.64e-6 0.01 6.0e-6] + 0.5e-6}] 0.01
+test tone-4.3 {settling counts from the release, the fit from the transient start} -body {
+    set settle [tone::settle $wake_times $wake_values 4e6 0.5e-6 0.01 -reject 8e6 \
+            -from 1.0e-6]
+    within $settle [expr {[expected_settle 0.64e-6 0.01] + 0.5e-6}] 0.01
 } -result ok
 
-test tone-4.4 {explicit final window} -body {
+test tone-4.4 {a later transient start gives the same settling} -body {
     set settle [tone::settle $wake_times $wake_values 4e6 1.0e-6 0.01 -reject 8e6 \
-            -final {5.0e-6 6.0e-6}]
-    within $settle [expected_settle 0.64e-6 0.01 4.5e-6] 0.01
+            -from 2.0e-6]
+    within $settle [expected_settle 0.64e-6 0.01] 0.01
 } -result ok
 
-test tone-4.5 {not settled at the end of a short record} -body {
+test tone-4.5 {a record that ends unsettled settles beyond its end, by the fit} -body {
     set last [expr {[lsearch -sorted -real -bisect $wake_times 2.5e-6] + 1}]
-    tone::settle [lrange $wake_times 0 $last] [lrange $wake_values 0 $last] \
-            4e6 1.0e-6 0.01 -reject 8e6 -final {2.0e-6 2.5e-6}
-} -returnCodes error -match glob -result {*envelope not within 0.01 of the final amplitude*}
+    set approach [tone::approach [lrange $wake_times 0 $last] [lrange $wake_values 0 $last] \
+            4e6 1.0e-6 0.01 -reject 8e6]
+    list [within [dict get $approach settle] [expected_settle 0.64e-6 0.01] 0.01] \
+            [within [dict get $approach final] 1.0 1e-3] [dict get $approach extrapolated]
+} -result {ok ok 1}
 
-test tone-4.6 {record too short for the final window} -body {
+test tone-4.6 {record too short for the fit} -body {
     set last [lsearch -sorted -real -bisect $wake_times 1.5e-6]
     tone::settle [lrange $wake_times 0 $last] [lrange $wake_values 0 $last] \
             4e6 1.0e-6 0.01 -reject 8e6
-} -returnCodes error -match glob -result {*record too short*}
+} -returnCodes error -match glob -result {*too few to fit the approach}
 
-test tone-4.7 {final window not whole periods} -body {
-    tone::settle $wake_times $wake_values 4e6 1.0e-6 0.01 -final {5.0e-6 5.9e-6}
-} -returnCodes error -match glob -result {*not a whole number}
+test tone-4.7 {a flat wait before the transient start leaves a residual} -body {
+    tone::settle $wake_times $wake_values 4e6 0.5e-6 0.01 -reject 8e6
+} -returnCodes error -match glob -result {*leaves an rms residual of *above 0.25 %}
 
 test tone-4.8 {release outside the record} -body {
     tone::settle $wake_times $wake_values 4e6 8.0e-6 0.01
@@ -174,5 +210,56 @@ test tone-4.9 {tolerance given in percent} -body {
 test tone-4.10 {garbled sample} -body {
     tone::settle $wake_times [lreplace $wake_values 99 99 0..1] 4e6 1.0e-6 0.01
 } -returnCodes error -match glob -result {*sample 99 is '0..1', not a number}
+
+test tone-4.11 {transient start before the release} -body {
+    tone::settle $wake_times $wake_values 4e6 1.0e-6 0.01 -from 0.5e-6
+} -returnCodes error -match glob -result {*transient start '0.5e-6' is not between*}
+
+test tone-4.12 {a burst of tone in the settled envelope leaves a residual} -body {
+    set bumped {}
+    foreach t $wake_times v $wake_values {
+        if {$t > 4.0e-6 && $t < 4.5e-6} {
+            set v [expr {$v + 0.05 * sin(2 * acos(-1) * 4e6 * $t)}]
+        }
+        lappend bumped $v
+    }
+    tone::settle $wake_times $bumped 4e6 1.0e-6 0.01 -reject 8e6
+} -returnCodes error -match glob -result {*leaves an rms residual*}
+
+# -----------------------------------------------------------------------------
+# Settling of tone bursts through a band-pass
+# -----------------------------------------------------------------------------
+# Both cases release at 1.0 us after a PD release at 20 ns, and end at
+# 5.25 us, as in the wake bench.
+
+test tone-5.1 {Q 8 burst settles within the record, 1 % off tune} -body {
+    lassign [burst burst_q8] times values envelope
+    set final [burst_final 0.04 4.04e6 8.0 4e6]
+    set approach [tone::approach $times $values 4e6 20e-9 0.01 -reject 8e6 -from 1.0e-6]
+    set expected [expr {[envelope_settle $times $envelope $final 0.01] - 20e-9}]
+    list [within [dict get $approach settle] $expected 0.01] \
+            [expr {[dict get $approach settle] < 4.0e-6}] \
+            [within [dict get $approach final] $final 1e-3] \
+            [within [dict get $approach tau] [expr {16 / (2 * acos(-1) * 4.04e6)}] 0.01] \
+            [dict get $approach extrapolated]
+} -result {ok 1 ok ok 0}
+
+test tone-5.2 {Q 20 burst still moving at 5 us reads unsettled} -body {
+    lassign [burst burst_q20] times values envelope
+    set final [burst_final 0.04 3.98e6 20.0 4e6]
+    set approach [tone::approach $times $values 4e6 20e-9 0.01 -reject 8e6 -from 1.0e-6]
+    set at_5us [lindex $envelope [lsearch -sorted -real -bisect $times 5.0e-6]]
+    list [expr {$at_5us < 0.95 * $final}] [expr {[dict get $approach settle] > 5.0e-6}] \
+            [within [dict get $approach final] $final 2e-3] \
+            [within [dict get $approach tau] [expr {40 / (2 * acos(-1) * 3.98e6)}] 0.01] \
+            [dict get $approach extrapolated]
+} -result {1 1 ok ok 1}
+
+test tone-5.3 {Q 20 burst cut at 2.5 us has too short a record for its time constant} -body {
+    lassign [burst burst_q20] times values envelope
+    set last [expr {[lsearch -sorted -real -bisect $times 2.5e-6] + 1}]
+    tone::settle [lrange $times 0 $last] [lrange $values 0 $last] 4e6 20e-9 0.01 \
+            -reject 8e6 -from 1.0e-6
+} -returnCodes error -match glob -result {*time constant * is longer than the * fitted*}
 
 cleanupTests

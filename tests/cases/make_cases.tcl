@@ -128,6 +128,69 @@ proc cases::wake {times f0 tau t_release} {
     return $values
 }
 
+# Band-pass biquad (f0, q, unit peak gain) from zero state at t_on, driven by
+# the tones {amplitude frequency phase ...} of sin(2 pi f t + phase). The
+# output takes a 64 MHz clock ripple of ripple. Returns {values envelope},
+# the envelope being the exact magnitude of the output's phasor at
+# envelope_freq, with no window.
+proc cases::burst {times f0 q terms t_on ripple envelope_freq} {
+    variable pi
+    variable clock
+    set omega_0 [expr {2 * $pi * $f0}]
+    set sigma [expr {$omega_0 / (2 * $q)}]
+    set omega_d [expr {sqrt($omega_0 ** 2 - $sigma ** 2)}]
+    set bandwidth [expr {$omega_0 / $q}]
+
+    # steady tones, and the mode that cancels them at t_on
+    set steady {}
+    set mode_cos 0.0
+    set mode_slope 0.0
+    foreach {amplitude frequency phase} $terms {
+        set omega [expr {2 * $pi * $frequency}]
+        set real [expr {$omega_0 ** 2 - $omega ** 2}]
+        set imaginary [expr {$bandwidth * $omega}]
+        set gain [expr {$bandwidth * $omega / hypot($real, $imaginary)}]
+        set shift [expr {acos(-1) / 2 - atan2($imaginary, $real)}]
+        set level [expr {$amplitude * $gain}]
+        set angle [expr {$omega * $t_on + $phase + $shift}]
+        lappend steady $level $omega [expr {$phase + $shift}]
+        set mode_cos [expr {$mode_cos - $level * sin($angle)}]
+        set mode_slope [expr {$mode_slope + $bandwidth * $amplitude \
+                * sin($omega * $t_on + $phase) - $level * $omega * cos($angle)}]
+    }
+    set mode_sin [expr {($mode_slope + $sigma * $mode_cos) / $omega_d}]
+
+    set omega_e [expr {2 * $pi * $envelope_freq}]
+    set values {}
+    set envelope {}
+    foreach t $times {
+        set v [expr {$ripple * sin(2 * $pi * $clock * $t + 0.3)}]
+        set real 0.0
+        set imaginary 0.0
+        if {$t > $t_on} {
+            set age [expr {$t - $t_on}]
+            set decay [expr {exp(-$sigma * $age)}]
+            set v [expr {$v + $decay * ($mode_cos * cos($omega_d * $age) \
+                    + $mode_sin * sin($omega_d * $age))}]
+            # mode phasor (mode_cos - j mode_sin) exp((-sigma + j omega_d) age)
+            # in the frame of envelope_freq
+            set turn [expr {($omega_d - $omega_e) * $age - $omega_e * $t_on}]
+            set real [expr {$decay * ($mode_cos * cos($turn) + $mode_sin * sin($turn))}]
+            set imaginary [expr {$decay * ($mode_cos * sin($turn) - $mode_sin * cos($turn))}]
+            foreach {level omega phase} $steady {
+                set v [expr {$v + $level * sin($omega * $t + $phase)}]
+                if {abs($omega - $omega_e) < 1e-6 * $omega_e} {
+                    set real [expr {$real + $level * sin($phase)}]
+                    set imaginary [expr {$imaginary - $level * cos($phase)}]
+                }
+            }
+        }
+        lappend values $v
+        lappend envelope [expr {hypot($real, $imaginary)}]
+    }
+    return [list $values $envelope]
+}
+
 # -----------------------------------------------------------------------------
 # Ring cases
 # -----------------------------------------------------------------------------
@@ -173,6 +236,17 @@ cases::write tones.txt " time cosine time sine" [cases::pairs $times \
 set times [cases::uneven 7.0e-6 5]
 cases::write wake.txt " time v(out)" \
         [cases::pairs $times [cases::wake $times 4e6 0.64e-6 1.0e-6]]
+
+# Tone bursts as the wake bench sees them: 4 MHz and 8 MHz tones from a
+# release at 1.0 us to a record end of 5.25 us. At Q 8 the envelope settles
+# well within the record; at Q 20 it is still 7 % short at 5 us.
+set seed 20
+foreach {name f0 q} {burst_q8.txt 4.04e6 8.0  burst_q20.txt 3.98e6 20.0} {
+    set times [cases::uneven 5.25e-6 [incr seed]]
+    lassign [cases::burst $times $f0 $q {0.04 4e6 0.0  0.04 8e6 0.7} 1.0e-6 2e-4 4e6] \
+            values envelope
+    cases::write $name " time v(out) time envelope" [cases::pairs $times $values $envelope]
+}
 
 # -----------------------------------------------------------------------------
 # Two-tone cases
