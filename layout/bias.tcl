@@ -5,72 +5,86 @@
 # -----------------------------------------------------------------------------
 # Device sizes, w and l in um as in blocks/bias.sp
 # -----------------------------------------------------------------------------
-set size(xn1)   {4.0   2.0}
-set size(xn2)   {4.0   2.0}
-set size(xc1)   {32.0  0.5}
-set size(xc2)   {24.0  1.0}
-set size(punit) {8.0   2.0}
-set size(xpc)   {1.0   2.0}
-set size(xsp)   {0.42  4.0}
-set size(xsd)   {2.0   0.5}
-set size(xsc)   {0.42  0.15}
-set size(xsk)   {0.42  1.0}
-set size(xpi)   {1.0   0.15}
-set size(xni)   {0.5   0.15}
-set size(xpo)   {1.0   0.15}
-set size(xno)   {1.0   0.15}
-set size(xnt)   {5.0   0.5}
-set size(xnv)   {2.5   0.5}
-set size(xna)   {4.0   0.5}
-set size(xlb)   {2.5   0.5}
-set size(xnr)   {0.42  0.15}
-set size(xpd1)  {0.42  8.0}
-set size(xnd1)  {0.42  2.0}
-set size(xnk)   {0.42  1.0}
-set size(xns)   {0.42  1.5}
-set size(xnh)   {2.0   0.15}
-set size(xpg)   {1.0   0.5}
-set size(xng)   {0.5   0.15}
-set size(xrr)   {1.41  27.5}
-set size(xrt)   {1.41  18.5}
-set size(xro1)  {1.41  31}
-set size(xro2)  {1.41  46}
-set size(xcd)   {20.5  20.5}
-set size(xcok)  {7.0   7.0}
-set size(xcr)   {20.0  20.0}
+set size(xn1)     {4.0   2.0}
+set size(xn2)     {4.0   2.0}
+set size(xc1)     {32.0  0.5}
+set size(xc2)     {24.0  1.0}
+set size(vp_unit) {8.0   2.0}
+set size(vq_unit) {8.0   1.0}
+set size(xqs)     {4.0   1.0}
+set size(xqf)     {8.0   0.5}
+set size(xqk)     {0.42  4.0}
+set size(xpc)     {1.0   2.0}
+set size(xsp)     {0.42  4.0}
+set size(xsd)     {2.0   0.5}
+set size(xsc)     {0.42  0.15}
+set size(xsk)     {0.42  1.0}
+set size(xpi)     {1.0   0.15}
+set size(xni)     {0.5   0.15}
+set size(xpo)     {1.0   0.15}
+set size(xno)     {1.0   0.15}
+set size(xnt)     {2.5   0.5}
+set size(xnv)     {2.5   0.5}
+set size(xna)     {2.0   0.5}
+set size(xnw)     {1.5   0.5}
+set size(xlb)     {1.93  0.5}
+set size(xnr)     {0.42  0.15}
+set size(xpd1)    {0.42  8.0}
+set size(xnd1)    {0.42  2.0}
+set size(xnk)     {0.42  1.0}
+set size(xns)     {0.42  1.5}
+set size(xnh)     {2.0   0.15}
+set size(xpg)     {1.0   0.5}
+set size(xng)     {0.5   0.15}
+set size(xrr)     {1.41  27.5}
+set size(xrt)     {1.41  8.5}
+set size(xrc)     {1.41  63}
+set size(xrq)     {0.69  116}
+set size(xcd)     {20.5  20.5}
+set size(xcok)    {7.0   7.0}
+set size(xcr)     {20.0  20.0}
 
-# Decoupling capacitors to vss, one of size(xcdec) for each net listed. They
-# must be listed in blocks/bias.sp as well before they are drawn.
-set size(xcdec) {30.0  14.0}
-set decoupling  {vb1 vb2 vbo}
+# Capacitors over the rows as {name top_plate bottom_plate}, placed upwards
+# from the bottom of the substrate ring into the n-well
+set size(xcb1)    {30.0  14.0}
+set size(xcb2)    {30.0  14.0}
+set size(xcbo)    {30.0  14.0}
+set row_caps {
+    {xcb1 vb1 vss}
+    {xcb2 vb2 vss}
+    {xcbo vbo vss}
+    {xcr  rmp vdd}
+}
 
 # Finger counts of the wide devices
 set fingers(xc1) 8
 set fingers(xc2) 6
-set fingers(xnt) 2
-set fingers(xna) 2
+set fingers(xqf) 2
 
 # Resistors as {name lower_net upper_net}. One longer than max_segment is
-# drawn as equal segments in series.
+# drawn as a snake of equal fingers.
 set resistors {
-    {xrr  vr     vss}
-    {xrt  vt     vss}
-    {xro1 vocm   vpwtop}
-    {xro2 vpwtop vt}
+    {xrr  vr   vss}
+    {xrt  vt   vss}
+    {xrc  vocm vt}
+    {xrq  qg   vss}
 }
-set max_segment 32.0
+set max_segment 24.0
 
-# Wide lvt diode xdo, drain and gate on the first of diode_nets and source
-# on the second, drawn as fingers(xdo) fingers over islands(xdo) islands.
-# blocks/bias.sp holds no such diode at present, so islands(xdo) is 0.
-set size(xdo)    {960   0.5}
-set fingers(xdo) 96
-set islands(xdo) 0
-set diode_nets   {nd vt}
+# Risers from the left. qd comes first, for short tracks and one neighbour,
+# because only the weak trickle of xqk charges it at start-up. vss and cdly
+# follow for the capacitor straps. vdd parts the tail reference and replicas
+# from the core, so that their swing at start-up stays out of the core nets.
+set riser_order {
+    qd vss cdly vq qg vb2 vcmi vb1 vocm vt vpwtop vpw vbo
+    biasok early rmp pd pdb vdd vp vn n1d n2d vr st
+}
 
-# Drains of the pfet units (xp1, xp2, xpt1-2, xpv, xpa1-2, xpb1-2) in the
-# order of the first array row. The second row holds them reversed.
-set unit_drains {n1d vb1 vcmi vb2 vbo vp vb2 vcmi vb1}
+# Drains of the pfet units of each mirror array in the order of its first
+# row. The second row holds them reversed. Units on vq: xq1, xq2, xpt1,
+# xpa1-2, xpb1-2, xpw1-4. Units on vp: xp1, xp2, xpv, xpx.
+set vq_drains {vpwtop vb1 vcmi vpwtop vq qd vb2 vpwtop vcmi vb1 vpwtop}
+set vp_drains {vbo n1d vp vocm}
 
 # -----------------------------------------------------------------------------
 # Drawing helpers
@@ -79,12 +93,11 @@ set nfet   sky130_fd_pr__nfet_01v8
 set nlvt   sky130_fd_pr__nfet_01v8_lvt
 set pfet   sky130_fd_pr__pfet_01v8
 set plvt   sky130_fd_pr__pfet_01v8_lvt
-set hipo   sky130_fd_pr__res_high_po_1p41
 set mim    sky130_fd_pr__cap_mim_m3_1
 
 set island_gap   0.8
 set track_pitch  0.6
-set riser_pitch  0.8
+set riser_pitch  0.7
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
@@ -102,8 +115,8 @@ proc cell_box {name} {
 # Islands
 # -----------------------------------------------------------------------------
 # An island is one generated device: {name model w l nf strip_nets gate_nets}.
-# A resistor lists its lower terminal as its one strip and its upper
-# terminal as its one gate. Every MOS gate is contacted on top, and a gate
+# A resistor lists its lower terminal as its strip and its upper terminal as
+# its gate, or both as strips when its snake has an even finger count. Every MOS gate is contacted on top, and a gate
 # named tie (a dummy at either end) is joined to its outer strip.
 proc mos {name model key nf strips gates} {
     global size
@@ -111,26 +124,21 @@ proc mos {name model key nf strips gates} {
     return [list $name $model [expr {double($w) / $nf}] $l $nf $strips $gates]
 }
 
-# Segments of a long resistor alternate in direction, joined through their
-# own nets name_1, name_2 and so on.
+# Magic extracts a snake of n fingers of length f and width w, spaced by
+# 0.48 um, as n f + (n - 1) (0.48 - w) + 1.2 um long. The fingers are cut to
+# suit, so that the extracted length is that of blocks/bias.sp.
 proc res {name low high} {
-    global size hipo max_segment
+    global size max_segment
     lassign $size($name) w l
+    set model sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
     set count [expr {int(ceil(double($l) / $max_segment))}]
-    set nets [list $low]
-    for {set k 1} {$k < $count} {incr k} {
-        lappend nets ${name}_$k
+    if {$count > 1} {
+        set l [expr {round(100 * ($l - ($count - 1) * (0.48 - $w) - 1.2) / $count) / 100.0}]
     }
-    lappend nets $high
-    set result {}
-    for {set k 0} {$k < $count} {incr k} {
-        set ends [lrange $nets $k [expr {$k + 1}]]
-        if {$k % 2} {
-            set ends [lreverse $ends]
-        }
-        lappend result [list ${name}$k $hipo $w [expr {double($l) / $count}] 1 [lindex $ends 0] [lindex $ends 1]]
+    if {$count % 2} {
+        return [list $name $model $w $l $count [list $low] [list $high]]
     }
-    return $result
+    return [list $name $model $w $l $count [list $low $high] {}]
 }
 
 # Offsets of the generator's MOS with guard 0, from the lower left of its
@@ -151,7 +159,10 @@ proc place_island {island x y} {
     set p [sky130::${model}_defaults]
     dict set p l $l
     dict set p guard 0
-    if {![string match *res_high_po* $model]} {
+    if {[string match *res_high_po* $model]} {
+        dict set p nx $nf
+        dict set p snake [expr {$nf > 1}]
+    } else {
         dict set p w $w
         dict set p nf $nf
         dict set p topc 1
@@ -163,9 +174,25 @@ proc place_island {island x y} {
     lassign $bounds x1 y1 x2 y2
 
     if {[string match *res_high_po* $model]} {
-        set center [expr {($x1 + $x2) / 2.0}]
-        lappend strip_contacts [list [lindex $strips 0] $center [expr {$y1 + 0.5}]]
-        lappend gate_contacts [list [lindex $gates 0] $center [expr {$y2 - 0.5}]]
+        set first [expr {($x1 + $x2 - ($nf - 1) * ($w + 0.48)) / 2.0}]
+        set last [expr {$x1 + $x2 - $first}]
+        set ends {}
+        foreach net $strips x [lrange [list $first $last] 0 [llength $strips]-1] {
+            lappend strip_contacts [list $net $x [expr {$y1 + 0.5}]]
+            lappend ends [list $x [expr {$y1 + 0.4}]]
+        }
+        foreach net $gates {
+            lappend gate_contacts [list $net $last [expr {$y2 - 0.5}]]
+            lappend ends [list $last [expr {$y2 - 2.16}]]
+        }
+
+        # The generator leaves the ends of a snake on local interconnect
+        if {$nf > 1} {
+            foreach end $ends {
+                lassign $end x y
+                mcon_along [expr {$x - 0.17}] $y [expr {$x + 0.17}] [expr {$y + 1.76}]
+            }
+        }
         return $bounds
     }
 
@@ -218,12 +245,19 @@ proc channel_nets {contacts} {
     return $nets
 }
 
-# Draws the jumpers and vias of one channel and records its tracks
+# Draws the jumpers and vias of one channel and records its tracks. Nets
+# that start further right get the tracks nearer the row, so that few
+# jumpers cross a track of another net.
 proc channel {contacts nets base direction} {
     global tracks track_pitch
+    set starts {}
+    foreach net $nets {
+        set xs [lmap contact [lsearch -all -inline -index 0 $contacts $net] {lindex $contact 1}]
+        lappend starts [list $net [tcl::mathfunc::min {*}$xs]]
+    }
     set ys {}
-    foreach net $nets k [lsearch -all $nets *] {
-        dict set ys $net [expr {$base + $direction * $k * $track_pitch}]
+    foreach start [lsort -real -decreasing -index 1 $starts] k [lsearch -all $nets *] {
+        dict set ys [lindex $start 0] [expr {$base + $direction * $k * $track_pitch}]
     }
     foreach contact $contacts {
         lassign $contact net x yend
@@ -274,6 +308,45 @@ proc place_row {islands x y} {
     return [list $left $y $right $row_top]
 }
 
+# Places rows upwards from the bottom edge y of their ring or well. Returns
+# the top of the last row, the right end of the widest and the heights of
+# the tap strips between them.
+proc row_stack {rows y} {
+    set taps {}
+    set right 0.0
+    set y [expr {$y + 0.6}]
+    foreach row $rows {
+        if {$right > 0.0} {
+            lappend taps [expr {$y + 0.2}]
+            set y [expr {$y + 0.6}]
+        }
+        lassign [place_row $row 0.5 $y] x1 y1 x2 y
+        set right [expr {max($right, $x2)}]
+    }
+    return [list $y $right $taps]
+}
+
+# Tap strips between the rows, on the local interconnect of the ring or well
+# at either end, keep every diffusion within the latch-up distance of a tap.
+proc tap_strips {ys x2 contact diffusion} {
+    foreach y $ys {
+        rect $diffusion 0.18 $y [expr {$x2 - 0.68}] [expr {$y + 0.17}]
+        rect $contact 0.3 $y [expr {$x2 - 0.8}] [expr {$y + 0.17}]
+        rect li -0.5 $y $x2 [expr {$y + 0.17}]
+    }
+}
+
+# MIM capacitor of size(name) with its lower left at x y. Returns its box.
+proc mim_at {name x y} {
+    global size mim
+    box values [um $x] [um $y] [um $x] [um $y]
+    set p [sky130::${mim}_defaults]
+    dict set p w [lindex $size($name) 0]
+    dict set p l [lindex $size($name) 1]
+    magic::gencell sky130::$mim $name {*}$p
+    return [cell_box $name]
+}
+
 # Metal2 track of a ring or plate, joined to its riser like a channel track
 proc side_track {net y x1 x2} {
     global tracks
@@ -289,19 +362,20 @@ box values 0 0 0 0
 # -----------------------------------------------------------------------------
 # Floorplan, bottom to top
 # -----------------------------------------------------------------------------
-# Load replica in its deep n-well, n-channel rows (diode, core pair, the
-# rest) in the substrate ring, p-channel rows in one n-well, resistors and
-# the delay and hold capacitors on top.
+# Load replica in its deep n-well, n-channel rows (replicas and the rest,
+# then the core pair and tail reference) in the substrate ring, p-channel
+# rows in one n-well, resistors and the delay and hold capacitors on top.
 set load_row [list \
     [mos xlb $nlvt xlb 1 {vocm vb1} {vb1}]]
 
 # Start-up devices sit at the right end of their rows, next to the risers,
 # because wiring capacitance on st and vp delays the first start.
 set nmisc_row [list \
-    [mos xc2 $nlvt xc2 $fingers(xc2) {n2d vp n2d vp n2d vp n2d} {vn vn vn vn vn vn}] \
-    [mos xna $nlvt xna $fingers(xna) {vt vcmi vt} {vcmi vcmi}] \
-    [mos xnv $nfet xnv 1 {vss vbo} {vbo}] \
-    [mos xnt $nfet xnt $fingers(xnt) {vss vb2 vss} {vb2 vb2}] \
+    [mos xc2  $nlvt xc2 $fingers(xc2) {n2d vp n2d vp n2d vp n2d} {vn vn vn vn vn vn}] \
+    [mos xna  $nlvt xna 1 {vt vcmi} {vcmi}] \
+    [mos xnw  $nlvt xnw 1 {vt vpwtop} {vpwtop}] \
+    [mos xnv  $nfet xnv 1 {vss vbo} {vbo}] \
+    [mos xnt  $nfet xnt 1 {vss vb2} {vb2}] \
     [mos xng2 $nfet xng 1 {biasok vss} {pd}] \
     [mos xng1 $nfet xng 1 {vss biasok} {early}] \
     [mos xng3 $nfet xng 1 {biasok vss} {rmp}] \
@@ -320,7 +394,6 @@ set nmisc_row [list \
     [mos xsc  $nfet xsc 1 {vss st} {pd}] \
     [mos xsd  $nfet xsd 1 {vss st} {vn}]]
 
-
 # Strap along a tap or well edge at y from x = -0.5 to x2: li contacts,
 # metal1 with vias every 4 um, and the net's metal2 track.
 proc rail_strap {net y x2} {
@@ -330,32 +403,6 @@ proc rail_strap {net y x2} {
         via1_at $x $y
     }
     side_track $net $y 0.8 [expr {$x2 - 0.5}]
-}
-
-# Diode islands, sources on the outer strips
-proc diode_island {name} {
-    global size fingers islands nlvt diode_nets
-    lassign $size(xdo) w l
-    lassign $diode_nets drain source
-    set nf [expr {$fingers(xdo) / $islands(xdo)}]
-    set strips [list $source]
-    set gates {}
-    for {set k 0} {$k < $nf} {incr k} {
-        lappend strips [expr {$k % 2 ? $source : $drain}]
-        lappend gates $drain
-    }
-    return [list $name $nlvt [expr {double($w) / $fingers(xdo)}] $l $nf $strips $gates]
-}
-if {$islands(xdo) > 0 && $fingers(xdo) % $islands(xdo)} {
-    error "fingers(xdo) must be a multiple of islands(xdo)"
-}
-set diode_rows {}
-for {set k 0} {$k < $islands(xdo)} {incr k 2} {
-    set row [list [diode_island xdo$k]]
-    if {$k + 1 < $islands(xdo)} {
-        lappend row [diode_island xdo[expr {$k + 1}]]
-    }
-    lappend diode_rows $row
 }
 
 # Core pair in common centroid: every device is split in two single-finger
@@ -375,6 +422,12 @@ foreach half {d c b a} {
 }
 lappend core_row [mos xdum1 $nfet xn2_half 1 {vss vss} {tie}]
 
+# Tail reference beside the core pair
+lappend core_row \
+    [mos xqc  $nfet xno 1 {vss qd} {pd}] \
+    [mos xqs  $nlvt xqs 1 {vss qd} {qg}] \
+    [mos xqf  $nlvt xqf $fingers(xqf) {qg vq qg} {qd qd}]
+
 set pmisc_row [list \
     [mos xc1  $plvt xc1 $fingers(xc1) {n1d vn n1d vn n1d vn n1d vn n1d} {vp vp vp vp vp vp vp vp}] \
     [mos xpd1 $pfet xpd1 1 {vdd early} {vss}] \
@@ -383,32 +436,36 @@ set pmisc_row [list \
     [mos xpg2 $pfet xpg 1 {nor biasok} {pd}] \
     [mos xpi  $pfet xpi 1 {vdd pdb} {pd}] \
     [mos xpo  $pfet xpo 1 {vdd vp} {pdb}] \
+    [mos xqo  $pfet xpo 1 {vdd vq} {pdb}] \
+    [mos xqk  $plvt xqk 1 {vdd qd} {vp}] \
+    [mos xpc  $plvt xpc 1 {vdd cdly} {vp}] \
     [list xsp $pfet [lindex $size(xsp) 0] [lindex $size(xsp) 1] 2 {vdd sm st} {pd pd}]]
 
-# Mirror array: every pfet unit is two fingers on a shared drain in each of
-# the two rows, in reversed order in the second row, with a dummy finger at
-# either end of a row.
-proc array_row {name order} {
+# Mirror arrays, one for each gate net: every pfet unit is two fingers on a
+# shared drain in each of the two rows, in reversed order in the second row,
+# with a dummy finger at either end of a row.
+proc array_row {name gate order} {
     global size plvt
-    lassign $size(punit) w l
+    lassign $size(${gate}_unit) w l
     set strips {vdd vdd}
     set gates {tie}
     foreach drain $order {
         lappend strips $drain vdd
-        lappend gates vp vp
+        lappend gates $gate $gate
     }
     lappend strips vdd
     lappend gates tie
     set nf [llength $gates]
     return [list $name $plvt [expr {$w / 4.0}] $l $nf $strips $gates]
 }
-set array1_row [list [array_row xpu1 $unit_drains]]
-set array2_row [list [array_row xpu2 [lreverse $unit_drains]] [mos xpc $plvt xpc 1 {vdd cdly} {vp}]]
+set array1_row [list \
+    [array_row xpu1 vp $vp_drains] \
+    [array_row xqu1 vq $vq_drains]]
+set array2_row [list \
+    [array_row xpu2 vp [lreverse $vp_drains]] \
+    [array_row xqu2 vq [lreverse $vq_drains]]]
 
-set res_row {}
-foreach resistor $resistors {
-    set res_row [concat $res_row [res {*}$resistor]]
-}
+set res_row [lmap resistor $resistors {res {*}$resistor}]
 
 # -----------------------------------------------------------------------------
 # Net references
@@ -416,7 +473,7 @@ foreach resistor $resistors {
 # A net is routed when it has two references or more. Rings, plates and
 # ports count as references.
 set ports {vdd vss pd vpw vb1 vb2 vbo vcmi vocm vpwtop biasok}
-foreach row [concat [list $load_row $nmisc_row $core_row $pmisc_row $array1_row $array2_row $res_row] $diode_rows] {
+foreach row [list $load_row $core_row $nmisc_row $pmisc_row $array1_row $array2_row $res_row] {
     foreach island $row {
         foreach net [concat [lindex $island 5] [lindex $island 6]] {
             incr refs($net)
@@ -463,29 +520,12 @@ set right [expr {$dnwell_x2 + 0.4}]
 # N-channel rows in the substrate ring, vss
 # -----------------------------------------------------------------------------
 set ring_y1 [expr {$dnwell_y2 + 2.0}]
-set y [expr {$ring_y1 + 0.6}]
-set nmos_right 0.0
-set tap_ys {}
-foreach row [concat $diode_rows [list $core_row $nmisc_row]] {
-    if {$y > $ring_y1 + 1.0} {
-        lappend tap_ys [expr {$y + 0.2}]
-        set y [expr {$y + 0.6}]
-    }
-    lassign [place_row $row 0.5 $y] x1 y1 x2 y
-    set nmos_right [expr {max($nmos_right, $x2)}]
-}
+lassign [row_stack [list $nmisc_row $core_row] $ring_y1] y nmos_right tap_ys
 set ring_y2 [expr {$y + 0.5}]
 set ring_x2 [expr {$nmos_right + 1.0}]
 box values [um -0.5] [um $ring_y1] [um $ring_x2] [um $ring_y2]
 sky130::subconn_guard_draw
-
-# Substrate taps between the rows, on the ring's local interconnect at
-# either end, keep every n-diffusion within the latch-up distance of a tap.
-foreach y $tap_ys {
-    box values [um 0.3] [um $y] [um [expr {$ring_x2 - 0.8}]] [um [expr {$y + 0.17}]]
-    sky130::subconn_draw
-    rect li -0.5 $y $ring_x2 [expr {$y + 0.17}]
-}
+tap_strips $tap_ys $ring_x2 psc psd
 rail_strap vss $ring_y1 $ring_x2
 set right [expr {max($right, $ring_x2 + 0.4)}]
 
@@ -493,89 +533,56 @@ set right [expr {max($right, $ring_x2 + 0.4)}]
 # P-channel rows in one n-well, vdd
 # -----------------------------------------------------------------------------
 set well_y1 [expr {$ring_y2 + 2.0}]
-set y [expr {$well_y1 + 0.6}]
-set pmos_right 0.0
-foreach row [list $pmisc_row $array2_row $array1_row] {
-    lassign [place_row $row 0.5 $y] x1 y1 x2 y
-    set pmos_right [expr {max($pmos_right, $x2)}]
-}
+lassign [row_stack [list $pmisc_row $array2_row $array1_row] $well_y1] y pmos_right tap_ys
 set well_y2 [expr {$y + 0.5}]
 set well_x2 [expr {$pmos_right + 1.0}]
 box values [um -0.5] [um $well_y1] [um $well_x2] [um $well_y2]
 sky130::nwell_draw
+tap_strips $tap_ys $well_x2 nsc nsd
 rail_strap vdd $well_y2 $well_x2
 set right [expr {max($right, $well_x2 + 0.7)}]
 
 # -----------------------------------------------------------------------------
-# Resistors, delay, hold and ramp capacitors
+# Resistors, delay and hold capacitors
 # -----------------------------------------------------------------------------
 set band_y [expr {$well_y2 + 2.0}]
 set island_gap 2.0
 lassign [place_row $res_row 0.5 $band_y] x1 y1 res_right
 set island_gap 0.8
 
-box values [um [expr {$res_right + 3.0}]] [um [expr {$band_y + 2.0}]] [um [expr {$res_right + 3.0}]] [um [expr {$band_y + 2.0}]]
-set p [sky130::${mim}_defaults]
-dict set p w [lindex $size(xcd) 0]
-dict set p l [lindex $size(xcd) 1]
-magic::gencell sky130::$mim xcd {*}$p
-lassign [cell_box xcd] cap_x1 cap_y1 cap_x2 cap_y2
-set right [expr {max($right, $cap_x2 + 1.0)}]
-
 # The BIASOK hold capacitor sits above the delay capacitor, where its straps
 # cross none of the start-up tracks in the rows.
-box values [um $cap_x1] [um [expr {$cap_y2 + 2.0}]] [um $cap_x1] [um [expr {$cap_y2 + 2.0}]]
-set p [sky130::${mim}_defaults]
-dict set p w [lindex $size(xcok) 0]
-dict set p l [lindex $size(xcok) 1]
-magic::gencell sky130::$mim xcok {*}$p
-set hold_cap [concat biasok [cell_box xcok]]
-
-# The ramp capacitor above them has its bottom plate on vdd.
-lassign [cell_box xcok] x1 y1 x2 y2
-box values [um $cap_x1] [um [expr {$y2 + 2.0}]] [um $cap_x1] [um [expr {$y2 + 2.0}]]
-set p [sky130::${mim}_defaults]
-dict set p w [lindex $size(xcr) 0]
-dict set p l [lindex $size(xcr) 1]
-magic::gencell sky130::$mim xcr {*}$p
-set ramp_cap [concat rmp [cell_box xcr] vdd]
+set delay_cap [concat cdly [mim_at xcd [expr {$res_right + 3.0}] [expr {$band_y + 2.0}]]]
+lassign $delay_cap net x1 y1 x2 y2
+set hold_cap [concat biasok [mim_at xcok $x1 [expr {$y2 + 2.0}]]]
+set right [expr {max($right, $x2 + 1.0)}]
 
 # -----------------------------------------------------------------------------
-# Decoupling capacitors over the rows
+# Capacitors over the rows
 # -----------------------------------------------------------------------------
-# The rows use metal1 and metal2 only, so the capacitors sit above them with
-# their bottom plates at vss. Each slot leaves room for the top plate strap.
-set slots {}
-foreach {y1 y2} [list $ring_y1 $ring_y2 $well_y1 $well_y2] {
-    set y [expr {$y1 + 1.0}]
-    while {$y + [lindex $size(xcdec) 1] + 2.5 < $y2} {
-        lappend slots $y
-        set y [expr {$y + [lindex $size(xcdec) 1] + 2.5}]
+# The rows use metal1 and metal2 only, so the capacitors sit above them.
+# Each leaves room for its top plate strap.
+set caps [list $delay_cap $hold_cap]
+set regions [list $ring_y1 $ring_y2 $well_y1 $well_y2]
+set y [expr {$ring_y1 + 1.0}]
+foreach cap $row_caps {
+    lassign $cap name net bottom
+    set height [expr {[lindex $size($name) 1] + 2.5}]
+    while {$y + $height >= [lindex $regions 1]} {
+        set regions [lrange $regions 2 end]
+        if {$regions eq ""} {
+            error "no room over the rows for $name"
+        }
+        set y [expr {[lindex $regions 0] + 1.0}]
     }
+    lappend caps [concat $net [mim_at $name 0.5 $y] $bottom]
+    set y [expr {$y + $height}]
 }
-if {[llength $decoupling] > [llength $slots]} {
-    error "room for [llength $slots] decoupling capacitors only"
-}
-set caps {}
-foreach net $decoupling y $slots k [lsearch -all $decoupling *] {
-    if {$net eq ""} {
-        break
-    }
-    box values [um 0.5] [um $y] [um 0.5] [um $y]
-    set p [sky130::${mim}_defaults]
-    dict set p w [lindex $size(xcdec) 0]
-    dict set p l [lindex $size(xcdec) 1]
-    magic::gencell sky130::$mim xcdec$k {*}$p
-    lappend caps [concat $net [cell_box xcdec$k]]
-}
-lappend caps [list cdly $cap_x1 $cap_y1 $cap_x2 $cap_y2] $hold_cap $ramp_cap
 
 # -----------------------------------------------------------------------------
 # Risers
 # -----------------------------------------------------------------------------
-# vss and cdly come first, so the capacitor straps cross no other riser
-# before their own.
-set riser_nets {vss cdly}
+set riser_nets {}
 foreach track $tracks {
     set net [lindex $track 0]
     if {$net ni $riser_nets} {
@@ -585,6 +592,9 @@ foreach track $tracks {
         }
     }
 }
+set riser_nets [concat \
+    [lmap net $riser_order {if {$net ni $riser_nets} continue; set net}] \
+    [lmap net $riser_nets {if {$net in $riser_order} continue; set net}]]
 set bus_x [expr {$right + 1.0}]
 foreach net $riser_nets k [lsearch -all $riser_nets *] {
     set riser_x($net) [expr {$bus_x + $k * $riser_pitch}]
