@@ -1,6 +1,9 @@
 * =============================================================================
-* bias.sp    beta-multiplier reference and replica levels
+* bias.sp    VGS/R tail reference, beta multiplier and replicas
 * =============================================================================
+
+* Finger counts are those of the drawn cell, because the kit's models are
+* binned by the width of one finger.
 
 .subckt bias vdd vss pd vpw vb1 vb2 vbo vcmi vocm vpwtop biasok
 
@@ -21,12 +24,12 @@ xrr  vr  vss vss sky130_fd_pr__res_high_po w=1.41 l=27.5
 * at fixed drain voltages. This cuts the supply sensitivity of the current
 * several times, which the supply-ramp case needs. Both are wide so that
 * their own gate-source drop leaves the mirror devices saturated at 1.62 V.
-xc2  vp  vn  n2d vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xc1  vn  vp  n1d vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xc2  vp  vn  n2d vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xc1  vn  vp  n1d vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * pfet unit, 12.5 uA: lvt keeps VSG near 0.75 V for headroom at 1.62 V
-xp1  n1d vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp2  vp  vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp1  n1d vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp2  vp  vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * -----------------------------------------------------------------------------
 * Start-up
@@ -59,10 +62,10 @@ xno4 vb1 pd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * 12 uA. VGS and the poly sheet both rise at the slow corner and fall at the
 * fast one, and the tail stays within 394 to 407 uA over the three corners.
 * Short lvt units and an lvt sense device keep the stack within 1.62 V.
-xq1  qd  vq  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xq2  vq  vq  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xq1  qd  vq  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xq2  vq  vq  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xqs  qd  qg  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xqf  vq  qd  qg  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xqf  vq  qd  qg  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrq  qg  vss vss sky130_fd_pr__res_high_po w=0.69 l=116
 * A trickle from the beta multiplier lifts qd out of the zero-current state.
 xqk  qd  vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -73,14 +76,14 @@ xqc  qd  pd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * Tail mirror master
 * -----------------------------------------------------------------------------
 * one tail-reference unit into W 2.5, the density of the W 80 tail at 400 uA
-xpt1 vb2 vq  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpt1 vb2 vq  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnt  vb2 vb2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * -----------------------------------------------------------------------------
 * Follower sink leg
 * -----------------------------------------------------------------------------
 * one pfet unit into half a tail unit, the same density as vb2
-xpv  vbo vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpv  vbo vp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnv  vbo vbo vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * -----------------------------------------------------------------------------
@@ -88,8 +91,8 @@ xnv  vbo vbo vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.
 * -----------------------------------------------------------------------------
 * An eighth of one pair device at two units sits from vcmi down to vt, the
 * amplifier's tail node, about 0.2 V. xrt carries every replica current.
-xpa1 vcmi vq  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpa2 vcmi vq  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpa1 vcmi vq  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpa2 vcmi vq  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xna  vcmi vcmi vt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrt  vt  vss vss sky130_fd_pr__res_high_po w=1.41 l=8.5
 
@@ -103,10 +106,10 @@ xrt  vt  vss vss sky130_fd_pr__res_high_po w=1.41 l=8.5
 * at ff_hot. The low cold value keeps VB1 0.17 V below 1.62 V at code 0, and
 * the rise with temperature makes up the gain that the loads' body factor
 * takes when hot.
-xpb1 vb1 vq  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpb2 vb1 vq  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpb1 vb1 vq  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpb2 vb1 vq  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlb  vb1 vb1 vocm vpw sky130_fd_pr__nfet_01v8_lvt w=1.93 l=0.5 ad=0.56 as=0.56 pd=4.44 ps=4.44
-xpx  vocm vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpx  vocm vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrc  vocm vt vss sky130_fd_pr__res_high_po w=1.41 l=63
 
 * -----------------------------------------------------------------------------
@@ -114,10 +117,10 @@ xrc  vocm vt vss sky130_fd_pr__res_high_po w=1.41 l=63
 * -----------------------------------------------------------------------------
 * A second pair replica at a higher density puts vpwtop near VCMI, 0.3 to
 * 0.46 V above VOCM. Four units feed it, and the string takes about 10 uA.
-xpw1 vpwtop vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpw2 vpwtop vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpw3 vpwtop vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpw4 vpwtop vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpw1 vpwtop vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpw2 vpwtop vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpw3 vpwtop vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpw4 vpwtop vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnw  vpwtop vpwtop vt vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * -----------------------------------------------------------------------------
