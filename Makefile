@@ -9,6 +9,7 @@ YOSYS   ?= yosys
 export TMPDIR := /tmp
 
 .PHONY: all wake step uga bias pd model noise curves untrimmed mismatch coefficients sequencer sequencer-check sequencer-bench flow \
+        two-tone \
         tests signoff test cpu \
         bootsw split crossings crossing-slow-hot crossing-fast-cold crossing-fast-low crossing-slow-high
 
@@ -120,6 +121,12 @@ untrimmed:
 # its corner (16 at tt, so before and after trim alike)
 mismatch:
 	signoff sim $(CONFIG) step --corner tt --samples 10 -j $(JOBS) --out build/mismatch
+
+# Two-tone IM3 of the whole circuit at tt beside the model's at the same
+# levels, outside CI (TWO_TONE_FLAGS=--schematic for the schematic core)
+TWO_TONE_FLAGS ?=
+two-tone:
+	signoff sim $(CONFIG) two_tone --corner tt --samples 0 $(TWO_TONE_FLAGS) --out build/two_tone
 
 # Curves from the records of a sign-off run (RUNS, its spec folder)
 RUNS ?= build/signoff/biquad/spec

@@ -3,7 +3,7 @@
 # =============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {wave tone trim bench spectrum model} {
+foreach library {wave tone trim bench biquad model} {
     source [file join $root lib $library.tcl]
 }
 
@@ -15,37 +15,17 @@ set environment [bench::env]
 set trim [bench::trim $environment]
 set code [dict get $trim code]
 set prepared [model::prepare $environment $code]
-# binary, files, parameters and folder of the prepared model
-dict with prepared {}
+set files [dict get $prepared files]
+set parameters [dict get $prepared parameters]
 
-# Each tone is set for 50 mVrms of differential output, from the model's own
-# gain at its frequency, and set again from the levels that the full run
-# reads, until both are within 1 %.
-set amplitudes {0.01 0.01}
-set stimulus [list [lindex $tones 0] [lindex $amplitudes 0] [lindex $tones 1] [lindex $amplitudes 1]]
-set record [model::simulate $binary $folder small $files $stimulus 0 [lindex $window 1]]
-set times [dict get $record time]
-set gains {}
-foreach frequency $tones amplitude $amplitudes {
-    lappend gains [expr {[tone::amplitude $times [dict get $record vout] $frequency {*}$window] / $amplitude}]
-}
-set amplitudes [lmap gain $gains {expr {$level / $gain}}]
+# Each tone is set for 50 mVrms of differential output.
+set result [model::two_tone $prepared two_tone $tones [list $level $level] 0 $window]
+set levels [list [dict get $result tone_low] [dict get $result tone_high]]
+set amplitudes [dict get $result amplitudes]
 
-for {set pass 1} {$pass <= 4} {incr pass} {
-    set stimulus [list [lindex $tones 0] [lindex $amplitudes 0] [lindex $tones 1] [lindex $amplitudes 1]]
-    set record [model::simulate $binary $folder two_tone $files $stimulus 0 [lindex $window 1]]
-    set result [spectrum::two_tone [dict get $record time] [dict get $record vout] {*}$tones {*}$window]
-    set levels [list [dict get $result tone_low] [dict get $result tone_high]]
-    set worst [tcl::mathfunc::max {*}[lmap measured $levels {expr {abs($measured / $level - 1)}}]]
-    if {$worst <= 0.01} {
-        break
-    }
-    set amplitudes [lmap amplitude $amplitudes measured $levels {expr {$amplitude * $level / $measured}}]
-}
-if {$worst > 0.01} {
-    error "model: tone levels [join $levels {, }] V still off 50 mVrms by\
-            [format %.1f [expr {100 * $worst}]] % after four passes"
-}
+# poles of the model's linear update at the placed code
+set linear [biquad::figures [model::network_set [model::read_file [lindex $files 0]] \
+        [model::read_file [lindex $files 1]]]]
 
 puts [format "trim_code = %d" $code]
 puts [format "trim_clamped = %d" [dict get $trim clamped]]
@@ -53,10 +33,16 @@ puts [format "trim_gain = %.5f" [dict get $trim value]]
 puts [format "model_gains_measured = %d" [dict get $parameters measured]]
 puts [format "model_aa = %.5f" [dict get $parameters AA]]
 puts [format "model_ab = %.5f" [dict get $parameters AB]]
+puts [format "model_static_gain = %.5f" [dict get $parameters static_gain]]
+puts [format "model_loss_a = %.5f" [dict get $parameters lossA]]
+puts [format "model_loss_b = %.5f" [dict get $parameters lossB]]
+puts [format "model_f0_mhz = %.4f" [expr {[dict get $linear f0_hz] / 1e6}]]
+puts [format "model_q = %.3f" [dict get $linear q]]
 puts [format "model_k3 = %.4f" [dict get $parameters k3A]]
 puts [format "model_swing_v = %.4f" [dict get $parameters swingA]]
 puts [format "model_bw_mhz = %.1f" [expr {[dict get $parameters bwA] / 1e6}]]
 puts [format "model_aout = %.4f" [dict get $parameters Aout]]
+puts [format "model_k3out = %.4f" [dict get $parameters k3out]]
 puts [format "tone_low_mvrms = %.2f" [expr {1e3 * [lindex $levels 0] / sqrt(2)}]]
 puts [format "tone_high_mvrms = %.2f" [expr {1e3 * [lindex $levels 1] / sqrt(2)}]]
 puts [format "input_low_mv = %.2f" [expr {1e3 * [lindex $amplitudes 0]}]]

@@ -35,9 +35,16 @@ vln inln 0 sin({vocm} {-vlarge/2} {fsig})
 vfp infp 0 sin({vocm} {vfull/2} {fsig})
 vfn infn 0 sin({vocm} {-vfull/2} {fsig})
 
+* dc sweep of the differential input about vocm, for the cubic fit
+vcm  incm 0 {vocm}
+vd   vd   0 0
+edp  indp incm vd 0 0.5
+edn  indn incm vd 0 -0.5
+
 xsmall insp insn outsp outsn vbo vdds vss outbuf
 xlarge inlp inln outlp outln vbo vddl vss outbuf
 xfull  infp infn outfp outfn vbo vddf vss outbuf
+xdc    indp indn outdp outdn vbo vdds vss outbuf
 cosp outsp 0 0.5p
 cosn outsn 0 0.5p
 colp outlp 0 0.5p
@@ -102,5 +109,15 @@ let vout_cm = cm
 let vout_min = lowest
 let idd_ua = -il*1e6
 print gain gain_large compression thd_pct hd3_full_pct vout_cm vout_min idd_ua
+
+* -----------------------------------------------------------------------------
+* Dc transfer
+* -----------------------------------------------------------------------------
+* Written for the model's cubic fit (lib/model.tcl, model::follower_fit).
+dc vd -0.3 0.3 0.01
+let out = v(outdp) - v(outdn)
+set wr_singlescale
+set wr_vecnames
+wrdata outbuf_dc.dat out
 .endc
 .end

@@ -28,7 +28,7 @@ proc model::coefficients {} {
     variable root
     set result [pairs [exec [info nameofexecutable] \
             [file join $root scripts coefficients.tcl] -format tcl]]
-    foreach key {fs a1 a2 a3 b1 dA dB r0 arefresh} {
+    foreach key {fs a1 a2 a3 b1 uA uB dA dB} {
         if {![dict exists $result $key]} {
             error "model::coefficients: scripts/coefficients.tcl printed no $key"
         }
@@ -37,41 +37,109 @@ proc model::coefficients {} {
 }
 
 # -----------------------------------------------------------------------------
-# Amplifier gains from the clocked runs of the trim search
+# Network from the clocked run of the trim search
 # -----------------------------------------------------------------------------
-# AA from A's retention, pA = r0 - arefresh (1 - AA), and AB from B's,
-# pB = 1 - dB - b1 (1 - AB), at the code of the clocked run. A code that
-# the search placed without running it moves both gains by the step of the
-# static curve between the two codes, as the placement itself assumes.
-# Returns {AA AB measured}.
-proc model::state_gains {runs code coefficients static} {
-    if {[dict size $runs] == 0} {
-        error "model::state_gains: the trim search ran no clocked amplifier bench"
-    }
-    dict for {run figures} $runs {
-        foreach name {retention_a retention_b} {
-            if {![dict exists $figures $name]} {
-                error "model::state_gains: the clocked run at code $run printed no $name"
-            }
+# The one-copy run fits xA[n+1] = pA xA[n] - gA xB[n] and
+# xB[n] = pB xB[n-1] + gB xA[n]. The model's linear update gives
+#   gA = a3 AB / (1 - uA AA)             gB = b1 AA / (1 - uB AB)
+#   pA = (1 - sA - lA - uA + (rA + uA) AA) / (1 - uA AA)
+#   pB = (1 - sB - lB - uB + (rB + uB) AB) / (1 - uB AB)
+# so the loop terms fix both amplifier gains, and the retentions then fix a
+# loss lA, lB of each node beyond the design's, each a fraction of its node
+# total with its bottom plate at a fixed level. The capacitor fractions
+# stay those of the design. Returns AA AB lossA lossB.
+proc model::fit_network {figures coefficients} {
+    foreach name {retention_a retention_b loop_a loop_b} {
+        if {![dict exists $figures $name]} {
+            error "model::fit_network: the clocked run printed no $name"
         }
+        if {![string is double -strict [dict get $figures $name]]} {
+            error "model::fit_network: $name of the clocked run is\
+                    '[dict get $figures $name]', not a number"
+        }
+    }
+    foreach key {a1 a2 a3 b1 uA uB dA dB} {
+        if {![dict exists $coefficients $key]} {
+            error "model::fit_network: the coefficient set has no $key"
+        }
+    }
+    set pA [dict get $figures retention_a]
+    set pB [dict get $figures retention_b]
+    set gA [dict get $figures loop_a]
+    set gB [dict get $figures loop_b]
+
+    # not dict with: the coefficient set carries the design's own pA and pB
+    foreach key {a1 a2 a3 b1 uA uB dA dB} {
+        set $key [dict get $coefficients $key]
+    }
+    set divisor [expr {$a3 * $b1 - $gA * $gB * $uA * $uB}]
+    if {$divisor == 0} {
+        error "model::fit_network: loop terms $gA and $gB leave the gains free"
+    }
+    set gain_a [expr {$gB * ($a3 - $uB * $gA) / $divisor}]
+    set gain_b [expr {$gA * ($b1 - $uA * $gB) / $divisor}]
+    if {$gain_a <= 0 || $gain_b <= 0} {
+        error "model::fit_network: loop terms $gA and $gB give amplifier\
+                gains [format %.4g $gain_a] and [format %.4g $gain_b],\
+                not both positive"
+    }
+    if {$uA * $gain_a >= 1 || $uB * $gain_b >= 1} {
+        error "model::fit_network: loop terms $gA and $gB give gains whose\
+                undamping update has no solution"
+    }
+    set loss_a [expr {1 - ($a1 + $a2 + $a3 + $dA) - $uA + ($a1 + $a3 + $uA) * $gain_a \
+            - $pA * (1 - $uA * $gain_a)}]
+    set loss_b [expr {1 - ($b1 + $dB) - $uB + ($b1 + $uB) * $gain_b \
+            - $pB * (1 - $uB * $gain_b)}]
+    return [dict create AA $gain_a AB $gain_b lossA $loss_a lossB $loss_b]
+}
+
+# The network at the placed code. A code that the search placed without a
+# clocked run moves both gains by the step of the static curve between the
+# two codes, as the placement itself assumes, and keeps the node losses.
+# Returns AA AB lossA lossB measured.
+proc model::network {runs code coefficients static} {
+    if {[dict size $runs] == 0} {
+        error "model::network: the trim search ran no clocked amplifier bench"
     }
     set measured [dict exists $runs $code]
     set run [expr {$measured ? $code : [lindex [lsort -integer [dict keys $runs]] 0]}]
     set shift 0.0
     if {!$measured} {
         if {![dict exists $static $code] || ![dict exists $static $run]} {
-            error "model::state_gains: code $code was not run and the static curve\
+            error "model::network: code $code was not run and the static curve\
                     does not hold it and code $run"
         }
         set shift [expr {[dict get $static $code] - [dict get $static $run]}]
     }
-    set pa [dict get $runs $run retention_a]
-    set pb [dict get $runs $run retention_b]
-    dict with coefficients {
-        set gain_a [expr {1 - ($r0 - $pa) / $arefresh + $shift}]
-        set gain_b [expr {1 - (1 - $dB - $pb) / $b1 + $shift}]
+    if {[catch {fit_network [dict get $runs $run] $coefficients} result]} {
+        error "$result (code $run)"
     }
-    return [list $gain_a $gain_b $measured]
+    foreach key {AA AB} {
+        dict set result $key [expr {[dict get $result $key] + $shift}]
+    }
+    dict set result measured $measured
+    return $result
+}
+
+# The model's network as a coefficient set of lib/biquad.tcl, with each
+# node's loss added to its top-plate fraction, for its poles and response
+proc model::network_set {coefficients parameters} {
+    set result {}
+    foreach key $::biquad::keys {
+        foreach source [list $parameters $coefficients] {
+            if {[dict exists $source $key]} {
+                dict set result $key [dict get $source $key]
+                break
+            }
+        }
+    }
+    foreach {node loss} {dA lossA dB lossB} {
+        if {[dict exists $parameters $loss]} {
+            dict set result $node [expr {[dict get $result $node] + [dict get $parameters $loss]}]
+        }
+    }
+    return $result
 }
 
 # -----------------------------------------------------------------------------
@@ -113,7 +181,8 @@ proc model::cubic_fit {inputs outputs span} {
 # -----------------------------------------------------------------------------
 # One amplifier's transfer and step, and the follower, at the corner and
 # code. Both amplifiers are the same cell, so their k3, swing and bandwidth
-# are read once. Returns the model's amplifier and follower parameters.
+# are read once. Returns the model's amplifier, network and follower
+# parameters.
 proc model::block_parameters {environment code runs coefficients} {
     set folder [file join [dict get $environment SIGNOFF_DIR] blocks]
     file mkdir $folder
@@ -132,14 +201,28 @@ proc model::block_parameters {environment code runs coefficients} {
     bench::deck benches/outbuf.sp $follower_deck [dict create vdd $::env(SIGNOFF_VDD) \
             vocm [bench::figure $large vocm_v $large_deck]] $environment
     set follower [bench::run $follower_deck]
+    set follower_fit [follower_fit [file join $folder outbuf_dc.dat]]
 
-    lassign [state_gains $runs $code $coefficients [bench::static_gains]] gain_a gain_b measured
+    set network [network $runs $code $coefficients [bench::static_gains]]
     set swing [bench::figure $large swing_v $large_deck]
     set k3 [dict get $fit k3]
     set bandwidth [expr {1e6 * [bench::figure $settle bw_mhz $settle_deck]}]
-    return [dict create AA $gain_a AB $gain_b k3A $k3 k3B $k3 \
-            swingA $swing swingB $swing bwA $bandwidth bwB $bandwidth \
-            Aout [bench::figure $follower gain $follower_deck] measured $measured]
+    return [dict merge [dict remove $network measured] [dict create \
+            k3A $k3 k3B $k3 swingA $swing swingB $swing bwA $bandwidth bwB $bandwidth \
+            Aout [bench::figure $follower gain $follower_deck] \
+            k3out [dict get $follower_fit k3] \
+            static_gain [dict get $fit gain] measured [dict get $network measured]]]
+}
+
+# Third-order term of the follower from its dc transfer, over the input
+# that two tones of 50 mVrms of output each reach with some margin. The
+# record's scale is the differential input of the sweep.
+proc model::follower_fit {path} {
+    set transfer [wave::read $path]
+    if {![dict exists $transfer out]} {
+        error "model::follower_fit: $path holds no column out"
+    }
+    return [cubic_fit [dict get $transfer time] [dict get $transfer out] 0.2]
 }
 
 # Block runs at the code of this run's trim search, both parameter files in
@@ -152,7 +235,8 @@ proc model::prepare {environment code} {
     set parameters [block_parameters $environment $code [bench::clocked_runs] $coefficients]
     set files [list \
         [write_parameters [file join $folder coefficients.txt] $coefficients] \
-        [write_parameters [file join $folder parameters.txt] [dict remove $parameters measured]]]
+        [write_parameters [file join $folder parameters.txt] \
+            [dict remove $parameters measured static_gain]]]
     return [dict create binary [compile $folder] files $files parameters $parameters \
             folder $folder]
 }
@@ -201,6 +285,61 @@ proc model::simulate {binary folder name files tones release stop} {
         error "model::simulate: the model run $name failed: $output"
     }
     return [wave::read $record]
+}
+
+# -----------------------------------------------------------------------------
+# Two tones at set output levels
+# -----------------------------------------------------------------------------
+# Each tone's input is set from the model's gain at its frequency in a run
+# of 10 mV tones, then set again from the levels that the full run reads,
+# until both are within 1 % of their targets (peak differential output).
+# Returns the spectrum::two_tone result of the last run with the input
+# amplitudes, or fails after four passes.
+proc model::two_tone {prepared name tones targets release window} {
+    set binary [dict get $prepared binary]
+    set folder [dict get $prepared folder]
+    set files [dict get $prepared files]
+    lassign $window from to
+    if {[llength $tones] != 2 || [lindex $tones 0] >= [lindex $tones 1]} {
+        error "model::two_tone: tones '$tones' are not two rising frequencies"
+    }
+
+    set amplitudes {0.01 0.01}
+    set record [simulate $binary $folder ${name}_small $files \
+            [interleave $tones $amplitudes] $release $to]
+    set amplitudes [lmap frequency $tones amplitude $amplitudes target $targets {
+        set gain [expr {[tone::amplitude [dict get $record time] [dict get $record vout] \
+                $frequency $from $to] / $amplitude}]
+        expr {$target / $gain}
+    }]
+
+    for {set pass 1} {$pass <= 4} {incr pass} {
+        set record [simulate $binary $folder $name $files [interleave $tones $amplitudes] \
+                $release $to]
+        set result [spectrum::two_tone [dict get $record time] [dict get $record vout] \
+                {*}$tones $from $to]
+        set levels [list [dict get $result tone_low] [dict get $result tone_high]]
+        set worst [tcl::mathfunc::max {*}[lmap measured $levels target $targets {
+            expr {abs($measured / $target - 1)}
+        }]]
+        if {$worst <= 0.01} {
+            return [dict merge $result [dict create amplitudes $amplitudes]]
+        }
+        set amplitudes [lmap amplitude $amplitudes measured $levels target $targets {
+            expr {$amplitude * $target / $measured}
+        }]
+    }
+    error "model::two_tone: tone levels [join $levels {, }] V still off their\
+            targets [join $targets {, }] V by [format %.1f [expr {100 * $worst}]] %\
+            after four passes"
+}
+
+proc model::interleave {tones amplitudes} {
+    set result {}
+    foreach frequency $tones amplitude $amplitudes {
+        lappend result $frequency $amplitude
+    }
+    return $result
 }
 
 proc model::read_file {path} {

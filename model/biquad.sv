@@ -11,11 +11,14 @@ module biquad_model (
     output real  vout
 );
 
-    // network, from scripts/coefficients.tcl -format tcl (+coefficients=FILE)
-    real fs, a1, a2, a3, b1, dA, dB;
+    localparam real PI           = 3.141592653589793;
+    localparam int  NEWTON_STEPS = 4;
 
-    // amplifiers and follower, from block runs (+params=FILE); an ideal
-    // unity-gain amplifier and follower where a run gives no figure
+    // network, from scripts/coefficients.tcl -format tcl (+coefficients=FILE)
+    real fs, a1, a2, a3, b1, uA, uB, dA, dB;
+
+    // amplifiers, node losses and follower, from block runs (+params=FILE);
+    // an ideal unity-gain amplifier and follower where a run gives no figure
     real AA     = 1.0;
     real AB     = 1.0;
     real k3A    = 0.0;
@@ -24,13 +27,19 @@ module biquad_model (
     real swingB = 1.0e3;
     real bwA    = 1.0e15;
     real bwB    = 1.0e15;
+    real lossA  = 0.0;
+    real lossB  = 0.0;
     real Aout   = 1.0;
+    real k3out  = 0.0;
 
     // X nodes and amplifier outputs, differential
     real xa = 0.0;
     real xb = 0.0;
     real oa = 0.0;
     real ob = 0.0;
+
+    // node fractions
+    real sigmaA, refreshA, sigmaB, refreshB;
 
     // residue of a first-order settling over one phase
     real residueA;
@@ -51,13 +60,15 @@ module biquad_model (
         while (!$feof(fd)) begin
             if ($fgets(line, fd) == 0) continue;
             if ($sscanf(line, "%s %f", name, value) != 2) continue;
-            if      (name == "fs")     begin fs = value; required |= 1;  end
-            else if (name == "a1")     begin a1 = value; required |= 2;  end
-            else if (name == "a2")     begin a2 = value; required |= 4;  end
-            else if (name == "a3")     begin a3 = value; required |= 8;  end
-            else if (name == "b1")     begin b1 = value; required |= 16; end
-            else if (name == "dA")     begin dA = value; required |= 32; end
-            else if (name == "dB")     begin dB = value; required |= 64; end
+            if      (name == "fs")     begin fs = value; required |= 1;   end
+            else if (name == "a1")     begin a1 = value; required |= 2;   end
+            else if (name == "a2")     begin a2 = value; required |= 4;   end
+            else if (name == "a3")     begin a3 = value; required |= 8;   end
+            else if (name == "b1")     begin b1 = value; required |= 16;  end
+            else if (name == "dA")     begin dA = value; required |= 32;  end
+            else if (name == "dB")     begin dB = value; required |= 64;  end
+            else if (name == "uA")     begin uA = value; required |= 128; end
+            else if (name == "uB")     begin uB = value; required |= 256; end
             else if (name == "AA")     AA     = value;
             else if (name == "AB")     AB     = value;
             else if (name == "k3A")    k3A    = value;
@@ -66,7 +77,10 @@ module biquad_model (
             else if (name == "swingB") swingB = value;
             else if (name == "bwA")    bwA    = value;
             else if (name == "bwB")    bwB    = value;
+            else if (name == "lossA")  lossA  = value;
+            else if (name == "lossB")  lossB  = value;
             else if (name == "Aout")   Aout   = value;
+            else if (name == "k3out")  k3out  = value;
         end
         $fclose(fd);
     endtask
@@ -79,16 +93,22 @@ module biquad_model (
             $fatal(1, "biquad_model: +coefficients=FILE is missing");
         read_file(path);
         if ($value$plusargs("params=%s", path)) read_file(path);
-        if (required != 127)
-            $fatal(1, "biquad_model: %s lacks some of fs a1 a2 a3 b1 dA dB", path);
+        if (required != 511)
+            $fatal(1, "biquad_model: %s lacks some of fs a1 a2 a3 b1 uA uB dA dB", path);
         if (fs <= 0.0 || bwA <= 0.0 || bwB <= 0.0 || swingA <= 0.0 || swingB <= 0.0)
             $fatal(1, "biquad_model: fs, bandwidths and swings must be positive");
-        residueA = $exp(-3.141592653589793 * bwA / fs);
-        residueB = $exp(-3.141592653589793 * bwB / fs);
+        if (uA * AA >= 1.0 || uB * AB >= 1.0)
+            $fatal(1, "biquad_model: an undamping fraction times its gain reaches 1");
+        sigmaA   = a1 + a2 + a3 + dA + lossA;
+        refreshA = a1 + a3;
+        sigmaB   = b1 + dB + lossB;
+        refreshB = b1;
+        residueA = $exp(-PI * bwA / fs);
+        residueB = $exp(-PI * bwB / fs);
     end
 
     // -------------------------------------------------------------------------
-    // Amplifier
+    // Amplifier and follower
     // -------------------------------------------------------------------------
     function automatic real amplify(real x, real gain, real k3, real swing);
         real y;
@@ -98,17 +118,52 @@ module biquad_model (
         return y;
     endfunction
 
+    function automatic real slope(real x, real gain, real k3, real swing);
+        real y;
+        y = gain * x * (1.0 + k3 * x * x);
+        if (y > swing || y < -swing) return 0.0;
+        return gain * (1.0 + 3.0 * k3 * x * x);
+    endfunction
+
     function automatic real settle(real from, real target, real residue);
         return target + (from - target) * residue;
     endfunction
 
     // -------------------------------------------------------------------------
+    // Implicit update of one node
+    // -------------------------------------------------------------------------
+    // The undamping branch ends its update holding the amplifier's output at
+    // the end of the phase, f(x') settled from the output at its start, so
+    //   x' - u ((1 - residue) f(x') + residue o) = right
+    // with right = (1 - sigma - u) x + (refresh + u) o + drive, o being the
+    // output held by the precharge. Newton steps from the linear solution,
+    // a fixed count so that every update costs the same.
+    function automatic real node_update(real x, real o, real sigma, real refresh,
+                                        real undamping, real gain, real k3,
+                                        real swing, real residue, real drive);
+        real right, next, weight, excess;
+        right  = (1.0 - sigma - undamping) * x + (refresh + undamping) * o + drive
+                 + undamping * residue * o;
+        weight = undamping * (1.0 - residue);
+        next   = right / (1.0 - weight * gain);
+        for (int step = 0; step < NEWTON_STEPS; step++) begin
+            excess = next - weight * amplify(next, gain, k3, swing) - right;
+            next   = next - excess / (1.0 - weight * slope(next, gain, k3, swing));
+        end
+        return next;
+    endfunction
+
+    // -------------------------------------------------------------------------
     // Updates
     // -------------------------------------------------------------------------
-    // Each branch leaves its precharge holding the opposite-side output of its
-    // own amplifier, so the charge it brings to the X node is that output, and
-    // the refreshed fraction a1 + a3 (A) or b1 (B) turns an amplifier gain
-    // below one into loss.
+    // A is updated in phase 1 (rising edge) and B in phase 2 (falling edge):
+    //   xA' - uA fA(xA') = (1 - sA - uA) xA + (rA + uA) fA(xA) + a1 v - a3 fB(xB)
+    //   xB' - uB fB(xB') = (1 - sB - uB) xB + (rB + uB) fB(xB) + b1 fA(xA')
+    //   vout = Aout fA(xA') (1 + k3out fA(xA')^2)
+    // with sA = a1 + a2 + a3 + dA + lossA, rA = a1 + a3, sB = b1 + dB + lossB
+    // and rB = b1, as in lib/biquad.tcl. Each f is an amplifier output settled
+    // over its phase, and the node that holds keeps its amplifier settling
+    // towards its own state.
     always @(posedge clk or posedge rst) begin
         if (rst) begin
             xa = 0.0;
@@ -116,20 +171,26 @@ module biquad_model (
             oa = 0.0;
             ob = 0.0;
         end else begin
-            oa = settle(oa, amplify(xa, AA, k3A, swingA), residueA);
-            ob = settle(ob, amplify(xb, AB, k3B, swingB), residueB);
-            xa = (1.0 - a1 - a2 - a3 - dA) * xa + (a1 + a3) * oa + a1 * vin - a3 * ob;
+            real start;
+            ob    = settle(ob, amplify(xb, AB, k3B, swingB), residueB);
+            start = oa;
+            xa    = node_update(xa, start, sigmaA, refreshA, uA, AA, k3A, swingA,
+                                residueA, a1 * vin - a3 * ob);
+            oa    = settle(start, amplify(xa, AA, k3A, swingA), residueA);
         end
     end
 
     always @(negedge clk) begin
         if (!rst) begin
-            oa = settle(oa, amplify(xa, AA, k3A, swingA), residueA);
-            ob = settle(ob, amplify(xb, AB, k3B, swingB), residueB);
-            xb = (1.0 - b1 - dB) * xb + b1 * ob + b1 * oa;
+            real start;
+            oa    = settle(oa, amplify(xa, AA, k3A, swingA), residueA);
+            start = ob;
+            xb    = node_update(xb, start, sigmaB, refreshB, uB, AB, k3B, swingB,
+                                residueB, b1 * oa);
+            ob    = settle(start, amplify(xb, AB, k3B, swingB), residueB);
         end
     end
 
-    always @* vout = Aout * oa;
+    always @* vout = Aout * oa * (1.0 + k3out * oa * oa);
 
 endmodule

@@ -17,8 +17,9 @@ namespace eval timing {
 # Two bilinear integrators in the paper's form, A C/(C + Cp) alpha
 # (1 + 1/z)/(1 - 1/z), close the loop of the analog band-pass prototype with
 # every integrator gain scaled by the UGA gain A. The gain scales the loop
-# and the damping together, and no state is refreshed through the UGA, so
-# the integrators keep their poles at z = 1. Prewarped at f0.
+# and the damping together. This form refreshes no state through the UGA,
+# which a built network cannot avoid, so its figures are the best that a
+# bilinear timing could reach. Prewarped at f0.
 proc timing::bilinear_poles {f0 q fs gain} {
     variable pi
     set warped [expr {2 * $fs * tan($pi * $f0 / $fs)}]
@@ -57,17 +58,15 @@ proc timing::bilinear_sensitivity {f0 q fs {step 1e-4}} {
 
 proc timing::main {} {
     variable pi
-    set rows [coefficients::estimates]
-    set design [coefficients::design $rows]
-    set result [coefficients::damping_branch $design \
-            [coefficients::input_branch $design [biquad::search $design]]]
-    set summary [coefficients::summary $design $result]
-    dict with design {}
+    lassign [coefficients::solve [coefficients::estimates]] design result summary
+    foreach key {f0 q fs} {
+        set $key [dict get $design $key]
+    }
 
     set ldi [dict create q_per_gain [dict get $summary q_per_gain] \
             f0_per_gain [dict get $summary f0_per_gain]]
     set bilinear [bilinear_sensitivity $f0 $q $fs]
-    set pB [expr {1 - [dict get $summary b1] * (1 - $AB) - [dict get $summary dB]}]
+    set pB [dict get $summary pB]
     set unwarped [expr {$fs / $pi * atan($pi * $f0 / $fs)}]
 
     puts [format "%-34s %14s %14s" "" "LDI as built" "bilinear"]

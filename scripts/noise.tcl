@@ -18,32 +18,44 @@ set amplifier [expr {[lindex $argv 0] * 1e-6}]
 set kt [expr {1.380649e-23 * 300.15}]
 
 set design [model::coefficients]
-dict with design {}
-set C3 [expr {$n3 * $Cu}]
-set C4 [expr {$n4 * $Cu}]
+foreach key {fs a1 a2 a3 b1 uA uB dA dB AA AB C1 C3 C4 CUA CUB CtotA CtotB} {
+    if {![dict exists $design $key]} {
+        error "noise.tcl: the coefficient set has no $key"
+    }
+    set $key [dict get $design $key]
+}
 
 # -----------------------------------------------------------------------------
 # Differential noise variance added to each X node per period
 # -----------------------------------------------------------------------------
 # Every branch capacitor samples kT/C on each side in each of its two phases,
 # and the node itself kT/Ctot when its update ends. Each branch also samples
-# the noise of the amplifier output it is connected to: A's refresh branches
-# and B's update from UGA A, A's feedback and B's refresh from UGA B.
-set thermal_a [expr {2 * $kt * (2 * ($C1 + $C2 + $C3) / $CtotA ** 2 + 1 / $CtotA)}]
-set thermal_b [expr {2 * $kt * (2 * $C4 / $CtotB ** 2 + 1 / $CtotB)}]
-set amplifier_a [expr {$amplifier ** 2 * (($C1 + $C3) ** 2 + $C3 ** 2) / $CtotA ** 2}]
-set amplifier_b [expr {$amplifier ** 2 * 2 * $C4 ** 2 / $CtotB ** 2}]
+# the noise of the amplifier output it is connected to: the precharge of
+# A's refresh and undamping branches and the update of its undamping branch
+# from UGA A, the update of C3 from UGA B, and the same on node B with C4's
+# update from UGA A.
+set thermal_a [expr {2 * $kt * (2 * ($C1 + $C3 + $CUA) / $CtotA ** 2 + 1 / $CtotA)}]
+set thermal_b [expr {2 * $kt * (2 * ($C4 + $CUB) / $CtotB ** 2 + 1 / $CtotB)}]
+set amplifier_a [expr {$amplifier ** 2 * (($C1 + $C3 + $CUA) ** 2 + $CUA ** 2 + $C3 ** 2) \
+        / $CtotA ** 2}]
+set amplifier_b [expr {$amplifier ** 2 * (($C4 + $CUB) ** 2 + $CUB ** 2 + $C4 ** 2) \
+        / $CtotB ** 2}]
 
 # -----------------------------------------------------------------------------
 # Impulse responses from each node to the output
 # -----------------------------------------------------------------------------
-set coefficients [dict create fs $fs a1 $a1 a2 $a2 a3 $a3 b1 $b1 dA $dA dB $dB \
-        AA 1.0 AB 1.0 Aout 1.0]
-lassign [biquad::retention [biquad::complete $coefficients]] pA pB
+# Noise charge enters a node's implicit update as its input does, so it is
+# divided by 1 - u A like the signal's a1.
+set coefficients [biquad::complete [dict create fs $fs a1 $a1 a2 $a2 a3 $a3 b1 $b1 \
+        uA $uA uB $uB dA $dA dB $dB AA $AA AB $AB Aout 1.0]]
+lassign [biquad::retention $coefficients] pA pB
+lassign [biquad::loop_gains $coefficients] gA gB hA
+set scale_a [expr {1 / (1 - $uA * $AA)}]
+set scale_b [expr {1 / (1 - $uB * $AB)}]
 
 # Returns {energy real imaginary}: the sum of squares of the response to a
 # unit step of node A (or B) in one period, and its transform at f0.
-proc response {node pA pB a3 b1 fs f0} {
+proc response {node pA pB gA gB fs f0} {
     set xa 0.0
     set xb 0.0
     set energy 0.0
@@ -52,8 +64,8 @@ proc response {node pA pB a3 b1 fs f0} {
     set omega [expr {2 * acos(-1) * $f0 / $fs}]
     for {set n 0} {$n < 20000} {incr n} {
         set kick [expr {$n == 0 ? 1.0 : 0.0}]
-        set xa [expr {$pA * $xa - $a3 * $xb + ($node eq "A" ? $kick : 0.0)}]
-        set xb [expr {$pB * $xb + $b1 * $xa + ($node eq "B" ? $kick : 0.0)}]
+        set xa [expr {$pA * $xa - $gA * $xb + ($node eq "A" ? $kick : 0.0)}]
+        set xb [expr {$pB * $xb + $gB * $xa + ($node eq "B" ? $kick : 0.0)}]
         set energy [expr {$energy + $xa * $xa}]
         set real [expr {$real + $xa * cos($omega * $n)}]
         set imaginary [expr {$imaginary - $xa * sin($omega * $n)}]
@@ -62,11 +74,13 @@ proc response {node pA pB a3 b1 fs f0} {
 }
 
 set f0 4e6
-lassign [response A $pA $pB $a3 $b1 $fs $f0] energy_a real_a imaginary_a
-lassign [response B $pA $pB $a3 $b1 $fs $f0] energy_b real_b imaginary_b
-set gain_a [expr {hypot($real_a, $imaginary_a)}]
-set gain_b [expr {hypot($real_b, $imaginary_b)}]
-set signal [expr {$a1 * $gain_a}]
+lassign [response A $pA $pB $gA $gB $fs $f0] energy_a real_a imaginary_a
+lassign [response B $pA $pB $gA $gB $fs $f0] energy_b real_b imaginary_b
+set gain_a [expr {$scale_a * hypot($real_a, $imaginary_a)}]
+set gain_b [expr {$scale_b * hypot($real_b, $imaginary_b)}]
+set energy_a [expr {$scale_a ** 2 * $energy_a}]
+set energy_b [expr {$scale_b ** 2 * $energy_b}]
+set signal [expr {$hA * hypot($real_a, $imaginary_a)}]
 
 # -----------------------------------------------------------------------------
 # Input-referred figures
