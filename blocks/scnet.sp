@@ -95,11 +95,11 @@ xc3n tan b3n mim_units27
 * -----------------------------------------------------------------------------
 * Integrator A, C22
 * -----------------------------------------------------------------------------
-* predistorted for the estimated UGA input, switch and run parasitics (the
-* UGA input changes with the equal-overdrive sizing), two halves in
-* anti-parallel so that each X node sees one bottom plate
-xc22a1 xap xan sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
-xc22a2 xan xap sky130_fd_pr__cap_mim_m3_1 w=5.62 l=5.62
+* predistorted for the UGA input, switch and run parasitics that the f0 of
+* the extracted core gives, two halves in anti-parallel so that each X node
+* sees one bottom plate
+xc22a1 xap xan sky130_fd_pr__cap_mim_m3_1 w=5.42 l=5.42
+xc22a2 xan xap sky130_fd_pr__cap_mim_m3_1 w=5.42 l=5.42
 
 * -----------------------------------------------------------------------------
 * Integrator B, top plates
@@ -151,8 +151,8 @@ xcubn tbn bubn mim_units5
 * -----------------------------------------------------------------------------
 * Integrator B, C22
 * -----------------------------------------------------------------------------
-xc22b1 xbp xbn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-xc22b2 xbn xbp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+xc22b1 xbp xbn sky130_fd_pr__cap_mim_m3_1 w=9.68 l=9.68
+xc22b2 xbn xbp sky130_fd_pr__cap_mim_m3_1 w=9.68 l=9.68
 
 * -----------------------------------------------------------------------------
 * Reset

@@ -89,8 +89,8 @@ test coefficients-1.5 {coefficients are the drawn capacitors over the node total
 
 test coefficients-1.6 {C22 is predistorted for alpha with the undamping branches, top plates and Cp} -body {
     dict with design {
-        set expected_a [expr {0.5 * ((1 - $a1 - $a3 - $uA) * $CtotA - 19e-15 - 64.15e-15)}]
-        set expected_b [expr {0.5 * ((1 - $b1 - $uB) * $CtotB - 19e-15 - 64.15e-15)}]
+        set expected_a [expr {0.5 * ((1 - $a1 - $a3 - $uA) * $CtotA - 19e-15 - 82.0e-15)}]
+        set expected_b [expr {0.5 * ((1 - $b1 - $uB) * $CtotB - 19e-15 - 82.0e-15)}]
         list [within $C22A $expected_a 1e-9] [within $C22B $expected_b 1e-9] \
                 [within $alphaA [expr {$a1 + $a3 + $uA}] 1e-9]
     }
