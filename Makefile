@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 
 .PHONY: all wake step uga bias pd model noise curves untrimmed mismatch coefficients sequencer sequencer-check sequencer-bench flow \
         tests signoff test cpu \
-        bootsw split crossings crossing-slow-hot crossing-fast-cold crossing-fast-low crossing-slow-high
+        bootsw split settling crossings crossing-slow-hot crossing-fast-cold crossing-fast-low crossing-slow-high
 
 # -----------------------------------------------------------------------------
 # Main job: the typical wake-up run
@@ -64,14 +64,27 @@ bootsw:
 # -----------------------------------------------------------------------------
 # Split of the slow-corner clocked gain by cause
 # -----------------------------------------------------------------------------
-SPLIT := build/split
+SPLIT    := build/split
+SIMFLAGS ?=
 
 split:
-	signoff sim $(CONFIG) split_static --corner tt,ss_cold --samples 0 --out $(SPLIT)/static
+	signoff sim $(CONFIG) split_static --corner tt,ss_cold --samples 0 $(SIMFLAGS) --out $(SPLIT)/static
 	signoff sim $(CONFIG) split_settling --corner tt --at trim=16 --at side=0,1 --at phases=0,1,2,3 \
-	    --samples 0 -j 2 --out $(SPLIT)/tt
+	    --samples 0 -j 2 $(SIMFLAGS) --out $(SPLIT)/tt
 	signoff sim $(CONFIG) split_settling --corner ss_cold --at trim=0 --at side=0,1 --at phases=0,1,2,3 \
-	    --samples 0 -j 2 --out $(SPLIT)/ss_cold
+	    --samples 0 -j 2 $(SIMFLAGS) --out $(SPLIT)/ss_cold
+
+# -----------------------------------------------------------------------------
+# Transfer residues of the switches and amplifier outputs in their phases
+# -----------------------------------------------------------------------------
+# Each corner runs at the code that its trim reaches on the extracted core.
+# SIMFLAGS=--schematic runs the schematics of the drawn cells.
+SETTLING := build/settling
+
+settling:
+	signoff sim $(CONFIG) switch_settle --corner tt --at trim=16 --samples 0 $(SIMFLAGS) --out $(SETTLING)/tt
+	signoff sim $(CONFIG) switch_settle --corner ss_cold --at trim=0 --samples 0 $(SIMFLAGS) --out $(SETTLING)/ss_cold
+	signoff sim $(CONFIG) switch_settle --corner ff_hot --at trim=21 --samples 0 $(SIMFLAGS) --out $(SETTLING)/ff_hot
 
 # -----------------------------------------------------------------------------
 # Design scripts

@@ -8,23 +8,33 @@
 * runs with pulses of both signs so that every figure comes from half their
 * difference, free of offsets and common-mode drift.
 *
-* Losses are in units of the state-carrying gain, positive where they lower
-* the retention:
+* The retention of a node depends on two gains of its amplifier: the one
+* that every branch carries from the precharge (carried_gain) and the one
+* at which the undamping branch follows the same-side output in the update
+* (undamping_gain). clocked_gain is the gain of the straight line through
+* the design point that gives the measured retention, and the two gains
+* enter it with the weights pshare and ushare of that line's slope.
+*
+* Losses are in units of that gain, positive where they lower the
+* retention:
 *   output      quasi-static gain minus the level that the bottom plates
 *               hold when the VCMI-side gate opens
 *   precharge   top plate left apart from VCMI at that instant
 *   topplate    change of the carried charge once the gates have opened
-*   update      bottom plates left apart from their sources when the X-side
-*               gate opens
+*   undamping   quasi-static gain minus the undamping gain
+*   update      refresh bottom plates left apart from their sources when
+*               the X-side gate opens
 *   x_settle    top plate left apart from X at that instant
 *   x_inject    X step across the falling edge of the X-side gate
 *   hold_drift  X drift from that edge to the next update
-* The quasi-static gain is read on a shadow amplifier on the same bias whose
-* inputs copy the X nodes and whose outputs drive no branch. chain_gain
-* follows the charge from the carried gain through the update, and
-* clocked_gain comes from the retention itself. The two differ by the
-* node's own losses and by the channel charge that the X-side gate takes
-* when it closes, which the chain leaves out.
+* Charge left on the node in the update is scaled by the loop of the
+* undamping branch (1 - u A). The quasi-static gain is read on a shadow
+* amplifier on the same bias whose inputs copy the X nodes and whose outputs
+* drive no branch. chain_gain follows the charge from the carried and
+* undamping gains through the update, and clocked_gain comes from the
+* retention itself. The two differ by the node's own losses and by the
+* channel charge that the X-side gate takes when it closes, which the chain
+* leaves out.
 *
 * phases = 0 takes the phase generator. 1, 2 and 3 replace it with ideal
 * pulses at the generator's typical timing, phase 1 or phase 2 widened by
@@ -48,28 +58,35 @@
 * ideal phases: typical timing of the generator (delay from the clock edge,
 * width of the late phase, lag and lead of the early phase)
 .param stretch=0.4n edge=0.15n
-.param delay1=1.211n width1={7.237n+(phases > 1.5 && phases < 2.5 ? stretch : 0)}
-.param lag1=0.139n lead1=0.298n
-.param delay2=1.326n width2={7.149n+(phases > 2.5 ? stretch : 0)}
-.param lag2=0.094n lead2=0.322n
+.param delay1=1.251n width1={7.220n+(phases > 1.5 && phases < 2.5 ? stretch : 0)}
+.param lag1=0.141n lead1=0.307n
+.param delay2=1.362n width2={7.122n+(phases > 2.5 ? stretch : 0)}
+.param lag2=0.087n lead2=0.317n
 
-* capacitors and node totals of scripts/coefficients.tcl
-.param c1=89.92f c2=24.36f c3=512f c4=512f
-.param ctota=1670.77f ctotb=1060.01f
-.param r0a=0.96690 r0b=0.98472
+* Capacitors, node totals and retention lines of scripts/coefficients.tcl:
+* each line gives retention r0 at a gain of one and has the slope dp per
+* gain at the design gain
+.param c1=85.78f c3=864f cua=192f c4=448f cub=160f
+.param ctota=1477.72f ctotb=1459.16f
+.param r0a=1.12973 slopea=1.00301 r0b=1.10624 slopeb=0.57866
+.param design_gain=0.8206
 .csparam vdd={vdd}
 .csparam per={per}
 .csparam side={side}
 .csparam phases={phases}
 .csparam trim={trim}
 .csparam c1={c1}
-.csparam c2={c2}
 .csparam c3={c3}
+.csparam cua={cua}
 .csparam c4={c4}
+.csparam cub={cub}
 .csparam ctota={ctota}
 .csparam ctotb={ctotb}
 .csparam r0a={r0a}
+.csparam slopea={slopea}
 .csparam r0b={r0b}
+.csparam slopeb={slopeb}
+.csparam design_gain={design_gain}
 
 .include blocks/uga.sp
 .include blocks/scnet.sp
@@ -179,8 +196,9 @@ xwsh  shp shn sop son 0 uga_wires
 
 .control
 set num_threads=1
-save p1 p1e p2 p2e vcmi xap xan tap tan oap oan xbp xbn tbp tbn obp obn sop son
+save p1 p1e p2 p2e vcmi inp inn xap xan tap tan oap oan xbp xbn tbp tbn obp obn sop son
 + v(xnet.b1p) v(xnet.b1n) v(xnet.b3p) v(xnet.b3n) v(xnet.b4p) v(xnet.b4n)
++ v(xnet.buap) v(xnet.buan) v(xnet.bubp) v(xnet.bubn)
 
 * static gain of the shadow at VCMI, X nodes held by the reset
 dc vsd -0.01 0.01 0.01
@@ -202,35 +220,51 @@ linearize
 * -----------------------------------------------------------------------------
 * Signed half differences, common modes from both runs
 * -----------------------------------------------------------------------------
+* In the update the C1 bottom plate takes the input, C3 the opposite output
+* of B and C4 the same-side output of A, so each residual is taken against
+* its own source.
 if side < 0.5
   let x = (v(xap)-v(xan)-{$plus}.v(xap)+{$plus}.v(xan))/(-2)
   let top = (v(tap)-v(tan)-{$plus}.v(tap)+{$plus}.v(tan))/(-2)
   let out = (v(oap)-v(oan)-{$plus}.v(oap)+{$plus}.v(oan))/(-2)
+  let other = (v(obp)-v(obn)-{$plus}.v(obp)+{$plus}.v(obn))/(-2)
+  let input = (v(inp)-v(inn)-{$plus}.v(inp)+{$plus}.v(inn))/(-2)
   let b1 = (v(xnet.b1p)-v(xnet.b1n)-{$plus}.v(xnet.b1p)+{$plus}.v(xnet.b1n))/(-2)
   let b3 = (v(xnet.b3p)-v(xnet.b3n)-{$plus}.v(xnet.b3p)+{$plus}.v(xnet.b3n))/(-2)
-  let bottom = (c1*b1+c3*b3)/(c1+c3)
+  let bu = (v(xnet.buap)-v(xnet.buan)-{$plus}.v(xnet.buap)+{$plus}.v(xnet.buan))/(-2)
+  let bottom = (c1*b1+c3*b3+cua*bu)/(c1+c3+cua)
+  let residual = (c1*(b1-input)+c3*(b3+other))/ctota
   let xcm = (v(xap)+v(xan)+{$plus}.v(xap)+{$plus}.v(xan))/4-v(vcmi)
   let topcm = (v(tap)+v(tan)+{$plus}.v(tap)+{$plus}.v(tan))/4-v(vcmi)
-  let topshare = (c1+c2+c3)/(c1+c3)
-  let nodeshare = (c1+c2+c3)/ctota
   let refresh = (c1+c3)/ctota
+  let undamping = cua/ctota
   let r0 = r0a
+  let slope = slopea
 else
   let x = (v(xbp)-v(xbn)-{$plus}.v(xbp)+{$plus}.v(xbn))/(-2)
   let top = (v(tbp)-v(tbn)-{$plus}.v(tbp)+{$plus}.v(tbn))/(-2)
   let out = (v(obp)-v(obn)-{$plus}.v(obp)+{$plus}.v(obn))/(-2)
-  let bottom = (v(xnet.b4p)-v(xnet.b4n)-{$plus}.v(xnet.b4p)+{$plus}.v(xnet.b4n))/(-2)
+  let other = (v(oap)-v(oan)-{$plus}.v(oap)+{$plus}.v(oan))/(-2)
+  let b4 = (v(xnet.b4p)-v(xnet.b4n)-{$plus}.v(xnet.b4p)+{$plus}.v(xnet.b4n))/(-2)
+  let bu = (v(xnet.bubp)-v(xnet.bubn)-{$plus}.v(xnet.bubp)+{$plus}.v(xnet.bubn))/(-2)
+  let bottom = (c4*b4+cub*bu)/(c4+cub)
+  let residual = c4*(b4-other)/ctotb
   let xcm = (v(xbp)+v(xbn)+{$plus}.v(xbp)+{$plus}.v(xbn))/4-v(vcmi)
   let topcm = (v(tbp)+v(tbn)+{$plus}.v(tbp)+{$plus}.v(tbn))/4-v(vcmi)
-  let topshare = 1
-  let nodeshare = c4/ctotb
   let refresh = c4/ctotb
+  let undamping = cub/ctotb
   let r0 = r0b
+  let slope = slopeb
 end
 let shadow = (v(sop)-v(son)-{$plus}.v(sop)+{$plus}.v(son))/(-2)
+let nodeshare = refresh+undamping
+let implicit = 1-undamping*design_gain
+let pshare = nodeshare/(implicit*slope)
+let ushare = 1-pshare
 
-* the bottom plates take the opposite output, so -bottom is the carried level
-let carry = topshare*top-bottom
+* in the precharge every bottom plate takes the opposite output, so -bottom
+* is the carried level
+let carry = top-bottom
 
 * -----------------------------------------------------------------------------
 * Phase edges at half supply, periods 3 to 5
@@ -322,7 +356,8 @@ meas tran carry_held  find carry at=held
 meas tran topcm_held  find topcm at=held
 meas tran x_before    find x at=before
 meas tran top_before  find top at=before
-meas tran bottom_before find bottom at=before
+meas tran residual_before find residual at=before
+meas tran bu_before   find bu at=before
 meas tran x_after     find x at=after
 meas tran x_next      find x at=next
 
@@ -337,17 +372,19 @@ end
 let quasi_static_gain = shadow_smp/x_smp
 let output_gain = out_smp/x_smp
 let sampled_gain = -bottom_smp/x_smp
-let output_loss_pct = 100*(quasi_static_gain-sampled_gain)
-let precharge_loss_pct = -100*topshare*top_smp/x_smp
-let topplate_loss_pct = 100*(carry_smp/x_smp-carry_held/x_held)
+let output_loss_pct = 100*pshare*(quasi_static_gain-sampled_gain)
+let precharge_loss_pct = -100*pshare*top_smp/x_smp
+let topplate_loss_pct = 100*pshare*(carry_smp/x_smp-carry_held/x_held)
 let carried_gain = carry_held/x_held
-let update_loss_pct = -100*bottom_before/x_held
-let x_settle_loss_pct = 100*nodeshare*(top_before-x_before)/(refresh*x_held)
-let x_inject_loss_pct = -100*(x_after-x_before)/(refresh*x_held)
-let hold_drift_loss_pct = -100*(x_next-x_after)/(refresh*x_held)
-let chain_gain = carried_gain-(update_loss_pct+x_settle_loss_pct+x_inject_loss_pct+hold_drift_loss_pct)/100
+let undamping_gain = bu_before/x_before
+let undamping_loss_pct = 100*ushare*(quasi_static_gain-undamping_gain)
+let update_loss_pct = -100*residual_before/(implicit*slope*x_held)
+let x_settle_loss_pct = 100*nodeshare*(top_before-x_before)/(implicit*slope*x_held)
+let x_inject_loss_pct = -100*(x_after-x_before)/(slope*x_held)
+let hold_drift_loss_pct = -100*(x_next-x_after)/(slope*x_held)
+let chain_gain = pshare*carried_gain+ushare*undamping_gain-(update_loss_pct+x_settle_loss_pct+x_inject_loss_pct+hold_drift_loss_pct)/100
 let retention = x_next/x_held
-let clocked_gain = 1+(retention-r0)/refresh
+let clocked_gain = 1+(retention-r0)/slope
 let x_unsettled_pct = 100*(top_in_shut-x_in_shut)/(top_in_open-x_in_open)
 let precharge_unsettled_pct = 100*top_smp/top_pre
 let x_cm_mv = 1000*xcm_smp
@@ -374,6 +411,8 @@ echo "output_loss_pct = $&output_loss_pct"
 echo "precharge_loss_pct = $&precharge_loss_pct"
 echo "topplate_loss_pct = $&topplate_loss_pct"
 echo "carried_gain = $&carried_gain"
+echo "undamping_gain = $&undamping_gain"
+echo "undamping_loss_pct = $&undamping_loss_pct"
 echo "update_loss_pct = $&update_loss_pct"
 echo "x_settle_loss_pct = $&x_settle_loss_pct"
 echo "x_inject_loss_pct = $&x_inject_loss_pct"
