@@ -226,24 +226,23 @@ row whose fix is not built yet stands in ``signoff/pending``.
        the pair's VDS, against a trim span of 0.8 to 2 %, so the trim
        clamps at ss_cold and Q is 4.54 there.
      - fatal
-     - Not built yet. The uga bench at ss_cold reads trim_gain 0.9650,
-       0.9627 and 0.9595 at codes 0, 16 and 31, 3.5 % short at the best
-       code (section 3.1). Levels by the rules of the architecture and a
-       trim of ±2 % are the fix. Two candidates of diode-set levels placed
-       a code inside the range at ss_cold or at ff_hot, never at both
-       (doc/design_notes.md entry 20).
-     - q row at ss_cold (pending); trim_code and trim_clamped of every step
-       and wake run.
+     - The VGS/R tail reference with replica levels and the UGA at equal
+       overdrive (doc/design_notes.md entries 30 to 32). The static gain at
+       code 16 now spreads -1.1 to +1.5 % over the corners on the drawn
+       cell, and the step bench places codes 22, 22 and 24 at tt, ss_cold
+       and ff_hot.
+     - q row; trim_code and trim_clamped of every step and wake run.
    * - 14
      - The X-side transmission gates are under-driven at ss_cold, so f0 is
        3.64 MHz there.
      - fatal
-     - Not built into the network yet. The gate-boosted switch is the fix.
-       Its second attempt, a thick-oxide switch on a doubled phase, settles
-       within its phase everywhere, but its injection pulls the X common
-       mode down, and a trial in the network read f0 3.734 MHz at ss_cold
-       and Q 15.4 at tt (doc/design_notes.md entry 28).
-     - f0 row at ss_cold (pending).
+     - The boosted switch is not in the network: its second attempt
+       settles everywhere, but its injection pulls the X common mode down,
+       and a trial read f0 3.734 MHz at ss_cold and Q 15.4 at tt
+       (doc/design_notes.md entry 28). With the levels of this revision and
+       A's top-plate gates doubled (row 32), f0 reads 4.000 MHz at ss_cold
+       after trim.
+     - f0 row at every corner.
    * - 15
      - Raising VOCM at ss_cold with a margin that scales with the overdrive
        raises it 1.8 times as much at fast process, 85 C and 1.62 V, where
@@ -341,10 +340,11 @@ row whose fix is not built yet stands in ``signoff/pending``.
        -0.91 per V squared) lowers the state-carrying gain at the tone
        peaks, and Q follows at about -18 times that.
      - fatal
-     - None yet (doc/design_notes.md entry 25). A k3 near a tenth of
-       today's or a network whose Q does not follow the amplifier gain is
-       needed.
-     - im3 row of the model bench (pending).
+     - Pair and loads at the same overdrive near 0.2 V (k3 +0.025 at tt
+       and +0.052 at ss_cold on the drawn cell's dc deck), and undamping
+       branches that return the refresh loss of a gain of 0.82
+       (doc/design_notes.md entries 30 and 33).
+     - im3 row of the model bench; k3 printed by ``benches/uga_dc.sp``.
    * - 26
      - The network draws a common-mode current from VCMI, which moves vt and
        VOCM through the shared tail resistor: at ss_cold VCMI sits 73 mV and
@@ -352,19 +352,19 @@ row whose fix is not built yet stands in ``signoff/pending``.
        core copies draw twice the macro's current, so the trim search at
        ss_cold reads 0.961 where one core copy reads 0.980 to 0.986.
      - serious
-     - None yet (doc/design_notes.md entry 26). A VCMI source that takes
-       the current without moving vt, and a trim bench with one core on
-       its bias.
-     - ``make split``; uga bench at ss_cold.
+     - The trim bench clocks one core copy on its own bias, and it holds
+       the integrators in reset for 16 periods, so that the ring is read
+       after VCMI has recovered (doc/design_notes.md entry 35).
+     - uga bench at every corner (fit_residual, vcmi, vocm).
    * - 27
      - The model's gain at f0 differs from the transistors' by 1.66 dB at
        ss_cold and 0.51 dB at ff_hot, against 0.3 dB: its loop terms are the
        design's, so it misses the X-side switch loss that lowers f0 at
        ss_cold, and its amplifier gains come from the two-copy gain bench.
      - serious
-     - None yet (doc/design_notes.md entry 29). Loop terms and gains from a
-       clocked run of one core copy.
-     - model_match row of the wake bench (pending).
+     - The model takes both retentions and both loop terms of the one-copy
+       bench at its corner and code.
+     - model_match row of the wake bench.
 
 3.1 Trim at ss_cold
 -------------------
@@ -432,3 +432,78 @@ the trim's job to f0, where the gain error acts almost one to one. The
 network as built is kept for this revision because its coefficients, C22
 and trim are sized and verified at tt and ff_hot. The decision is to be
 taken again with the ss_cold result of the widened trim.
+
+4 Findings of the equal-overdrive review
+========================================
+
+The amplifier at equal overdrive, the undamping network and the bench
+changes of this revision were read against the corners with the runs named
+in each row. A row whose fix is not built stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 28
+     - BIASOK rose 1.317 us after PD release at slow process, -40 C and
+       1.98 V, so READY landed near 1.59 us: the comparator tripped near
+       VDD - abs(Vtp).
+     - fatal
+     - The comparator compares the delay capacitor with an nfet threshold,
+       both referred to vss, and a ramp hold clears the capacitor while the
+       supply rises. The drawn cell reads 0.881 us there (bias bench,
+       extracted).
+     - own row ``biasok_high_supply`` of the bias bench; ready row.
+   * - 29
+     - The settle figure took its final amplitude from the last envelope
+       point, so an envelope still moving at 5 us read settled.
+     - serious
+     - The final amplitude comes from a fitted approach of the envelope, and
+       a time past the record is extrapolated from the fit.
+     - ``tests/tone.test`` (Q 8 burst settles, Q 20 burst reads 7.58 us);
+       settle row.
+   * - 30
+     - The output offset was the baseline of a held step, which carries
+       the band-pass's own dc response (about 0.46 mV at tt).
+     - moderate
+     - Half the sum of the baselines of a positive and a negative step.
+     - ``scripts/offset.tcl`` in ``make untrimmed`` and ``make mismatch``.
+   * - 31
+     - The UGA schematic had single wide devices where the drawn cell has
+       fingers, and the kit bins its models by the finger width: the
+       schematic read a trim span of 5.36 % at tt, the drawn cell 4.28 %.
+     - serious
+     - The schematics of the UGA and the bias block carry the drawn finger
+       counts (doc/design_notes.md entry 36).
+     - ``signoff sim signoff/uga.toml span`` with and without --schematic.
+   * - 32
+     - Integrator A's top-plate gates were sized for 0.6 pF of branches and
+       carry 1.15 pF: at ss_cold its loop term read 7.6 % below tt and the
+       one-copy bench's trim gains spread 1.9 % over the corners.
+     - fatal
+     - A's gates are twice B's width. The trim gains then read 1.0006,
+       1.0025 and 1.0003 at tt, ss_cold and ff_hot on the schematic
+       (doc/design_notes.md entry 37).
+     - uga bench at every corner; f0 and q rows.
+   * - 33
+     - The drawn bias starts in 0.31 us at ss_cold against 0.09 us on the
+       schematic. The tail reference is lifted only by the trickle xqk
+       (about 0.2 uA at ss_cold), so every fF of wiring on qd adds delay:
+       a trial layout with 55 fF on qd read 0.98 us.
+     - moderate
+     - None in the circuit yet. The drawn wiring holds qd at 33 fF. A
+       stronger trickle or a kick on qd is the fix.
+     - bias_start row of signoff/bias.toml at every corner.
+   * - 34
+     - The drawn UGA's trim span is 3.19 % at ss_cold against 4 % (4.28 %
+       at tt, 4.42 % at ff_hot). Below VOCM the p-well moves the gain
+       half as much as above it at ss_cold.
+     - moderate
+     - None yet. The trim gains that the corners need lie within 0.75 %
+       of code 16, so the code stays within 3 to 28, but the row is missed.
+     - trim_span row of signoff/uga.toml (pending).

@@ -15,12 +15,12 @@ macro powers down and wakes in a defined time.
 The signal path and the support blocks are connected as follows.
 
 ```
- INP,INN ──► [ scnet A: C1, C2, C3, C22A ] ──► UGA A ──┬──────────► outbuf ──► OUTP,OUTN
- (1 kΩ)                 ▲                               │ band-pass      (native followers)
-                        │ C3 (phase 1)                  │ C4 (phase 2)
-                        └─── UGA B ◄── [ scnet B: C4, C22B ] ◄┘
+ INP,INN ──► [ scnet A: C1, C3, undamping UA, C22A ] ──► UGA A ──┬──────────► outbuf ──► OUTP,OUTN
+ (1 kΩ)                 ▲                                         │ band-pass      (native followers)
+                        │ C3 (phase 1)                            │ C4 (phase 2)
+                        └─── UGA B ◄── [ scnet B: C4, undamping UB, C22B ] ◄┘
  CLK ─► clkgen (PD gate, non-overlap) ─► p1, p1e, p2, p2e and complements ─► scnet
- PD ─► bias (beta multiplier, replicas) ─► VB1 VB2 VBO VCMI VOCM, BIASOK
+ PD ─► bias (VGS/R tail reference, beta multiplier, replicas) ─► VB1 VB2 VBO VCMI VOCM, BIASOK
  TRIM[4:0] ─► trimdac (res_high_po string) ─► VPW (UGA load p-wells, VB1 replica)
  sclk, PD, BIASOK ─► sequencer ─► integrator reset, READY
 ```
@@ -28,69 +28,74 @@ The signal path and the support blocks are connected as follows.
 Integrator A takes charge in phase 1 and integrator B in phase 2. The branch
 capacitors are precharged with their top plates at VCMI and their bottom
 plates at the opposite-side output of their own UGA, so the state crosses
-each update with the UGA gain and no common-mode step.
+each update with the UGA gain and no common-mode step. Pair and loads run at
+the same overdrive near 0.2 V, which makes the UGA linear at a gain of about
+0.82, and an undamping branch on each integrator (bottom plate moved from the
+opposite-side to the same-side output) returns the loss that a gain below one
+leaves in the refreshed branches.
 
 ## 2 Results
 
 The table gives each locked row, its limit and its value at each corner.
-The values come from the sign-off run in CI (`bash .ci/run` in a fresh
-clone on 8 cores, whose `make test` runs `signoff run` on the UGA, the
-bias block and the macro) on commit 163bfa1. The UGA and the bias block
-are simulated from their extracted layouts (doc/layout_uga.png,
-doc/layout_bias.png), and the other blocks from their schematics with
-estimated wire loads. IM3 comes from the real-number model, whose
-parameters come from block runs on the extracted cells at the same corner.
-The step, wake and model benches first search the trim code on the uga
-bench at their corner (code 16 at tt, 21 at ff_hot, and code 0, clamped,
-at ss_cold). doc/datasheet.md gives the figures with their conditions.
+The values come from a whole sign-off run on 8 cores
+(`signoff run signoff/biquad.toml -j 6` on the tree of commit 8af3731 with
+the planted model fault of the next commit, logs not committed). The UGA
+and the bias block are simulated from their extracted layouts
+(doc/layout_uga.png, doc/layout_bias.png), and the other blocks from their
+schematics with estimated wire loads. IM3 comes from the real-number model,
+whose parameters come from block runs on the extracted cells at the same
+corner and code. The step, wake and model benches first search the trim
+code on the uga bench at their corner (codes 22, 22 and 24 at tt, ss_cold
+and ff_hot). doc/datasheet.md gives the figures with their conditions.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| function_typical: gain at f0 over 2 f0 | ≥ 15 dB | 21.44 dB | – | – | wake | met |
-| function: gain at f0 over 2 f0 | ≥ 15 dB | 21.44 dB | 16.23 dB | 20.97 dB | wake | met |
-| f0 | 3.88 to 4.12 MHz | 4.042 MHz | 3.656 MHz | 3.994 MHz | step | pending (ss_cold) |
-| q | 6.8 to 9.2 | 8.18 | 5.09 | 7.61 | step | pending (ss_cold) |
-| q_stretch (stretch) | 7.36 to 8.64 | 8.18 | 5.09 | 7.61 | step | missed at ss_cold |
-| gain at f0 (extracted core) | -1.5 to 1.5 dB | -0.14 dB | -6.83 dB | -0.64 dB | wake | pending (ss_cold) |
-| f0_mismatch, 5 samples at tt | 3.88 to 4.12 MHz | 4.024 to 4.052 MHz | – | – | step | met |
-| q_mismatch, 5 samples at tt | 6.8 to 9.2 | 7.55 to 9.05 | – | – | step | met |
-| ready | ≤ 1.5 us | 1.028 us | 1.184 us | 0.856 us | wake | met |
-| settle | ≤ 5 us | 3.75 us | 2.94 us | 3.58 us | wake | met |
-| bias_start (extracted bias) | ≤ 0.8 us | 0.208 us | 0.243 us | 0.167 us | bias | met |
-| pd_current | ≤ 5 uA | 0.76 uA | 0.66 uA | 1.14 uA | pd | met |
-| active_power | ≤ 3.6 mW | 1.60 mW | – | – | wake | met |
-| im3 (model) | ≤ -40 dBc | -23.3 dBc | -24.6 dBc | -25.6 dBc | model | pending |
-| im3_stretch (model, stretch) | ≤ -50 dBc | -23.3 dBc | -24.6 dBc | -25.6 dBc | model | missed |
-| model_match, model against transistors at f0 | ≤ 0.3 dB | 0.159 dB | 1.667 dB | 0.507 dB | wake | pending (ss_cold, ff_hot) |
+| function_typical: gain at f0 over 2 f0 | ≥ 15 dB | 21.03 dB | – | – | wake | met |
+| function: gain at f0 over 2 f0 | ≥ 15 dB | 21.03 dB | 21.29 dB | 20.89 dB | wake | met |
+| f0 | 3.88 to 4.12 MHz | 4.030 MHz | 4.000 MHz | 3.976 MHz | step | met |
+| q | 6.8 to 9.2 | 7.96 | 7.79 | 7.65 | step | met |
+| q_stretch (stretch) | 7.36 to 8.64 | 7.96 | 7.79 | 7.65 | step | met |
+| gain at f0 (extracted core) | -1.5 to 1.5 dB | -0.83 dB | -0.69 dB | -1.08 dB | wake | met |
+| f0_mismatch, 5 samples at tt | 3.88 to 4.12 MHz | 4.005 to 4.037 MHz | – | – | step | met |
+| q_mismatch, 5 samples at tt | 6.8 to 9.2 | 5.68 to 8.62 | – | – | step | pending |
+| ready | ≤ 1.5 us | 0.778 us | 1.169 us | 0.574 us | wake | met |
+| settle | ≤ 5 us | 3.41 us | 4.01 us | no value | wake | pending (ff_hot) |
+| bias_start (extracted bias) | ≤ 0.8 us | 0.195 us | 0.309 us | 0.145 us | bias | met |
+| pd_current | ≤ 5 uA | 0.76 uA | 0.66 uA | 1.35 uA | pd | met |
+| active_power | ≤ 3.6 mW | 2.40 mW | – | – | wake | met |
+| im3 (model) | ≤ -40 dBc | -43.7 dBc | -41.6 dBc | -49.3 dBc | model | met |
+| im3_stretch (model, stretch) | ≤ -50 dBc | -43.7 dBc | -41.6 dBc | -49.3 dBc | model | missed |
+| model_match, model against transistors at f0 | ≤ 0.3 dB | 0.065 dB | 0.227 dB | 0.084 dB | wake | met |
 | sequencer_bench, failures (Icarus) | 0 | 0 | – | – | sequencer | met |
 | sequencer_reset, unknown outputs (Icarus) | 0 | 0 | – | – | sequencer | met |
 | flow_violations (OpenROAD, sky130hd) | 0 | 0 | – | – | flow | met |
 | flow_setup, worst of slow and fast, 5 % derate | ≥ 0 ns | 4.52 ns | – | – | flow | met |
 | flow_hold, worst of slow and fast, 5 % derate | ≥ 0 ns | 0.143 ns | – | – | flow | met |
-| vb1_headroom_crossing (own row, ff_hot at 1.62 V, code 0) | ≥ 0.15 V | – | – | 0.226 V | bias | met |
-| trim_span of the drawn UGA (own row, signoff/uga.toml) | ≥ 4 % | 1.47 % | 0.88 % | 1.87 % | span | pending |
+| vb1_headroom_crossing (own row, ff_hot at 1.62 V, code 0) | ≥ 0.15 V | – | – | 0.190 V | bias | met |
+| biasok_high_supply (own row, ss_cold at 1.98 V) | ≤ 1.2 us | – | 0.881 us | – | bias | met |
+| trim_span of the drawn UGA (own row, signoff/uga.toml) | ≥ 4 % | 4.28 % | 3.19 % | 4.42 % | span | pending (ss_cold) |
 
-The planted sequencer fault is caught by the sequencer bench; the faults of
-the drawn UGA and bias cells are caught in their own configurations. The
-CI run on 8617589 (the same circuit, with the CPU time of the flow and
-sequencer runs recorded) read the same figures, ended with rc 0 in 33.5
-minutes on 8 cores and spent 233.5 CPU-minutes of user time (`make cpu`:
-step 7928 s, wake 4890 s, model 865 s, pd 109 s, flow 87 s, bias 58 s),
+The planted faults of the sequencer and of the output followers are
+caught by the sequencer bench and by the im3 row; the faults of the drawn
+UGA and bias cells are caught in their own configurations. The same run spent 187.0 CPU-minutes on its
+benches before the fault reruns (`tclsh scripts/cpu_time.tcl` on its logs:
+step 6268 s, wake 4153 s, model 468 s, pd 145 s, bias 123 s, flow 63 s),
 against the budget of 110 for CI and 150 for the whole specification.
-doc/crossings.md gives the crossings of the supply and temperature ranges.
+doc/crossings.md gives the clocked gain at the crossings of the supply and
+temperature ranges.
 
 Mismatch samples take the trim code of their corner. At tt the X nodes sit
-at 0.945 V, the UGA outputs at 0.630 V and OUTP/OUTN at 0.698 V (step, tt,
-averaged after settling). `signoff/pending` lists every row and
-part that is not met or not built, with its reason.
+at 1.025 V, the UGA outputs at 0.701 V and OUTP/OUTN at 0.760 V (step, tt,
+averaged after settling). `signoff/pending` lists every row and part that
+is not met or not built, with its reason.
 
 ## 3 Use
 
 The required tools are ngspice 45, yosys with read_slang, Magic with the
 kit's device generators, Icarus Verilog 13, OpenROAD with its flow scripts
 in `$FLOW_HOME`, Tcl 8.6 with tcllib, and `signoff`, the project's sign-off
-command. gnuplot draws the datasheet's curves outside CI. Only a last line of `SIGNOFF PASS` from `signoff run` is
-signed off; `SIGNOFF OPEN` means that every failure stands in
+command, which is required. gnuplot draws the datasheet's curves outside
+CI. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure stands in
 `signoff/pending`. `make test` signs off the drawn UGA, the drawn bias
 block and then the macro.
 
@@ -103,9 +108,10 @@ Other runs are make targets: `make step`, `make uga`, `make bias`, `make pd`,
 `make model` (each with `CORNER=tt|ss_cold|ff_hot`), `make coefficients`,
 `make sequencer`, `make sequencer-bench` (Icarus), `make flow` (OpenROAD),
 `make tests`, `make layout` (both drawn cells, Magic), `make layout-png`
-(their pictures, KLayout), `make crossings`, `make split`, `make bootsw`,
-and for the datasheet `make untrimmed`, `make mismatch`, `make noise` and
-`make curves`.
+(their pictures, KLayout), `make crossings`, `make split`, `make settling`, `make bootsw`,
+and for the datasheet `make untrimmed`, `make mismatch` (each with both step
+signs, for the offset), `make noise`, `make two-tone` (the whole circuit
+with two tones at tt beside the model, about 66 CPU-minutes) and `make curves`.
 
 ## 4 Layout of the repository
 

@@ -51,164 +51,167 @@ process, low resistors and capacitors, 1.98 V, 85 C).
 ## 4 Electrical characteristics
 
 The table gives each figure at the three corners after the trim search,
-from the sign-off run in CI on commit 163bfa1 (`bash .ci/run` in a fresh
-clone). The filter figures are simulated with the extracted UGA and bias
-block and the schematics of the other blocks; IM3 comes from the model,
+from a whole sign-off run on 8 cores (`signoff run signoff/biquad.toml` on
+the tree of commit 8af3731 with the planted model fault of the next
+commit). The filter figures are simulated with the extracted UGA and bias
+block and the schematics of the other blocks. IM3 comes from the model,
 with parameters from block runs on the extracted cells at the same corner.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| trim code placed | 3 to 28 (design rule) | 16 | 0, clamped | 21 | step, wake |
-| f0 | 3.88 to 4.12 MHz | 4.042 MHz | 3.656 MHz | 3.994 MHz | step |
-| Q | 6.8 to 9.2 | 8.18 | 5.09 | 7.61 | step |
-| gain at f0 | -1.5 to 1.5 dB | -0.14 dB | -6.83 dB | -0.64 dB | wake |
-| gain at f0 over gain at 2 f0 | at least 15 dB | 21.44 dB | 16.23 dB | 20.97 dB | wake |
-| PD release to READY | at most 1.5 us | 1.028 us | 1.184 us | 0.856 us | wake |
-| output within 1 % of its final amplitude | at most 5 us | 3.75 us | 2.94 us | 3.58 us | wake |
-| reference start after PD release | at most 0.8 us | 0.208 us | 0.243 us | 0.167 us | bias |
-| power-down current, clock running | at most 5 uA | 0.76 uA | 0.66 uA | 1.14 uA | pd |
-| active power | at most 3.6 mW at tt | 1.60 mW | 0.95 mW | 2.58 mW | wake |
-| IM3, model, 50 mVrms per tone | at most -40 dBc | -23.3 dBc | -24.6 dBc | -25.6 dBc | model |
-| model against transistors, gain at f0 | at most 0.3 dB | 0.159 dB | 1.667 dB | 0.507 dB | wake |
-| VDD - VB1 at fast, 85 C, 1.62 V, code 0 | at least 0.15 V | | | 0.226 V | bias |
+| trim code placed | 3 to 28 (design rule) | 22 | 22 | 24 | step, wake |
+| f0 | 3.88 to 4.12 MHz | 4.030 MHz | 4.000 MHz | 3.976 MHz | step |
+| Q | 6.8 to 9.2 | 7.96 | 7.79 | 7.65 | step |
+| gain at f0 | -1.5 to 1.5 dB | -0.83 dB | -0.69 dB | -1.08 dB | wake |
+| gain at f0 over gain at 2 f0 | at least 15 dB | 21.03 dB | 21.29 dB | 20.89 dB | wake |
+| PD release to READY | at most 1.5 us | 0.778 us | 1.169 us | 0.574 us | wake |
+| output within 1 % of its final amplitude | at most 5 us | 3.41 us | 4.01 us | no value | wake |
+| reference start after PD release | at most 0.8 us | 0.195 us | 0.309 us | 0.145 us | bias |
+| PD release to BIASOK | | 0.509 us | 0.896 us | 0.309 us | bias |
+| power-down current, clock running | at most 5 uA | 0.76 uA | 0.66 uA | 1.35 uA | pd |
+| active power | at most 3.6 mW at tt | 2.40 mW | 1.96 mW | 3.05 mW | wake |
+| IM3, model, 50 mVrms per tone | at most -40 dBc | -43.7 dBc | -41.6 dBc | -49.3 dBc | model |
+| model against transistors, gain at f0 | at most 0.3 dB | 0.065 dB | 0.227 dB | 0.084 dB | wake |
 
-The limits of f0, Q, gain, IM3 and the model's agreement are missed at
-ss_cold, IM3 at every corner and the agreement at ff_hot as well (section
-12). Five fixed-seed mismatch samples at tt read f0 from 4.024 to 4.052 MHz
-and Q from 7.55 to 9.05, within their limits. The sequencer's testbench
-and reset test read 0 failures and 0 unknown outputs, and its stock flow
-0 violations with a worst setup slack of 4.52 ns and hold slack of 0.143
-ns at its slow and fast corners with a 5 % derate.
+At ff_hot the settle figure has no value: the envelope of the wake bench
+overshoots to 1.007 of its fitted final amplitude at 4.3 us and is still
+falling at 5.1 us, and the fit of its approach leaves 0.50 % rms against
+the 0.25 % that the measurement accepts (doc/design_notes.md entry 39).
+The output offset, half the sum of the baselines of a positive and a
+negative step, read 0.001 mV at tt on the schematic core (`signoff sim
+signoff/biquad.toml step --at trim=16 --at step_sign=1,-1 --schematic`,
+tree of commit f3d857d); `make untrimmed` was not run on the extracted core
+for this revision. BIASOK at slow process, -40 C and 1.98 V reads 0.881 us (own row, at most
+1.2 us), and VDD - VB1 at fast process, 85 C, 1.62 V and code 0 reads
+0.190 V (own row, at least 0.15 V). The sequencer's testbench and reset
+test read 0 failures and 0 unknown outputs, and its stock flow 0 violations
+with a worst setup slack of 4.52 ns and hold slack of 0.143 ns at its slow
+and fast corners with a 5 % derate.
 
 ## 5 Trim
 
 The trim search places the code on the static gain of all 32 codes and
-confirms it with at most two clocked runs of the amplifier gain bench. The
-table compares the step run at code 16 (`make untrimmed`, working tree of
-commit 163bfa1) with the step run at the searched code (CI on 163bfa1).
-The output offset is the baseline of the ring fit, differential, with no
-mismatch.
+confirms it with one clocked run of one core copy on its own bias at code
+16. The table compares that run (`signoff sim signoff/biquad.toml uga`, tree
+of commit 8af3731, extracted UGA and bias) with the step run at the
+searched code (section 4). The trim gain is the gain that the clocked core
+reads against the gain that Q = 8 needs.
 
-| corner | code | f0 | f0 error | Q | output offset |
-|---|---|---|---|---|---|
-| tt, before trim | 16 | 4.042 MHz | +1.04 % | 8.18 | 0.54 mV |
-| tt, after trim | 16 | 4.042 MHz | +1.04 % | 8.18 | 0.54 mV |
-| ss_cold, before trim | 16 | 3.647 MHz | -8.84 % | 4.83 | 1.22 mV |
-| ss_cold, after trim | 0 | 3.656 MHz | -8.61 % | 5.09 | 1.16 mV |
-| ff_hot, before trim | 16 | 4.000 MHz | -0.01 % | 7.90 | 0.54 mV |
-| ff_hot, after trim | 21 | 3.994 MHz | -0.16 % | 7.61 | 0.56 mV |
+| corner | code 16: trim gain | code 16: f0_core | code 16: q_core | code placed | f0 after trim | Q after trim |
+|---|---|---|---|---|---|---|
+| tt | 1.0069 | 4.053 MHz | 9.97 | 22 | 4.030 MHz | 7.96 |
+| ss_cold | 1.0052 | 4.016 MHz | 9.36 | 22 | 4.000 MHz | 7.79 |
+| ff_hot | 1.0106 | 4.005 MHz | 11.22 | 24 | 3.976 MHz | 7.65 |
 
-At ss_cold the trim clamps at code 0 and neither f0 nor Q reaches its limit
-(doc/design_notes.md entries 24 and 26). At ff_hot code 16 reads a Q nearer
-8 than the searched code 21 does: the gain bench runs two core copies on
-one bias, whose common-mode current moves VCMI and VOCM more than the
-macro's one core does (doc/design_review.rst row 26).
+The drawn UGA's trim span is 4.28 % at tt, 3.19 % at ss_cold and 4.42 % at
+ff_hot (`signoff run signoff/uga.toml`), so the row of 4 % is missed at
+ss_cold, while the trim that the corners need lies within 1.1 % of code 16.
 
 ## 6 Mismatch
 
-Ten fixed-seed mismatch samples at tt (`make mismatch`, working tree of
-commit 163bfa1), each on the trim code of its corner (16), read as follows.
-Before and after trim are the same run at tt, because the search places
-code 16 there.
+Five fixed-seed mismatch samples at tt in the same sign-off run, each on
+the trim code of its corner (22), read as follows. The offset of these runs
+is the baseline of the positive step alone; `make mismatch` gives the
+offset as half the sum of both signs and was not run for this revision.
 
-| sample | code | f0 | Q | output offset |
+| sample | code | f0 | Q | baseline of the positive step |
 |---|---|---|---|---|
-| 1 | 16 | 4.0271 MHz | 7.979 | -1.20 mV |
-| 2 | 16 | 4.0328 MHz | 8.554 | -0.51 mV |
-| 3 | 16 | 4.0461 MHz | 8.798 | -3.30 mV |
-| 4 | 16 | 4.0515 MHz | 9.045 | +2.69 mV |
-| 5 | 16 | 4.0238 MHz | 7.553 | +2.97 mV |
-| 6 | 16 | 4.0244 MHz | 7.528 | +6.03 mV |
-| 7 | 16 | 4.0416 MHz | 8.298 | -0.61 mV |
-| 8 | 16 | 4.0272 MHz | 7.640 | +1.08 mV |
-| 9 | 16 | 3.9994 MHz | 7.122 | +5.13 mV |
-| 10 | 16 | 4.0380 MHz | 8.579 | -1.92 mV |
+| 1 | 22 | 4.0045 MHz | 5.675 | 3.24 mV |
+| 2 | 22 | 4.0370 MHz | 8.623 | 0.79 mV |
+| 3 | 22 | 4.0240 MHz | 8.054 | 3.84 mV |
+| 4 | 22 | 4.0311 MHz | 7.963 | 13.79 mV |
+| 5 | 22 | 4.0329 MHz | 7.723 | 3.63 mV |
 
-All ten meet the limits of f0 (3.88 to 4.12 MHz) and Q (6.8 to 9.2), and
-none failed. f0 spans 3.999 to 4.051 MHz and Q 7.12 to 9.05, the highest
-0.16 below its limit. The output offset has a mean of +1.04 mV and a
-standard deviation of 3.09 mV over the ten samples, against 0.54 mV
-without mismatch.
+f0 spans 4.005 to 4.037 MHz, within its limits. Sample 1 misses the lower
+limit of Q, 6.8; the others span 7.72 to 8.62 against 7.96 without
+mismatch.
+
+Q moves by 28 times a common gain error of both UGAs, and the threshold
+spread between pair and loads gives about 1 % of gain, so Q spreads far
+more than f0 (doc/design_notes.md entry 38).
 
 ## 7 Power and wake-up
 
 The wake bench releases PD with tones at f0 and 2 f0 (40 mV differential
-each) and reads READY and the settling of the output envelope (CI on
-163bfa1, section 4). BIASOK rises once the delay capacitor of the bias
-block has charged, the sequencer counts 16 clock cycles after its two-flop
-synchroniser, and READY rises with the release of the integrators at the
-start of phase 1. Active power is 1.60 mW at tt, 0.95 mW at ss_cold and
-2.58 mW at ff_hot, with the tones applied. In power-down the clock keeps
-running and the macro draws 0.66 to 1.14 uA.
+each) and reads READY and the settling of the output envelope (section 4).
+BIASOK rises once the delay capacitor of the bias block has charged, the
+sequencer counts 16 clock cycles after its two-flop synchroniser, and READY
+rises with the release of the integrators at the start of phase 1. Active
+power is 2.40 mW at tt, 1.96 mW at ss_cold and 3.05 mW at ff_hot, with the
+tones applied. In power-down the clock keeps running and the macro draws
+0.66 to 1.35 uA.
 
 ## 8 Linearity
 
 IM3 comes from the real-number model (`model/biquad.sv`) with two tones at
 3.95 and 4.05 MHz, each set for 50 mVrms of differential output. Its
-amplifier parameters come from block runs at the corner and code of the
-trim search (`benches/model.tcl`): the state-carrying gains from the
-retentions of the clocked gain bench, k3 and the output range from the dc
-transfer, the bandwidth from a step into 1 pF a side, and the follower
-gain from the output stage's bench.
+parameters come from block runs at the corner and code of the trim search
+(`benches/model.tcl`). The amplifier gains and the node losses are fitted
+from the loop terms and retentions of the one-copy clocked run, and shifted
+along the static curve to the placed code. k3 and the output range come from
+the dc transfer, the bandwidth from a step into 1 pF a side, and the
+follower's gain and third-order term from the output stage's dc transfer.
+The model's update is implicit in each node, as the undamping branches make
+it, and is solved by four Newton steps.
 
-The block runs and IM3 of the CI run on 163bfa1 read as follows.
+The block runs and IM3 of the sign-off run of section 4 read as follows.
 
-| corner | code | AA | AB | k3 | output range | bandwidth into 1 pF | follower | inputs | IM3 |
+| corner | code | AA | AB | loss A | loss B | k3 | follower gain | model f0, Q | IM3 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 16 | 1.0022 | 0.9981 | -0.729 /V² | ±0.525 V | 175 MHz | 0.880 | 89.3 and 92.1 mV | -23.3 dBc |
-| ss_cold | 0 | 0.9726 | 0.9521 | -0.913 /V² | ±0.477 V | 154 MHz | 0.875 | 148.8 and 156.7 mV | -24.6 dBc |
-| ff_hot | 21 | 1.0118 | 0.9913 | -0.529 /V² | ±0.549 V | 199 MHz | 0.881 | 83.1 and 84.8 mV | -25.6 dBc |
+| tt | 22 | 0.8167 | 0.8303 | -0.0146 | 0.0195 | 0.041 /V² | 0.877 | 4.027 MHz, 7.59 | -43.7 dBc |
+| ss_cold | 22 | 0.8266 | 0.8099 | -0.0035 | 0.0057 | 0.053 /V² | 0.874 | 3.997 MHz, 7.68 | -41.6 dBc |
+| ff_hot | 24 | 0.7984 | 0.8277 | -0.0288 | 0.0161 | 0.021 /V² | 0.883 | 3.968 MHz, 7.43 | -49.3 dBc |
 
-At ff_hot the code was placed between the two clocked runs of the search,
-so AA and AB there are interpolated.
-
-IM3 misses its limit at every corner. The amplifier's third-order
-compression lowers the state-carrying gain at the tone peaks, and Q moves
-by about -18 times that gain error (doc/design_notes.md entry 25). The
-wake bench runs the same model with its own stimulus and reads its gain at
-f0 against the transistors' (model_match, section 4).
+IM3 meets its limit at every corner, with 1.6 dB to spare at ss_cold, and
+misses the stretch limit of -50 dBc. The whole circuit's two-tone run (`make
+two-tone`, about 66 CPU-minutes at tt) was started on this tree but had not
+ended when this revision was written, so the transistors' IM3 is not given
+here and the model's IM3 is not yet held to it.
 
 ## 9 Noise
 
 ngspice has no periodic noise analysis, so the noise below is an estimate
 from an .noise run of one amplifier and kT/C of the network
-(`make noise`, tt, 27 C, working tree of commit 163bfa1). The kit's
+(`make noise`, tt, 27 C, drawn UGA, tree of commit 8c1fe4c). The kit's
 res_high_po was checked first: alone into 1 MOhm it reads its thermal
 density to within 1e-6 of sqrt(4kTR).
 
 | part | input-referred density at f0 | input-referred, integrated |
 |---|---|---|
-| kT/C of the capacitors | 444 nV/√Hz | 394 uVrms |
-| UGA output noise (161 uVrms per amplifier under 1 pF a side) | 381 nV/√Hz | 337 uVrms |
-| both | 585 nV/√Hz | 518 uVrms |
+| kT/C of the capacitors | 555 nV/√Hz | 492 uVrms |
+| UGA output noise (150 uVrms per amplifier under 1 pF a side) | 554 nV/√Hz | 491 uVrms |
+| both | 785 nV/√Hz | 695 uVrms |
 
 Each branch capacitor samples kT/C on each side in both of its phases, each
 X node samples kT/Ctot when its update ends, and each branch samples the
-amplifier output it is connected to. The sampled noise is white up to
-fs/2 and is shaped by the network's own transfer from each X node, whose
-noise bandwidth at f0 is 785 kHz. The input branch is small (C1 of 90 fF),
-so the noise referred to the input is large: against 50 mVrms of signal the
-estimate gives about 40 dB of signal-to-noise ratio in the filter's band.
+amplifier output it is connected to. Noise charge enters a node's implicit
+update as its input does. The sampled noise is white up to fs/2 and is
+shaped by the network's own transfer from each X node, whose noise
+bandwidth at f0 is 785 kHz. The input branch is small (C1 of 86 fF), so the
+noise referred to the input is large: against 50 mVrms of signal the
+estimate gives about 37 dB of signal-to-noise ratio in the filter's band.
 
 ## 10 CPU time of the sign-off
 
-The CI run on 8617589 (same circuit as 163bfa1) spent the following
-CPU time on 8 cores (`make cpu`), 233.5 CPU-minutes of user time in all
-and 33.5 minutes of wall time.
+The sign-off run of section 4 spent the following CPU time on its benches
+before the fault reruns (`tclsh scripts/cpu_time.tcl` on its logs), 187.0
+CPU-minutes in all, against the budget of 110 for CI and 150 for the whole
+specification. Eight simulations shared the 8 cores for most of the run.
 
 | bench | runs | CPU-s |
 |---|---|---|
-| step | 32 | 7928 |
-| wake | 21 | 4890 |
-| model | 18 | 865 |
-| pd | 3 | 109 |
-| flow | 2 | 87 |
-| bias | 4 | 58 |
-| sequencer | 4 | 0.1 |
+| step | 24 | 6268 |
+| wake | 18 | 4153 |
+| model | 15 | 468 |
+| pd | 3 | 145 |
+| bias | 5 | 123 |
+| flow | 2 | 63 |
+| sequencer | 4 | 0.0 |
 
 ## 11 Curves and layout
 
-The curves come from the records of the CI run on 163bfa1 (`make curves`).
+The curves come from the records of the sign-off run of section 4
+(`make curves RUNS=...` on that run's spec folder).
 
 ![Step ring at tt](step_tt.png)
 
@@ -225,8 +228,8 @@ The drawn cells are rendered from their GDS by `make layout-png`.
 ## 12 Open items
 
 `signoff/pending` lists every row and part that is not met or not built,
-with its reason. At this revision these are f0, Q and gain at ss_cold, IM3,
-the model's agreement at ss_cold and ff_hot, the trim span of the drawn
-UGA, the levels, the boosted switches in the
-network, the crossings, the CPU budget of CI, the integration tolerance
-study and the planted circuit fault on the model bench.
+with its reason. At this revision these are Q of the mismatch samples, the
+settling time at ff_hot, the trim span of the drawn UGA at ss_cold, the
+crossings, the levels against the supply, the boosted switches, the
+settling of the switches and amplifier outputs at ss_cold, the CPU budget
+of CI and the integration tolerance study.

@@ -774,3 +774,81 @@ from the larger junctions on the top plates, so the double width was kept.
 | ff_hot  | 0.95947 | 0.99271 | 0.54105 | 0.27094 | 3.977 MHz | 8.02   | 1.0003    |
 
 These retentions replace the placeholder rows of scripts/coefficients.tcl.
+
+## 38 Q of the mismatch samples
+
+Cause: five fixed-seed mismatch samples at tt on the corner's code 20
+(`signoff run signoff/biquad.toml` on commit 0b4919a, step bench, extracted
+UGA and bias) read Q 5.774, 8.733, 8.161, 7.985 and 7.735 against 8.05
+without mismatch, so the first sample misses the lower limit of 6.8. Q
+moves by 28 times a common gain error of both UGAs. Pair and loads carry
+the same current, so the gain is about Vov2 / Vov1 and a threshold offset
+between them moves it by dVt / Vov. With 8 um2 of gate (pair W 16, L 0.5)
+a threshold spread of a few mV at 0.2 V of overdrive gives about 1 % of
+gain, and Q about 2 on its own. Holding every sample within 6.8 to 9.2 at
+the corner's code needs the common gain within about 0.2 %, which would
+take a gate area about 25 times larger, and the X nodes cannot carry that
+input capacitance at 64 MHz.
+Fix: none in this revision. A network whose Q does not follow the UGA gain
+(the bilinear form of doc/design_review.rst section 3.4, Q change 0.05 per
+gain error) or a trim of each part is the route. f0 of the same samples
+spans 3.927 to 3.987 MHz, within its limits.
+
+## 39 Wake-up envelope at ff_hot
+
+Cause: in the same run the wake bench at ff_hot gave no settling time. The
+fit of the envelope's approach left an rms residual of 0.60 % of the final
+amplitude against 0.25 %. The envelope overshoots to 1.009 of its fitted
+final value at 3.5 us and falls to 0.990 at 5.1 us, still moving at the end
+of the record, while the supply current is flat from 0.5 us on. At tt and
+ss_cold the residual is 0.17 % and 0.10 %, and settle reads 3.54 and 3.70 us.
+With C22 of entry 41 (commit 8af3731) the residual at ff_hot is 0.50 %,
+the envelope reaching 1.007 at 4.3 us and 0.997 at 5.1 us.
+Fix: none yet. The slow mode is not the band-pass's own (tau 0.61 us), and
+its source is still to be found from the common modes and VPW, which the
+wake record does not hold.
+
+## 40 Clocked gain against the supply
+
+Cause: the one-copy bench at code 16 on the crossings (extracted UGA and
+bias, C22 of entry 41) read trim gains of 0.984 at slow process, 85 C,
+1.62 V, 1.0218 at fast process, -40 C, 1.98 V, 0.945 at fast process, 85 C,
+1.62 V and 1.0325 at slow process, -40 C, 1.98 V. Against 1.0106 at ff_hot
+and 1.0052 at ss_cold, the clocked gain moves by 6.5 % at fast process and
+2.7 % at slow process between 1.62 and 1.98 V, beyond the trim's reach of
+about 2 % each way.
+Fix: none yet. The levels that follow the supply (VOCM 0.70 V at fast
+process and 1.62 V against 0.78 V at 1.98 V) are the first suspect.
+
+## 41 C22 against the extracted X nodes
+
+Cause: C22 was predistorted for 64.15 fF of parasitic on each X node (41.2 fF
+of UGA input and 22.95 fF of switches and wiring, estimated). A's top-plate
+gates are now twice as wide (entry 37), and the step bench on the extracted
+UGA and bias (`signoff run` on commit 0b4919a) read f0 3.980, 3.946 and
+3.928 MHz at tt, ss_cold and ff_hot after trim, 0.5 to 1.8 % low, and the
+wake bench's gain at ff_hot was -1.40 dB against -1.5 dB.
+Fix: the coefficient script takes 82 fF a node, the parasitic that moves
+the f0 of the extracted core to 4.00 MHz, and solves C22 again for the same
+node totals (C22A halves 5.42 um, C22B halves 9.68 um). The one-copy bench
+at code 16 then reads f0_core 4.053, 4.016 and 4.005 MHz and trim gains
+1.0069, 1.0052 and 1.0106, and the step bench after trim f0 4.030, 4.000
+and 3.976 MHz with Q 7.96, 7.79 and 7.65 at codes 22, 22 and 24 (commit
+8af3731's tree, extracted UGA and bias).
+
+## 42 Settling of the switches and amplifier outputs
+
+Cause: the settling bench (benches/switch_settle.sp, `make settling
+SIMFLAGS=--schematic`, commit 61d6246's tree at codes 16, 0 and 21) holds
+each phase of two periods of a ring for 48 ns and reads every node at the
+end of its normal phase against the held value. At ff_hot every residue is
+below 1e-3 (at most 4.4e-4). At tt the X node of B reads -2.5e-3 and UGA B's
+output -2.8e-3 in phase 2, and the part across each switch is at most
+4.3e-4, so UGA A's output under its phase-2 load of about 1.6 pF a side is
+the limit. At ss_cold 19 of 20 residues exceed 1e-3, the largest -1.7e-2 on
+UGA B's output, and the network settles with a time constant of 1.5 to
+2 ns. Doubling all eight switch groups together left -6.8e-3 on X of B and
+-7.4e-3 on UGA B's output at ss_cold.
+Fix: none yet. The amplifier outputs need more drive or bandwidth at
+ss_cold before the switches are widened (the widths that the bench
+estimates for the switches alone are in its run notes).
