@@ -507,3 +507,19 @@ in each row. A row whose fix is not built stands in ``signoff/pending``.
      - None yet. The trim gains that the corners need lie within 0.75 %
        of code 16, so the code stays within 3 to 28, but the row is missed.
      - trim_span row of signoff/uga.toml (pending).
+   * - 35
+     - The whole circuit's two-tone run at tt reads IM3 of -33.4 dBc against
+       -40 dBc, where the model reads -45.0 dBc on the same tones, so the
+       model's im3 row passes on a figure that the transistors do not meet.
+     - fatal
+     - None yet. The model must gain the term it misses (dynamic
+       compression of the loaded outputs, B's swing, the follower) before
+       its im3 row counts (doc/design_notes.md entry 43).
+     - ``make two-tone``; model_two_tone in ``signoff/pending``.
+   * - 36
+     - At ff_hot the wake envelope swings by about 1.6 % after 3 us on
+       every node of the network, while every level is flat, so the settle
+       figure has no value there.
+     - serious
+     - None yet; the source is not found (doc/design_notes.md entry 39).
+     - settle row (pending at ff_hot).

@@ -63,7 +63,7 @@ and ff_hot). doc/datasheet.md gives the figures with their conditions.
 | bias_start (extracted bias) | ≤ 0.8 us | 0.195 us | 0.309 us | 0.145 us | bias | met |
 | pd_current | ≤ 5 uA | 0.76 uA | 0.66 uA | 1.35 uA | pd | met |
 | active_power | ≤ 3.6 mW | 2.40 mW | – | – | wake | met |
-| im3 (model) | ≤ -40 dBc | -43.7 dBc | -41.6 dBc | -49.3 dBc | model | met |
+| im3 (model) | ≤ -40 dBc | -43.7 dBc | -41.6 dBc | -49.3 dBc | model | met by the model, not by the transistors (see below) |
 | im3_stretch (model, stretch) | ≤ -50 dBc | -43.7 dBc | -41.6 dBc | -49.3 dBc | model | missed |
 | model_match, model against transistors at f0 | ≤ 0.3 dB | 0.065 dB | 0.227 dB | 0.084 dB | wake | met |
 | sequencer_bench, failures (Icarus) | 0 | 0 | – | – | sequencer | met |
@@ -81,8 +81,14 @@ UGA and bias cells are caught in their own configurations. The same run spent 18
 benches before the fault reruns (`tclsh scripts/cpu_time.tcl` on its logs:
 step 6268 s, wake 4153 s, model 468 s, pd 145 s, bias 123 s, flow 63 s),
 against the budget of 110 for CI and 150 for the whole specification.
-doc/crossings.md gives the clocked gain at the crossings of the supply and
-temperature ranges.
+The whole circuit's two-tone run at tt (`make two-tone` on the tree of
+commit 0b4919a, before the C22 change of 8af3731, transistors) read IM3 of
+-33.4 dBc at 48.5 and 47.6 mVrms per tone, where the model with the same
+tones read -45.0 dBc. The model therefore misses the transistors by more
+than the 3 dB that its im3 row needs, and the row's pass stands for the
+model alone until the model gains the term it misses
+(doc/design_notes.md entry 43). doc/crossings.md gives the clocked gain at
+the crossings of the supply and temperature ranges.
 
 Mismatch samples take the trim code of their corner. At tt the X nodes sit
 at 1.025 V, the UGA outputs at 0.701 V and OUTP/OUTN at 0.760 V (step, tt,

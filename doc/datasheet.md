@@ -162,11 +162,20 @@ The block runs and IM3 of the sign-off run of section 4 read as follows.
 | ss_cold | 22 | 0.8266 | 0.8099 | -0.0035 | 0.0057 | 0.053 /V² | 0.874 | 3.997 MHz, 7.68 | -41.6 dBc |
 | ff_hot | 24 | 0.7984 | 0.8277 | -0.0288 | 0.0161 | 0.021 /V² | 0.883 | 3.968 MHz, 7.43 | -49.3 dBc |
 
-IM3 meets its limit at every corner, with 1.6 dB to spare at ss_cold, and
-misses the stretch limit of -50 dBc. The whole circuit's two-tone run (`make
-two-tone`, about 66 CPU-minutes at tt) was started on this tree but had not
-ended when this revision was written, so the transistors' IM3 is not given
-here and the model's IM3 is not yet held to it.
+The model's IM3 meets its limit at every corner, with 1.6 dB to spare at
+ss_cold, and misses the stretch limit of -50 dBc. The whole circuit's
+two-tone run at tt (`make two-tone` on the tree of commit 0b4919a, before
+the C22 change, code 20, 5127 CPU-seconds) gave the figures below, with the
+model run on the same tones, levels and READY time.
+
+| run | tone at 3.95 MHz | tone at 4.05 MHz | IM3 |
+|---|---|---|---|
+| transistors | 48.53 mVrms | 47.61 mVrms | -33.4 dBc |
+| model | 48.51 mVrms | 47.58 mVrms | -45.0 dBc |
+
+The transistors miss the limit of -40 dBc, and the model misses them by
+11.6 dB, so the model's im3 figure stands for the model alone until it
+gains the term it misses (doc/design_notes.md entry 43).
 
 ## 9 Noise
 
@@ -231,5 +240,6 @@ The drawn cells are rendered from their GDS by `make layout-png`.
 with its reason. At this revision these are Q of the mismatch samples, the
 settling time at ff_hot, the trim span of the drawn UGA at ss_cold, the
 crossings, the levels against the supply, the boosted switches, the
-settling of the switches and amplifier outputs at ss_cold, the CPU budget
-of CI and the integration tolerance study.
+settling of the switches and amplifier outputs at ss_cold, the model's
+agreement with the transistors' two-tone run, the CPU budget of CI and
+the integration tolerance study.

@@ -804,9 +804,14 @@ of the record, while the supply current is flat from 0.5 us on. At tt and
 ss_cold the residual is 0.17 % and 0.10 %, and settle reads 3.54 and 3.70 us.
 With C22 of entry 41 (commit 8af3731) the residual at ff_hot is 0.50 %,
 the envelope reaching 1.007 at 4.3 us and 0.997 at 5.1 us.
+A wake run at ff_hot with the X nodes, both UGA outputs, their common
+modes, VCMI, VOCM and VPW saved (the deck's save line widened for that run
+only, not committed) shows the same slow swing on every node of the
+network, +1.6 % at 4.25 us and back at 5.25 us, while every common mode and
+level stays within 1 mV from 0.75 us on. The X nodes sit at 1.063 V there,
+125 mV above VCMI.
 Fix: none yet. The slow mode is not the band-pass's own (tau 0.61 us), and
-its source is still to be found from the common modes and VPW, which the
-wake record does not hold.
+the levels do not carry it, so its source is still to be found.
 
 ## 40 Clocked gain against the supply
 
@@ -852,3 +857,17 @@ UGA B's output, and the network settles with a time constant of 1.5 to
 Fix: none yet. The amplifier outputs need more drive or bandwidth at
 ss_cold before the switches are widened (the widths that the bench
 estimates for the switches alone are in its run notes).
+
+## 43 IM3 of the transistors against the model
+
+Cause: the whole circuit's two-tone run at tt (`make two-tone` on the tree of
+commit 0b4919a, before the C22 of entry 41, code 20, extracted UGA and bias,
+24 us of transient, 5127 CPU-seconds) read tones of 48.53 and 47.61 mVrms and
+IM3 of -33.4 dBc. The model run with the same tones, levels and READY time
+read -45.0 dBc. The model misses the transistors by 11.6 dB, far beyond the
+3 dB that its im3 row needs to count.
+Fix: none yet. The model's amplifier holds a static cubic term (k3 0.035
+/V^2 at tt) and settles each phase with one time constant, so the dynamic
+compression of the outputs under their load (entry 42), B's swing and the
+follower's large-signal transfer are the terms to be added and checked
+against this run.
