@@ -28,8 +28,9 @@
 *   fit_residual              rms residual of both rows over the rms state
 
 * design values from scripts/coefficients.tcl (tests/design.test keeps them
-* equal): r0 = 1 - a2 - dA, arefresh = a1 + a3, radius_sq from f0 and Q,
-* product_slope = d(pA pB)/dA at unity gain
+* equal): r0 is pA at a gain of one on the straight line of pA against the
+* UGA gain through the design point, arefresh that line's slope, radius_sq
+* from f0 and Q, product_slope the relative change of pA pB per gain
 .param r0=1.12973 arefresh=1.00301
 .param radius_sq=0.95210 product_slope=1.27608
 .csparam r0={r0}
