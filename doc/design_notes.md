@@ -871,3 +871,12 @@ Fix: none yet. The model's amplifier holds a static cubic term (k3 0.035
 compression of the outputs under their load (entry 42), B's swing and the
 follower's large-signal transfer are the terms to be added and checked
 against this run.
+
+The split deck of entry 26 now runs on the present network (benches/
+split_settling.sp, tt, code 16, commit 61d6246's tree, schematic). Its
+figures there belong to the first network: at tt A's clocked gain reads
+0.828 with the phase generator and 0.867 with ideal phases at the
+generator's typical timing, so the generator's edges now cost about 4.5 %
+of A's clocked gain, which the trim takes. Two split runs that differed only
+in unused breakpoints moved the carried state from 18.607 to 18.657 mV,
+0.27 % from the integration settings alone (entry 21).
