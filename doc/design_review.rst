@@ -523,3 +523,9 @@ in each row. A row whose fix is not built stands in ``signoff/pending``.
      - serious
      - None yet; the source is not found (doc/design_notes.md entry 39).
      - settle row (pending at ff_hot).
+   * - 37
+     - PD high and BIASOK low from time zero left READY and RST unknown in
+       the RTL until a clock edge.
+     - moderate
+     - READY is gated by the clear level, and RST is its inverse.
+     - reset test, copies cleared from time zero.

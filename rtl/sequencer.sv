@@ -38,7 +38,9 @@ module sequencer #(
         if (!clear_n)                                   done <= 1'b0;
         else if (sync[1] && count == WIDTH'(COUNT - 1)) done <= 1'b1;
 
-    assign ready = done;
-    assign rst   = ~done;
+    // READY also takes the clear level directly. A clear held from time zero
+    // gives the flops no edge in simulation, and sclk is stopped in power-down.
+    assign ready = done & clear_n;
+    assign rst   = ~ready;
 
 endmodule

@@ -29,6 +29,26 @@ module reset_tb;
                              .rst(low_rst), .ready(low_ready));
     biquad_model low_model  (.clk, .rst(low_rst), .vin, .vout(low_vout));
 
+    // Two copies hold the clear from time zero, one in power-down and one
+    // with only BIASOK low. Their inputs are set by declaration, so the clear
+    // has no edge, as in a macro that powers up in power-down.
+    logic powerup_pd  = 1'b1, powerup_biasok  = 1'b0, powerup_sclk,  powerup_rst,  powerup_ready;
+    logic unbiased_pd = 1'b0, unbiased_biasok = 1'b0, unbiased_sclk, unbiased_rst, unbiased_ready;
+    real  powerup_vout, unbiased_vout;
+    int   powerup_edges = 0;
+
+    clock_gate   powerup_gate   (.clk, .pd(powerup_pd), .ready(powerup_ready), .sclk(powerup_sclk));
+    sequencer    powerup_dut    (.clk(powerup_sclk), .pd(powerup_pd), .biasok(powerup_biasok),
+                                 .rst(powerup_rst), .ready(powerup_ready));
+    biquad_model powerup_model  (.clk, .rst(powerup_rst), .vin, .vout(powerup_vout));
+
+    clock_gate   unbiased_gate  (.clk, .pd(unbiased_pd), .ready(unbiased_ready), .sclk(unbiased_sclk));
+    sequencer    unbiased_dut   (.clk(unbiased_sclk), .pd(unbiased_pd), .biasok(unbiased_biasok),
+                                 .rst(unbiased_rst), .ready(unbiased_ready));
+    biquad_model unbiased_model (.clk, .rst(unbiased_rst), .vin, .vout(unbiased_vout));
+
+    always @(posedge powerup_sclk) powerup_edges++;
+
     // -------------------------------------------------------------------------
     // Stimulus
     // -------------------------------------------------------------------------
@@ -70,8 +90,16 @@ module reset_tb;
               && $isunknown(low_dut.sync) && $isunknown(low_dut.count) && $isunknown(low_dut.done)))
             $fatal(1, "flops known before reset");
 
+        // clear held from time zero, before the first clk edge
+        judge("PD and BIASOK low from time zero, at 1 ns",
+              powerup_rst, powerup_ready, 0.0, 1'b0);
+        judge("BIASOK low from time zero, at 1 ns",
+              unbiased_rst, unbiased_ready, 0.0, 1'b0);
+
         // mid-phase, away from every clock edge
         #(2.25 * PERIOD - 1);
+        judge("PD and BIASOK low from time zero, after 2 clk cycles",
+              powerup_rst, powerup_ready, 0.0, 1'b0);
         down_pd     = 1'b1;
         down_biasok = 1'b1;
         low_pd      = 1'b0;
@@ -86,6 +114,14 @@ module reset_tb;
         #(PERIOD / 4);
         judge("PD after 4 clk cycles", down_rst, down_ready, down_vout, 1'b1);
         judge("BIASOK low after 4 clk cycles", low_rst, low_ready, low_vout, 1'b1);
+        judge("PD and BIASOK low from time zero, after 6 clk cycles",
+              powerup_rst, powerup_ready, powerup_vout, 1'b1);
+        judge("BIASOK low from time zero, after 6 clk cycles",
+              unbiased_rst, unbiased_ready, unbiased_vout, 1'b1);
+
+        // The power-down copy means nothing if its gated clock ran.
+        if (powerup_edges != 0)
+            $fatal(1, "sclk rose %0d times in power-down", powerup_edges);
 
         $display("unknown_outputs = %0d", unknowns);
         $finish;

@@ -880,3 +880,21 @@ generator's typical timing, so the generator's edges now cost about 4.5 %
 of A's clocked gain, which the trim takes. Two split runs that differed only
 in unused breakpoints moved the carried state from 18.607 to 18.657 mV,
 0.27 % from the integration settings alone (entry 21).
+
+## 44 Sequencer outputs unknown after a power-up in power-down
+
+Cause: every flop of rtl/sequencer.sv is cleared on the falling edge of
+clear_n (BIASOK and not PD). With PD high and BIASOK low from time zero
+clear_n has no edge in Icarus, and sclk is stopped in power-down, so READY
+and RST read x through the whole power-down. The reset test started PD and
+BIASOK unknown, and their change from x was the edge that cleared the flops.
+The dfrtp cells of the netlist clear on the level and were not affected.
+Fix: READY is the release flop gated by clear_n, and RST its inverse. The
+reset test holds two more copies in the clear from time zero (PD high with
+BIASOK low, and BIASOK low alone) and reads them at 1 ns, before the first
+clk edge, and again later. `make sequencer-bench` read unknown_outputs = 8
+before the fix and 0 after it, with failures = 0 and READY still 16 sclk
+cycles after the synchroniser. The netlist gains an and2_0 and a clkinv_1
+(23 cells against 21). `make flow` reads 0 violations, setup slack 1.47 ns
+and hold slack 0.152 ns, against 4.52 and 0.143 ns before, because the worst
+setup path is now BIASOK to READY under its 5 ns bound.
