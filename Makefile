@@ -8,7 +8,7 @@ TCLSH   ?= tclsh
 YOSYS   ?= yosys
 export TMPDIR := /tmp
 
-.PHONY: all wake step uga bias pd model noise curves untrimmed mismatch coefficients sequencer sequencer-check sequencer-bench flow \
+.PHONY: all wake step uga bias pd model clkgen noise curves untrimmed mismatch coefficients sequencer sequencer-check sequencer-bench flow \
         two-tone \
         tests signoff test cpu \
         bootsw split settling crossings crossing-slow-hot crossing-fast-cold crossing-fast-low crossing-slow-high
@@ -20,7 +20,7 @@ all: wake
 
 include layout/layout.mk
 
-wake step uga bias pd model:
+wake step uga bias pd model clkgen:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # -----------------------------------------------------------------------------

@@ -38,6 +38,36 @@ proc bench::defined_cells {netlist} {
     return $cells
 }
 
+# The kit's cells must come from their extracted layouts, with junction areas
+# and the cell's own wiring. The sign-off netlist also carries the kit's plain
+# copy of each cell that a block uses, after the extracted one. ngspice keeps
+# the first definition and ignores the later one, so the first must be the
+# extraction.
+proc bench::check_kit_cells {netlist} {
+    set handle [open $netlist]
+    set lines [split [read $handle] \n]
+    close $handle
+    set first {}
+    set previous ""
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.subckt\s+(sky130_fd_sc_\w+)} $line -> name]} {
+            set name [string tolower $name]
+            if {![dict exists $first $name]} {
+                dict set first $name [regexp {extracted by Magic} $previous]
+            }
+        }
+        if {[string trim $line] ne ""} {
+            set previous $line
+        }
+    }
+    set plain [dict keys [dict filter $first value 0]]
+    if {[llength $plain] > 0} {
+        error "kit cells without their extracted layout in $netlist: [join $plain {, }]\
+                (list them in the bench's cell key)"
+    }
+    return [dict size $first]
+}
+
 # -----------------------------------------------------------------------------
 # Deck assembly
 # -----------------------------------------------------------------------------
@@ -52,6 +82,7 @@ proc bench::deck {template output params environment} {
     close $handle
 
     set cells [defined_cells [dict get $environment SIGNOFF_NETLIST]]
+    check_kit_cells [dict get $environment SIGNOFF_NETLIST]
     set body {}
     set found {}
     foreach line [lrange $lines 1 end] {

@@ -84,6 +84,33 @@ tcltest::test bench-3.3 {missing sign-off environment fails} -body {
     list $code [string match {SIGNOFF_HEADER is not set*} $message]
 } -result {1 1}
 
+tcltest::test bench-3.4 {a kit cell whose plain copy comes first fails} -body {
+    set netlist [file join $folder plain.spice]
+    write_file $netlist [join {
+        "* clkgen"
+        ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y"
+        ".ends sky130_fd_sc_hd__inv_1"
+        "* sky130_fd_sc_hd__inv_1, extracted by Magic"
+        ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y"
+        ".ends sky130_fd_sc_hd__inv_1"
+    } \n]
+    bench::check_kit_cells $netlist
+} -returnCodes error -match glob -result {*without their extracted layout*sky130_fd_sc_hd__inv_1*}
+
+tcltest::test bench-3.5 {extracted kit cells ahead of their plain copies pass} -body {
+    set netlist [file join $folder extracted.spice]
+    write_file $netlist [join {
+        "* sky130_fd_sc_hd__inv_1, extracted by Magic"
+        ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y"
+        "Cw0 A Y 1e-17"
+        ".ends sky130_fd_sc_hd__inv_1"
+        "* clkgen"
+        ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y"
+        ".ends sky130_fd_sc_hd__inv_1"
+    } \n]
+    bench::check_kit_cells $netlist
+} -result 1
+
 # -----------------------------------------------------------------------------
 # Trim of a mismatch sample
 # -----------------------------------------------------------------------------
