@@ -529,3 +529,10 @@ in each row. A row whose fix is not built stands in ``signoff/pending``.
      - moderate
      - READY is gated by the clear level, and RST is its inverse.
      - reset test, copies cleared from time zero.
+   * - 38
+     - A trim code placed at one supply and temperature and held while
+       they move can leave Q outside 6.8 to 9.2, and PD low through a slow
+       supply ramp raises READY early.
+     - moderate
+     - The datasheet states both conditions of use.
+     - datasheet sections 2, 3, 5 and 7.

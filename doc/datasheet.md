@@ -27,8 +27,8 @@ The macro has the following pins.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | INP, INN | input | differential signal, common mode 0.50 V ± 0.05 V |
 | CLK | input | 64 MHz clock, 50 % duty |
-| PD | input | 1 powers down, asynchronous |
-| TRIM[4:0] | input | amplifier gain code, static |
+| PD | input | 1 powers down, asynchronous. Held at 1 until VDD is within 1.62 to 1.98 V |
+| TRIM[4:0] | input | amplifier gain code, static, placed at the supply and temperature of use (section 5) |
 | OUTP, OUTN | output | band-pass output |
 | READY | output | 1 while the filter runs, 0 in power-down and during wake-up |
 
@@ -47,6 +47,10 @@ The figures hold under the following conditions.
 The corners of the sign-off are tt (typical, 1.80 V, 27 C), ss_cold (slow
 process, high resistors and capacitors, 1.62 V, -40 C) and ff_hot (fast
 process, low resistors and capacitors, 1.98 V, 85 C).
+
+f0 and Q fail at slow process with -40 C and 1.98 V and at fast process
+with 85 C and 1.62 V, where the clocked gain lies beyond the trim's reach
+(doc/crossings.md).
 
 ## 4 Electrical characteristics
 
@@ -92,7 +96,12 @@ and fast corners with a 5 % derate.
 
 The trim search places the code on the static gain of all 32 codes and
 confirms it with one clocked run of one core copy on its own bias at code
-16. The table compares that run (`signoff sim signoff/biquad.toml uga`, tree
+16. A code holds f0 and Q only at the supply and temperature at which it
+was placed. Held while they move, it can leave Q outside 6.8 to 9.2,
+because the clocked gain moves by up to 6.5 % over the supply range
+(doc/crossings.md) and Q by about 28 times a common gain error (section 6).
+
+The table compares that run (`signoff sim signoff/biquad.toml uga`, tree
 of commit 8af3731, extracted UGA and bias) with the step run at the
 searched code (section 4). The trim gain is the gain that the clocked core
 reads against the gain that Q = 8 needs.
@@ -140,6 +149,9 @@ rises with the release of the integrators at the start of phase 1. Active
 power is 2.40 mW at tt, 1.96 mW at ss_cold and 3.05 mW at ff_hot, with the
 tones applied. In power-down the clock keeps running and the macro draws
 0.66 to 1.35 uA.
+
+With PD low through a supply ramp slower than about 0.6 V/us, BIASOK and
+READY rise before the supply and bias are up.
 
 ## 8 Linearity
 
