@@ -50,6 +50,9 @@ vres  rtop 0 dc 1 ac 1
 xres  rtop rout 0 sky130_fd_pr__res_high_po w=1.41 l=150
 rload rout 0 1meg
 
+* The sign-off options select KLU, which breaks .noise in ngspice.
+.option sparse
+
 .control
 set num_threads=1
 set sqrnoise

@@ -41,7 +41,7 @@ xstart2   clk stop2 busy1 vss vss vdd vdd start2       sky130_fd_sc_hd__nor3_2
 * Phase logic
 * -----------------------------------------------------------------------------
 * A late phase is its window stretched at the end by the tail delay. An early
-* phase ends with the window, so it leads by that delay (0.26 ns at ff_hot
+* phase ends with the window, so it leads by that delay (0.31 ns at ff_hot
 * against 0.2 ns), and starts from its own late phase's pre-driver, so it
 * never rises first. clkdlybuf4s25 plus buf_1 sets the lead. The kit's
 * 0.5 um delay cells (dlygate4sd3, clkdlybuf4s50) must not be used, because
@@ -60,11 +60,11 @@ xearly2   start2 p2split vss vss vdd vdd early2n       sky130_fd_sc_hd__nand2_2
 * Output drivers
 * -----------------------------------------------------------------------------
 * The switch gates of one phase load 40 to 110 fF with their wire, and
-* clkinv_4 gives 0.30 ns edges into 110 fF at tt. p1eb and p2eb drive the
+* clkinv_4 gives 0.41 ns edges into 150 fF at tt. p1eb and p2eb drive the
 * four 16 um top-plate pfets, about 250 fF, so they take clkinv_8. Larger
 * drivers only add devices to every whole-circuit run. inv_2 is the pre-driver, and the
-* opposite polarity takes one more inv_2 to keep the complement skew near
-* 80 ps at tt.
+* opposite polarity takes one more inv_2 to keep the complement skew within
+* 0.14 ns at tt.
 xp1pre    late1 vss vss vdd vdd p1pre                  sky130_fd_sc_hd__inv_2
 xp1       p1pre vss vss vdd vdd p1                     sky130_fd_sc_hd__clkinv_4
 xp1bsplit late1 vss vss vdd vdd p1bsplit               sky130_fd_sc_hd__inv_2
@@ -91,8 +91,9 @@ xp2eb     p2ebpre vss vss vdd vdd p2eb                 sky130_fd_sc_hd__clkinv_8
 * -----------------------------------------------------------------------------
 * Taken from the driven outputs, so each gap includes the load's own edge.
 * The path from p2 back to p1 has fewer stages than the way round, so free2
-* gets a clkdlybuf4s15 where busy1 has a buf_1. The gaps are then 0.46 and
-* 0.37 ns at ff_hot against 0.3 ns.
+* gets a clkdlybuf4s15 where busy1 has a buf_1. The gaps are then 0.42 and
+* 0.33 ns at ff_hot against 0.3 ns (make clkgen, 150 fF a phase, the
+* kit's cells extracted).
 xfree2    p2 p2e vss vss vdd vdd free2raw              sky130_fd_sc_hd__nor2_1
 xfree2d   free2raw vss vss vdd vdd free2               sky130_fd_sc_hd__clkdlybuf4s15_1
 xbusy1    p1 p1e vss vss vdd vdd busy1raw              sky130_fd_sc_hd__or2_1

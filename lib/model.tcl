@@ -293,8 +293,9 @@ proc model::simulate {binary folder name files tones release stop} {
 # Each tone's input is set from the model's gain at its frequency in a run
 # of 10 mV tones, then set again from the levels that the full run reads,
 # until both are within 1 % of their targets (peak differential output).
-# Returns the spectrum::two_tone result of the last run with the input
-# amplitudes, or fails after four passes.
+# A strongly compressing output moves each correction less than it asks, so
+# up to eight passes are taken. Returns the spectrum::two_tone result of the
+# last run with the input amplitudes, or fails after eight passes.
 proc model::two_tone {prepared name tones targets release window} {
     set binary [dict get $prepared binary]
     set folder [dict get $prepared folder]
@@ -313,7 +314,7 @@ proc model::two_tone {prepared name tones targets release window} {
         expr {$target / $gain}
     }]
 
-    for {set pass 1} {$pass <= 4} {incr pass} {
+    for {set pass 1} {$pass <= 8} {incr pass} {
         set record [simulate $binary $folder $name $files [interleave $tones $amplitudes] \
                 $release $to]
         set result [spectrum::two_tone [dict get $record time] [dict get $record vout] \
@@ -331,7 +332,7 @@ proc model::two_tone {prepared name tones targets release window} {
     }
     error "model::two_tone: tone levels [join $levels {, }] V still off their\
             targets [join $targets {, }] V by [format %.1f [expr {100 * $worst}]] %\
-            after four passes"
+            after eight passes"
 }
 
 proc model::interleave {tones amplitudes} {

@@ -331,7 +331,7 @@ test model-6.1 {each tone reaches its own level} -body {
 test model-6.2 {a level beyond the amplifier swing fails} -body {
     model::two_tone [prepared clipped {AA 0.8206 AB 0.8206 swingA 0.02 Aout 0.88}] \
         clipped {3.95e6 4.05e6} {0.07 0.07} 0 {5e-6 25e-6}
-} -returnCodes error -match glob -result {*still off their targets*after four passes}
+} -returnCodes error -match glob -result {*still off their targets*after eight passes}
 
 test model-6.3 {tones out of order fail} -body {
     model::two_tone [prepared order {Aout 0.88}] order {4.05e6 3.95e6} {0.07 0.07} 0 {5e-6 25e-6}

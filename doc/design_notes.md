@@ -898,3 +898,34 @@ cycles after the synchroniser. The netlist gains an and2_0 and a clkinv_1
 (23 cells against 21). `make flow` reads 0 violations, setup slack 1.47 ns
 and hold slack 0.152 ns, against 4.52 and 0.143 ns before, because the worst
 setup path is now BIASOK to READY under its 5 ns bound.
+
+## 45 Kit cells without their parasitics, and Q within the integration tolerance
+
+Cause: every bench took the sky130_fd_sc_hd cells of the phase generator,
+the sequencer and the network's reset driver from the kit's plain netlists,
+which carry W and L only. With the cells' Magic extractions (junction areas
+and the cells' own wiring) the clkgen bench's gaps at the 10 % crossings
+grew from 0.47/0.31 to 0.66/0.50 ns at tt, from 0.99/0.69 to 1.37/0.96 ns at
+ss_cold and from 0.29/0.21 to 0.43/0.32 ns at ff_hot, the narrowest phase
+shrank from 5.63 to 4.95 ns at ss_cold, and the pd bench at tt read 1.79 uA
+against 0.76 uA. The wake bench at ss_cold on code 22 read -1.583 dB at f0
+against the -1.5 dB limit (tree of 976b5d2 with commit ad8a81e's benches).
+
+At the default reltol of 1e-3 a whole-circuit step run did not resolve the
+change. The same ff_hot step deck at code 24 (extracted cells) read Q 6.917
+with SPARSE and 7.455 with KLU, and 8.163 with the plain cells. At reltol
+1e-4 the two solvers read 7.308 and 7.311 (f0 3.9735 MHz both), the plain
+cells 7.276, and at 1e-5 KLU read 7.329. The cells move Q by about 0.4 %
+there, and the default tolerance alone moved it by -5 % to +12 %, so the
+misses that the cells seemed to cause came from the tolerance (entry 21).
+The extracted cells also tripled the time of a SPARSE run (982 s against
+328 s for the plain cells), while KLU took 319 s at 1e-3 and 720 s at 1e-4.
+Fix: the benches list the kit cells, so their extractions are simulated,
+and lib/bench.tcl refuses a netlist in which a plain copy is in effect. The
+sign-off options are now reltol=1e-4 with KLU (the noise deck keeps
+SPARSE, because KLU breaks .noise). The trim search places its codes on
+that netlist (21, 21 and 22 at tt, ss_cold and ff_hot) and the circuit is
+unchanged. The model's two-tone level search takes up to eight passes,
+because the planted follower fault at ss_cold compressed the output so far
+that four passes left a tone 5.7 % off its level, and the run gave no value
+in place of a caught fault.
