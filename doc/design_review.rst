@@ -536,3 +536,10 @@ in each row. A row whose fix is not built stands in ``signoff/pending``.
      - moderate
      - The datasheet states both conditions of use.
      - datasheet sections 2, 3, 5 and 7.
+   * - 39
+     - Kit cells lacked junctions and wiring; at reltol 1e-3 Q scattered
+       -5 to +12 % with the solver.
+     - moderate
+     - Extracted kit cells in every bench, reltol 1e-4 with KLU, trim
+       placed again.
+     - step and wake rows; model_match pending.

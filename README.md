@@ -38,62 +38,67 @@ leaves in the refreshed branches.
 
 The table gives each locked row, its limit and its value at each corner.
 The values come from a whole sign-off run on 8 cores
-(`signoff run signoff/biquad.toml -j 6` on the tree of commit 8af3731 with
-the planted model fault of the next commit, logs not committed). The UGA
-and the bias block are simulated from their extracted layouts
-(doc/layout_uga.png, doc/layout_bias.png), and the other blocks from their
-schematics with estimated wire loads. IM3 comes from the real-number model,
-whose parameters come from block runs on the extracted cells at the same
-corner and code. The step, wake and model benches first search the trim
-code on the uga bench at their corner (codes 22, 22 and 24 at tt, ss_cold
-and ff_hot). doc/datasheet.md gives the figures with their conditions.
+(`signoff run signoff/biquad.toml -j 7` on the tree of commit 2bb8383,
+before that commit's pending list, logs not committed), at reltol 1e-4
+with KLU. The UGA and the bias block are simulated from their extracted
+layouts (doc/layout_uga.png, doc/layout_bias.png), the kit's standard
+cells of the phase generator, the sequencer and the reset driver from
+their extracted layouts, and the other blocks from their schematics with
+estimated wire loads. IM3 comes from the real-number model, whose
+parameters come from block runs on the extracted cells at the same corner
+and code. The step, wake and model benches first search the trim code on
+the uga bench at their corner (codes 21, 21 and 22 at tt, ss_cold and
+ff_hot). doc/datasheet.md gives the figures with their conditions.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| function_typical: gain at f0 over 2 f0 | ≥ 15 dB | 21.03 dB | – | – | wake | met |
-| function: gain at f0 over 2 f0 | ≥ 15 dB | 21.03 dB | 21.29 dB | 20.89 dB | wake | met |
-| f0 | 3.88 to 4.12 MHz | 4.030 MHz | 4.000 MHz | 3.976 MHz | step | met |
-| q | 6.8 to 9.2 | 7.96 | 7.79 | 7.65 | step | met |
-| q_stretch (stretch) | 7.36 to 8.64 | 7.96 | 7.79 | 7.65 | step | met |
-| gain at f0 (extracted core) | -1.5 to 1.5 dB | -0.83 dB | -0.69 dB | -1.08 dB | wake | met |
-| f0_mismatch, 5 samples at tt | 3.88 to 4.12 MHz | 4.005 to 4.037 MHz | – | – | step | met |
-| q_mismatch, 5 samples at tt | 6.8 to 9.2 | 5.68 to 8.62 | – | – | step | pending |
-| ready | ≤ 1.5 us | 0.778 us | 1.169 us | 0.574 us | wake | met |
-| settle | ≤ 5 us | 3.41 us | 4.01 us | no value | wake | pending (ff_hot) |
+| function_typical: gain at f0 over 2 f0 | ≥ 15 dB | 21.13 dB | – | – | wake | met |
+| function: gain at f0 over 2 f0 | ≥ 15 dB | 21.13 dB | 21.24 dB | 21.19 dB | wake | met |
+| f0 | 3.88 to 4.12 MHz | 4.027 MHz | 3.946 MHz | 3.978 MHz | step | met |
+| q | 6.8 to 9.2 | 7.87 | 7.85 | 7.77 | step | met |
+| q_stretch (stretch) | 7.36 to 8.64 | 7.87 | 7.85 | 7.77 | step | met |
+| gain at f0 (extracted core) | -1.5 to 1.5 dB | -0.73 dB | -0.90 dB | -0.84 dB | wake | met |
+| f0_mismatch, 5 samples at tt | 3.88 to 4.12 MHz | 4.000 to 4.034 MHz | – | – | step | met |
+| q_mismatch, 5 samples at tt | 6.8 to 9.2 | 5.63 to 8.46 | – | – | step | pending |
+| ready | ≤ 1.5 us | 0.778 us | 1.170 us | 0.575 us | wake | met |
+| settle | ≤ 5 us | 3.63 us | 3.65 us | 3.43 us | wake | met |
 | bias_start (extracted bias) | ≤ 0.8 us | 0.195 us | 0.309 us | 0.145 us | bias | met |
-| pd_current | ≤ 5 uA | 0.76 uA | 0.66 uA | 1.35 uA | pd | met |
-| active_power | ≤ 3.6 mW | 2.40 mW | – | – | wake | met |
-| im3 (model) | ≤ -40 dBc | -43.7 dBc | -41.6 dBc | -49.3 dBc | model | met by the model, not by the transistors (see below) |
-| im3_stretch (model, stretch) | ≤ -50 dBc | -43.7 dBc | -41.6 dBc | -49.3 dBc | model | missed |
-| model_match, model against transistors at f0 | ≤ 0.3 dB | 0.065 dB | 0.227 dB | 0.084 dB | wake | met |
+| pd_current | ≤ 5 uA | 1.91 uA | 1.70 uA | 2.62 uA | pd | met |
+| active_power | ≤ 3.6 mW | 2.44 mW | – | – | wake | met |
+| im3 (model) | ≤ -40 dBc | -44.3 dBc | -40.8 dBc | -54.2 dBc | model | met by the model, not by the transistors (see below) |
+| im3_stretch (model, stretch) | ≤ -50 dBc | -44.3 dBc | -40.8 dBc | -54.2 dBc | model | missed |
+| model_match, model against transistors at f0 | ≤ 0.3 dB | 0.158 dB | 0.325 dB | 0.112 dB | wake | pending (ss_cold) |
 | sequencer_bench, failures (Icarus) | 0 | 0 | – | – | sequencer | met |
 | sequencer_reset, unknown outputs (Icarus) | 0 | 0 | – | – | sequencer | met |
 | flow_violations (OpenROAD, sky130hd) | 0 | 0 | – | – | flow | met |
-| flow_setup, worst of slow and fast, 5 % derate | ≥ 0 ns | 4.52 ns | – | – | flow | met |
-| flow_hold, worst of slow and fast, 5 % derate | ≥ 0 ns | 0.143 ns | – | – | flow | met |
+| flow_setup, worst of slow and fast, 5 % derate | ≥ 0 ns | 1.47 ns | – | – | flow | met |
+| flow_hold, worst of slow and fast, 5 % derate | ≥ 0 ns | 0.152 ns | – | – | flow | met |
 | vb1_headroom_crossing (own row, ff_hot at 1.62 V, code 0) | ≥ 0.15 V | – | – | 0.190 V | bias | met |
-| biasok_high_supply (own row, ss_cold at 1.98 V) | ≤ 1.2 us | – | 0.881 us | – | bias | met |
+| biasok_high_supply (own row, ss_cold at 1.98 V) | ≤ 1.2 us | – | 0.880 us | – | bias | met |
 | trim_span of the drawn UGA (own row, signoff/uga.toml) | ≥ 4 % | 4.28 % | 3.19 % | 4.42 % | span | pending (ss_cold) |
 
-The planted faults of the sequencer and of the output followers are
-caught by the sequencer bench and by the im3 row; the faults of the drawn
-UGA and bias cells are caught in their own configurations. The same run spent 187.0 CPU-minutes on its
-benches before the fault reruns (`tclsh scripts/cpu_time.tcl` on its logs:
-step 6268 s, wake 4153 s, model 468 s, pd 145 s, bias 123 s, flow 63 s),
+The trim span comes from `signoff run signoff/uga.toml` on the tree of
+commit 8af3731, whose drawn UGA is unchanged. The planted faults of the
+sequencer and of the output followers are caught by the sequencer bench
+and by the im3 row in the sign-off run; the faults of the drawn UGA and
+bias cells are caught in their own configurations. The same run spent
+362.8 CPU-minutes on its benches before the fault reruns (`tclsh
+scripts/cpu_time.tcl` on its logs: step 12399 s, wake 8364 s, model 719
+s, pd 129 s, bias 92 s, flow 69 s), with seven runs sharing 8 cores,
 against the budget of 110 for CI and 150 for the whole specification.
 The whole circuit's two-tone run at tt (`make two-tone` on the tree of
-commit 0b4919a, before the C22 change of 8af3731, transistors) read IM3 of
--33.4 dBc at 48.5 and 47.6 mVrms per tone, where the model with the same
-tones read -45.0 dBc. The model therefore misses the transistors by more
-than the 3 dB that its im3 row needs, and the row's pass stands for the
-model alone until the model gains the term it misses
+commit 0b4919a, before the C22 change of 8af3731, plain kit cells, reltol
+1e-3) read IM3 of -33.4 dBc at 48.5 and 47.6 mVrms per tone, where the
+model with the same tones read -45.0 dBc. The model therefore misses the
+transistors by more than the 3 dB that its im3 row needs, and the row's
+pass stands for the model alone until the model gains the term it misses
 (doc/design_notes.md entry 43). doc/crossings.md gives the clocked gain at
 the crossings of the supply and temperature ranges.
 
 Mismatch samples take the trim code of their corner. At tt the X nodes sit
-at 1.025 V, the UGA outputs at 0.701 V and OUTP/OUTN at 0.760 V (step, tt,
-averaged after settling). `signoff/pending` lists every row and part that
-is not met or not built, with its reason.
+at 1.031 V, the UGA outputs at 0.700 V and OUTP/OUTN at 0.759 V
+(step, tt, averaged after settling). `signoff/pending` lists every row and
+part that is not met or not built, with its reason.
 
 ## 3 Use
 
@@ -117,7 +122,9 @@ Other runs are make targets: `make step`, `make uga`, `make bias`, `make pd`,
 (their pictures, KLayout), `make crossings`, `make split`, `make settling`, `make bootsw`,
 and for the datasheet `make untrimmed`, `make mismatch` (each with both step
 signs, for the offset), `make noise`, `make two-tone` (the whole circuit
-with two tones at tt beside the model, about 66 CPU-minutes) and `make curves`.
+with two tones at tt beside the model, about 66 CPU-minutes at reltol
+1e-3) and `make curves`. `make clkgen` runs the phase generator alone on
+its phase loads.
 
 ## 4 Layout of the repository
 

@@ -55,41 +55,46 @@ with 85 C and 1.62 V, where the clocked gain lies beyond the trim's reach
 ## 4 Electrical characteristics
 
 The table gives each figure at the three corners after the trim search,
-from a whole sign-off run on 8 cores (`signoff run signoff/biquad.toml` on
-the tree of commit 8af3731 with the planted model fault of the next
-commit). The filter figures are simulated with the extracted UGA and bias
-block and the schematics of the other blocks. IM3 comes from the model,
-with parameters from block runs on the extracted cells at the same corner.
+from a whole sign-off run on 8 cores (`signoff run signoff/biquad.toml -j 7`
+on the tree of commit 2bb8383, at reltol 1e-4 with KLU). The filter
+figures are simulated with the extracted UGA and bias block, the kit's
+standard cells from their extracted layouts and the schematics of the
+other blocks. IM3 comes from the model, with parameters from block runs on
+the extracted cells at the same corner.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| trim code placed | 3 to 28 (design rule) | 22 | 22 | 24 | step, wake |
-| f0 | 3.88 to 4.12 MHz | 4.030 MHz | 4.000 MHz | 3.976 MHz | step |
-| Q | 6.8 to 9.2 | 7.96 | 7.79 | 7.65 | step |
-| gain at f0 | -1.5 to 1.5 dB | -0.83 dB | -0.69 dB | -1.08 dB | wake |
-| gain at f0 over gain at 2 f0 | at least 15 dB | 21.03 dB | 21.29 dB | 20.89 dB | wake |
-| PD release to READY | at most 1.5 us | 0.778 us | 1.169 us | 0.574 us | wake |
-| output within 1 % of its final amplitude | at most 5 us | 3.41 us | 4.01 us | no value | wake |
+| trim code placed | 3 to 28 (design rule) | 21 | 21 | 22 | step, wake |
+| f0 | 3.88 to 4.12 MHz | 4.027 MHz | 3.946 MHz | 3.978 MHz | step |
+| Q | 6.8 to 9.2 | 7.87 | 7.85 | 7.77 | step |
+| gain at f0 | -1.5 to 1.5 dB | -0.73 dB | -0.90 dB | -0.84 dB | wake |
+| gain at f0 over gain at 2 f0 | at least 15 dB | 21.13 dB | 21.24 dB | 21.19 dB | wake |
+| PD release to READY | at most 1.5 us | 0.778 us | 1.170 us | 0.575 us | wake |
+| output within 1 % of its final amplitude | at most 5 us | 3.63 us | 3.65 us | 3.43 us | wake |
 | reference start after PD release | at most 0.8 us | 0.195 us | 0.309 us | 0.145 us | bias |
 | PD release to BIASOK | | 0.509 us | 0.896 us | 0.309 us | bias |
-| power-down current, clock running | at most 5 uA | 0.76 uA | 0.66 uA | 1.35 uA | pd |
-| active power | at most 3.6 mW at tt | 2.40 mW | 1.96 mW | 3.05 mW | wake |
-| IM3, model, 50 mVrms per tone | at most -40 dBc | -43.7 dBc | -41.6 dBc | -49.3 dBc | model |
-| model against transistors, gain at f0 | at most 0.3 dB | 0.065 dB | 0.227 dB | 0.084 dB | wake |
+| power-down current, clock running | at most 5 uA | 1.91 uA | 1.70 uA | 2.62 uA | pd |
+| active power | at most 3.6 mW at tt | 2.44 mW | 1.99 mW | 3.08 mW | wake |
+| IM3, model, 50 mVrms per tone | at most -40 dBc | -44.3 dBc | -40.8 dBc | -54.2 dBc | model |
+| model against transistors, gain at f0 | at most 0.3 dB | 0.158 dB | 0.325 dB | 0.112 dB | wake |
 
-At ff_hot the settle figure has no value: the envelope of the wake bench
-overshoots to 1.007 of its fitted final amplitude at 4.3 us and is still
-falling at 5.1 us, and the fit of its approach leaves 0.50 % rms against
-the 0.25 % that the measurement accepts (doc/design_notes.md entry 39).
+The model reads the gain at f0 0.325 dB above the transistors at ss_cold,
+beyond its 0.3 dB row (pending). The power-down current is set by the
+charge at the clock edges in the phase generator's standard cells, whose
+extracted junctions and wiring it includes. The phase generator on 150 fF
+a phase (`make clkgen`) gives gaps of 0.67 and 0.49 ns at tt, 1.36 and
+0.95 ns at ss_cold and 0.42 and 0.33 ns at ff_hot (10 % crossings), an
+early-phase lead of 0.41, 0.73 and 0.31 ns, and a narrowest phase of 6.24,
+4.98 and 6.68 ns.
 The output offset, half the sum of the baselines of a positive and a
 negative step, read 0.001 mV at tt on the schematic core (`signoff sim
 signoff/biquad.toml step --at trim=16 --at step_sign=1,-1 --schematic`,
 tree of commit f3d857d); `make untrimmed` was not run on the extracted core
-for this revision. BIASOK at slow process, -40 C and 1.98 V reads 0.881 us (own row, at most
+for this revision. BIASOK at slow process, -40 C and 1.98 V reads 0.880 us (own row, at most
 1.2 us), and VDD - VB1 at fast process, 85 C, 1.62 V and code 0 reads
 0.190 V (own row, at least 0.15 V). The sequencer's testbench and reset
 test read 0 failures and 0 unknown outputs, and its stock flow 0 violations
-with a worst setup slack of 4.52 ns and hold slack of 0.143 ns at its slow
+with a worst setup slack of 1.47 ns and hold slack of 0.152 ns at its slow
 and fast corners with a 5 % derate.
 
 ## 5 Trim
@@ -101,38 +106,37 @@ was placed. Held while they move, it can leave Q outside 6.8 to 9.2,
 because the clocked gain moves by up to 6.5 % over the supply range
 (doc/crossings.md) and Q by about 28 times a common gain error (section 6).
 
-The table compares that run (`signoff sim signoff/biquad.toml uga`, tree
-of commit 8af3731, extracted UGA and bias) with the step run at the
-searched code (section 4). The trim gain is the gain that the clocked core
+The table compares the clocked run at code 16 inside each corner's step
+run of section 4 with the step run at the searched code. The trim gain is the gain that the clocked core
 reads against the gain that Q = 8 needs.
 
 | corner | code 16: trim gain | code 16: f0_core | code 16: q_core | code placed | f0 after trim | Q after trim |
 |---|---|---|---|---|---|---|
-| tt | 1.0069 | 4.053 MHz | 9.97 | 22 | 4.030 MHz | 7.96 |
-| ss_cold | 1.0052 | 4.016 MHz | 9.36 | 22 | 4.000 MHz | 7.79 |
-| ff_hot | 1.0106 | 4.005 MHz | 11.22 | 24 | 3.976 MHz | 7.65 |
+| tt | 1.0060 | 4.045 MHz | 9.67 | 21 | 4.027 MHz | 7.87 |
+| ss_cold | 1.0046 | 3.959 MHz | 9.06 | 21 | 3.946 MHz | 7.85 |
+| ff_hot | 1.0081 | 4.003 MHz | 10.27 | 22 | 3.978 MHz | 7.77 |
 
 The drawn UGA's trim span is 4.28 % at tt, 3.19 % at ss_cold and 4.42 % at
 ff_hot (`signoff run signoff/uga.toml`), so the row of 4 % is missed at
-ss_cold, while the trim that the corners need lies within 1.1 % of code 16.
+ss_cold, while the trim that the corners need lies within 0.8 % of code 16.
 
 ## 6 Mismatch
 
 Five fixed-seed mismatch samples at tt in the same sign-off run, each on
-the trim code of its corner (22), read as follows. The offset of these runs
+the trim code of its corner (21), read as follows. The offset of these runs
 is the baseline of the positive step alone; `make mismatch` gives the
 offset as half the sum of both signs and was not run for this revision.
 
 | sample | code | f0 | Q | baseline of the positive step |
 |---|---|---|---|---|
-| 1 | 22 | 4.0045 MHz | 5.675 | 3.24 mV |
-| 2 | 22 | 4.0370 MHz | 8.623 | 0.79 mV |
-| 3 | 22 | 4.0240 MHz | 8.054 | 3.84 mV |
-| 4 | 22 | 4.0311 MHz | 7.963 | 13.79 mV |
-| 5 | 22 | 4.0329 MHz | 7.723 | 3.63 mV |
+| 1 | 21 | 3.9996 MHz | 5.626 | -0.05 mV |
+| 2 | 21 | 4.0344 MHz | 8.458 | -4.54 mV |
+| 3 | 21 | 4.0257 MHz | 7.530 | 10.40 mV |
+| 4 | 21 | 4.0271 MHz | 7.707 | 4.81 mV |
+| 5 | 21 | 4.0285 MHz | 7.494 | -0.47 mV |
 
-f0 spans 4.005 to 4.037 MHz, within its limits. Sample 1 misses the lower
-limit of Q, 6.8; the others span 7.72 to 8.62 against 7.96 without
+f0 spans 4.000 to 4.034 MHz, within its limits. Sample 1 misses the lower
+limit of Q, 6.8; the others span 7.49 to 8.46 against 7.87 without
 mismatch.
 
 Q moves by 28 times a common gain error of both UGAs, and the threshold
@@ -146,9 +150,9 @@ each) and reads READY and the settling of the output envelope (section 4).
 BIASOK rises once the delay capacitor of the bias block has charged, the
 sequencer counts 16 clock cycles after its two-flop synchroniser, and READY
 rises with the release of the integrators at the start of phase 1. Active
-power is 2.40 mW at tt, 1.96 mW at ss_cold and 3.05 mW at ff_hot, with the
+power is 2.44 mW at tt, 1.99 mW at ss_cold and 3.08 mW at ff_hot, with the
 tones applied. In power-down the clock keeps running and the macro draws
-0.66 to 1.35 uA.
+1.70 to 2.62 uA.
 
 With PD low through a supply ramp slower than about 0.6 V/us, BIASOK and
 READY rise before the supply and bias are up.
@@ -215,19 +219,21 @@ estimate gives about 37 dB of signal-to-noise ratio in the filter's band.
 ## 10 CPU time of the sign-off
 
 The sign-off run of section 4 spent the following CPU time on its benches
-before the fault reruns (`tclsh scripts/cpu_time.tcl` on its logs), 187.0
+before the fault reruns (`tclsh scripts/cpu_time.tcl` on its logs), 362.8
 CPU-minutes in all, against the budget of 110 for CI and 150 for the whole
-specification. Eight simulations shared the 8 cores for most of the run.
+specification. Seven runs of the sign-off and up to three design runs
+shared the 8 cores for most of the run, and one step run took 720 CPU-s
+alone against 1325 to 1450 s there.
 
 | bench | runs | CPU-s |
 |---|---|---|
-| step | 24 | 6268 |
-| wake | 18 | 4153 |
-| model | 15 | 468 |
-| pd | 3 | 145 |
-| bias | 5 | 123 |
-| flow | 2 | 63 |
-| sequencer | 4 | 0.0 |
+| step | 24 | 12399 |
+| wake | 18 | 8364 |
+| model | 15 | 719 |
+| pd | 3 | 129 |
+| bias | 5 | 92 |
+| flow | 2 | 69 |
+| sequencer | 4 | 0.1 |
 
 ## 11 Curves and layout
 
@@ -250,8 +256,8 @@ The drawn cells are rendered from their GDS by `make layout-png`.
 
 `signoff/pending` lists every row and part that is not met or not built,
 with its reason. At this revision these are Q of the mismatch samples, the
-settling time at ff_hot, the trim span of the drawn UGA at ss_cold, the
-crossings, the levels against the supply, the boosted switches, the
-settling of the switches and amplifier outputs at ss_cold, the model's
-agreement with the transistors' two-tone run, the CPU budget of CI and
-the integration tolerance study.
+model's gain at f0 against the transistors at ss_cold, the trim span of
+the drawn UGA at ss_cold, the crossings, the levels against the supply,
+the boosted switches, the settling of the switches and amplifier outputs
+at ss_cold, the model's agreement with the transistors' two-tone run and
+the CPU budget of CI.
