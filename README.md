@@ -78,11 +78,14 @@ ff_hot). doc/datasheet.md gives the figures with their conditions.
 | trim_span of the drawn UGA (own row, signoff/uga.toml) | ≥ 4 % | 4.28 % | 3.19 % | 4.42 % | span | pending (ss_cold) |
 
 The trim span comes from `signoff run signoff/uga.toml` on the tree of
-commit 8af3731, whose drawn UGA is unchanged. The planted faults of the
-sequencer and of the output followers are caught by the sequencer bench
-and by the im3 row in the sign-off run; the faults of the drawn UGA and
-bias cells are caught in their own configurations. The same run spent
-362.8 CPU-minutes on its benches before the fault reruns (`tclsh
+commit 8af3731, whose drawn UGA is unchanged. The planted sequencer fault
+is caught by the sequencer bench in the sign-off run. The planted output
+follower fault gave no value at ss_cold in that run, which is no catch, so
+it now slips one follower only; the model bench with it read IM3 of
+-38.4, -27.5 and -52.4 dBc at tt, ss_cold and ff_hot (`signoff sim
+signoff/biquad.toml model` on a patched copy of commit c398346). The faults
+of the drawn UGA and bias cells are caught in their own configurations.
+The sign-off run spent 362.8 CPU-minutes on its benches before the fault reruns (`tclsh
 scripts/cpu_time.tcl` on its logs: step 12399 s, wake 8364 s, model 719
 s, pd 129 s, bias 92 s, flow 69 s), with seven runs sharing 8 cores,
 against the budget of 110 for CI and 150 for the whole specification.

@@ -929,3 +929,9 @@ unchanged. The model's two-tone level search takes up to eight passes,
 because the planted follower fault at ss_cold compressed the output so far
 that four passes left a tone 5.7 % off its level, and the run gave no value
 in place of a caught fault.
+In the sign-off run at 1e-4 the planted slip of both output followers
+still left the model unable to reach 50 mVrms per tone at ss_cold after
+eight passes (follower gain 0.074 there), so the im3 row gave no value
+and the fault was not caught. The patch now slips the positive follower
+alone; the model bench with it reads IM3 of -38.4, -27.5 and -52.4 dBc at
+tt, ss_cold and ff_hot, with every corner at its tone levels.
