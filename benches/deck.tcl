@@ -23,33 +23,21 @@ if {![file readable [file join $root $template]]} {
 # -----------------------------------------------------------------------------
 # Parameters
 # -----------------------------------------------------------------------------
-# Every sign-off parameter beyond the corner's own must set a .param line of
-# the deck, and the supply sets the deck's vdd where it has one.
+# Every sign-off parameter beyond the corner's own goes to the deck, where
+# bench::deck refuses one with no .param line. The supply sets the deck's vdd
+# only where it has one, because most decks take vdd from the header.
 set handle [open [file join $root $template]]
-set names {}
-foreach line [split [read $handle] \n] {
-    if {[regexp -nocase {^\s*\.param\s+(\w+)\s*=} $line -> name]} {
-        lappend names [string tolower $name]
-    }
-}
+set has_vdd [regexp -nocase -line {^\s*\.param\s+vdd\s*=} [read $handle]]
 close $handle
 
 set corner_names {CAP CORNER DIR HBT HEADER NETLIST PROCESS RES SEED TEMP}
 set params {}
 foreach variable [lsort [array names ::env SIGNOFF_*]] {
     set name [string range $variable 8 end]
-    if {$name in $corner_names} {
+    if {$name in $corner_names || ($name eq "VDD" && !$has_vdd)} {
         continue
     }
-    set parameter [string tolower $name]
-    if {$parameter ni $names} {
-        if {$name eq "VDD"} {
-            continue
-        }
-        puts stderr "deck.tcl: $template has no .param $parameter for $variable"
-        exit 1
-    }
-    dict set params $parameter $::env($variable)
+    dict set params [string tolower $name] $::env($variable)
 }
 
 # -----------------------------------------------------------------------------
