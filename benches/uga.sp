@@ -12,6 +12,17 @@
 * xA[n] is read 12 ns into period n (A holds after phase 1) and xB[n] 4 ns
 * into period n + 1 (B holds after phase 2).
 *
+* The same samples give the two terms that reach the macro's output beside
+* the loop. The pulse periods give the input term hA of
+*   xA[n+1] = pA xA[n] - gA xB[n] + hA u[n+1]
+* as the charge that the residual of row A carries over the pulse, per volt
+* of differential source u. The X node of A steps when its update switches
+* open (up by 13 % of its state at tt in the wake deck), so UGA A's output
+* is lower in the update phase than in the hold. The mean of the output
+* over period n, from one clock edge to the next, is fitted as
+*   mean oA[n] = cA0 xA[n] + cA1 xA[n-1]
+* since the previous state holds until phase 1 begins.
+*
 * The transient runs twice, with pulses of both signs, and each state is
 * half the difference of the two runs. That cancels the amplifier offsets,
 * the common-mode settling and the even-order terms.
@@ -26,6 +37,9 @@
 *                             trim search aims it at 1, which puts the poles
 *                             on the radius of f0 = 4.00 MHz, Q = 8
 *   fit_residual              rms residual of both rows over the rms state
+*   input_a                   hA, per volt of differential source
+*   output_a0, output_a1      cA0, cA1
+*   output_residual           rms residual of the output fit over its rms
 
 * design values from scripts/coefficients.tcl (tests/design.test keeps them
 * equal): r0 is pA at a gain of one on the straight line of pA against the
@@ -104,7 +118,7 @@ con   outn 0 0.5p
 
 .control
 set num_threads=1
-save v(xap) v(xan) v(xbp) v(xbn) v(vb1) v(vcmi) v(vocm) i(vdd)
+save v(xap) v(xan) v(xbp) v(xbn) v(oap) v(oan) v(vb1) v(vcmi) v(vocm) i(vdd)
 op
 let ibias = -i(vdd)
 if ibias < 300e-6
@@ -112,27 +126,35 @@ if ibias < 300e-6
   quit 1
 end
 
-* Samples of periods 21 to 31, after the pulse. A run whose measure fails
-* stops, because a failed measure keeps its old value.
+* Samples of periods 16 to 31: before, during and after the pulse of periods
+* 17 to 19. A run whose measure fails stops, because a failed measure keeps
+* its old value.
 tran 0.1n 505n
 let xa = v(xap)-v(xan)
 let xb = v(xbp)-v(xbn)
-let pa = vector(11)*0
-let pb = vector(11)*0
+let oa = v(oap)-v(oan)
+let pa = vector(16)*0
+let pb = vector(16)*0
+let pm = vector(16)*0
 let n = 0
-while n < 11
-  let ta = (n+21)*15.625n + 12n
-  let tb = (n+22)*15.625n + 4n
+while n < 16
+  let ta = (n+16)*15.625n + 12n
+  let tb = (n+17)*15.625n + 4n
+  let tm = (n+16)*15.625n
+  let tn = (n+17)*15.625n
   let sa = 1e9
   let sb = 1e9
+  let sm = 1e9
   meas tran sa find xa at=$&ta
   meas tran sb find xb at=$&tb
-  if (abs(sa) ge 1e9) or (abs(sb) ge 1e9)
-    echo "error: state sample $&n of the positive run failed"
+  meas tran sm avg oa from=$&tm to=$&tn
+  if (abs(sa) ge 1e9) or (abs(sb) ge 1e9) or (abs(sm) ge 1e9)
+    echo "error: sample $&n of the positive run failed"
     quit 1
   end
   let pa[n] = sa
   let pb[n] = sb
+  let pm[n] = sm
   let n = n + 1
 end
 meas tran vocm_v avg v(vocm) from=350n to=505n
@@ -148,30 +170,48 @@ reset
 tran 0.1n 505n
 let xa = v(xap)-v(xan)
 let xb = v(xbp)-v(xbn)
-let na = vector(11)*0
-let nb = vector(11)*0
+let oa = v(oap)-v(oan)
+let na = vector(16)*0
+let nb = vector(16)*0
+let nm = vector(16)*0
 let n = 0
-while n < 11
-  let ta = (n+21)*15.625n + 12n
-  let tb = (n+22)*15.625n + 4n
+while n < 16
+  let ta = (n+16)*15.625n + 12n
+  let tb = (n+17)*15.625n + 4n
+  let tm = (n+16)*15.625n
+  let tn = (n+17)*15.625n
   let sa = 1e9
   let sb = 1e9
+  let sm = 1e9
   meas tran sa find xa at=$&ta
   meas tran sb find xb at=$&tb
-  if (abs(sa) ge 1e9) or (abs(sb) ge 1e9)
-    echo "error: state sample $&n of the negative run failed"
+  meas tran sm avg oa from=$&tm to=$&tn
+  if (abs(sa) ge 1e9) or (abs(sb) ge 1e9) or (abs(sm) ge 1e9)
+    echo "error: sample $&n of the negative run failed"
     quit 1
   end
   let na[n] = sa
   let nb[n] = sb
+  let nm[n] = sm
   let n = n + 1
 end
 
 * -----------------------------------------------------------------------------
 * Least squares of both rows of the update
 * -----------------------------------------------------------------------------
-let a = ({$positive}.pa - na)/2
-let b = ({$positive}.pb - nb)/2
+let whole_a = ({$positive}.pa - na)/2
+let whole_b = ({$positive}.pb - nb)/2
+let whole_m = ({$positive}.pm - nm)/2
+
+* the ring after the pulse, periods 21 to 31
+let a = vector(11)*0
+let b = vector(11)*0
+let n = 0
+while n < 11
+  let a[n] = whole_a[n+5]
+  let b[n] = whole_b[n+5]
+  let n = n + 1
+end
 let state_a = a[0]
 let state_b = b[0]
 if (abs(state_a) lt 2e-3) or (abs(state_b) lt 2e-3)
@@ -231,6 +271,44 @@ let f0_core_mhz = omega_0/(2*pi)/1e6
 let q_core = omega_0/(2*sigma)
 let trim_gain = 1 + (pole_product - radius_sq)/product_slope
 
+* -----------------------------------------------------------------------------
+* Input term and output mean
+* -----------------------------------------------------------------------------
+* Residuals of row A from period 16 to 21, over the charge of the pulse
+* (three periods of 0.15 V). At ss_cold the first pulse period also carries
+* about 5 % more, which the period after the pulse returns: a term of the
+* input's change, which sums to zero here and moves the gain at 4 MHz by
+* less than 0.05 dB.
+let charge = 0
+let n = 0
+while n < 5
+  let charge = charge + whole_a[n+1] - retention_a*whole_a[n] + loop_a*whole_b[n]
+  let n = n + 1
+end
+let input_a = charge/(3*0.15)
+
+* mean of period n against xA[n] and xA[n-1], periods 21 to 31
+let m1 = vector(11)*0
+let a_now = vector(11)*0
+let a_before = vector(11)*0
+let n = 0
+while n < 11
+  let m1[n] = whole_m[n+5]
+  let a_now[n] = whole_a[n+5]
+  let a_before[n] = whole_a[n+4]
+  let n = n + 1
+end
+let s00 = mean(a_now*a_now)
+let s01 = mean(a_now*a_before)
+let s11 = mean(a_before*a_before)
+let sy0 = mean(m1*a_now)
+let sy1 = mean(m1*a_before)
+let det_m = s00*s11 - s01*s01
+let output_a0 = (sy0*s11 - sy1*s01)/det_m
+let output_a1 = (s00*sy1 - s01*sy0)/det_m
+let res_m = m1 - output_a0*a_now - output_a1*a_before
+let output_residual = sqrt(mean(res_m*res_m)/mean(m1*m1))
+
 echo "state_a = $&state_a"
 echo "state_b = $&state_b"
 echo "retention_a = $&retention_a"
@@ -242,6 +320,10 @@ echo "f0_core_mhz = $&f0_core_mhz"
 echo "q_core = $&q_core"
 echo "fit_residual = $&fit_residual"
 echo "trim_gain = $&trim_gain"
+echo "input_a = $&input_a"
+echo "output_a0 = $&output_a0"
+echo "output_a1 = $&output_a1"
+echo "output_residual = $&output_residual"
 echo "vocm = $vocm_s"
 echo "vcmi = $vcmi_s"
 echo "vb1 = $vb1_s"

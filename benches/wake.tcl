@@ -40,9 +40,9 @@ set selectivity [expr {20 * log10($at_f0 / $at_2f0)}]
 set idd [bench::mean $times [dict get $record idd] {*}$final]
 
 # The model runs with this run's tones, code and release, and with block
-# parameters read at this corner and code.
+# parameters read at this corner and code, the clocked one-copy run among
+# them at the placed code.
 set prepared [model::prepare [bench::env] [dict get $result trim code]]
-set parameters [dict get $prepared parameters]
 set model_record [model::simulate [dict get $prepared binary] [dict get $prepared folder] wake \
     [dict get $prepared files] [list $f0 $amplitude [expr {2 * $f0}] $amplitude] \
     $ready [lindex $final 1]]
@@ -60,6 +60,5 @@ if {$settled} {
 puts [format "gain_db = %.3f" $gain]
 puts [format "selectivity_db = %.3f" $selectivity]
 puts [format "power_mw = %.4f" [expr {$vdd * $idd * 1e3}]]
-puts [format "model_gains_measured = %d" [dict get $parameters measured]]
 puts [format "model_gain_db = %.3f" $model_gain]
 puts [format "gain_match_db = %.3f" [expr {abs($model_gain - $gain)}]]

@@ -175,8 +175,9 @@ proc bench::trim_folder {environment} {
     return $folder
 }
 
-# Every clocked run's figures are kept by code, for the model's amplifier
-# gains at the code that the search places.
+# Every clocked run's figures are kept by code, for the model's network at
+# the code that the search places (lib/model.tcl runs that code here where
+# the search ran none there).
 proc bench::trim_gain {environment code} {
     variable clocked
     set deck [file join [trim_folder $environment] uga_$code.sp]
@@ -195,7 +196,6 @@ proc bench::clocked_runs {} {
 }
 
 proc bench::static_curve {environment} {
-    variable static
     set deck [file join [trim_folder $environment] uga_dc.sp]
     deck benches/uga_dc.sp $deck {} $environment
     set figures [run $deck]
@@ -203,18 +203,7 @@ proc bench::static_curve {environment} {
     for {set code 0} {$code < 32} {incr code} {
         lappend curve $code [figure $figures static_gain_$code $deck]
     }
-    set static $curve
     return $curve
-}
-
-# The static curve of the last search, for the model's gains at a code
-# that no clocked run measured
-proc bench::static_gains {} {
-    variable static
-    if {![info exists static]} {
-        return {}
-    }
-    return $static
 }
 
 # A mismatch sample takes the trim code of its corner: the search runs on a

@@ -6,13 +6,15 @@
 # Each node keeps a fraction 1 - sigma - u of its state, gets r + u of its
 # own amplifier output f(x) back from the precharge, and takes u f(x') from
 # its undamping branch during the update, so the update is implicit:
-#   xA' - uA fA(xA') = (1 - sA - uA) xA + (rA + uA) fA(xA) + a1 v - a3 fB(xB)
+#   xA' - uA fA(xA') = (1 - sA - uA) xA + (rA + uA) fA(xA) + inA v - a3 fB(xB)
 #   xB' - uB fB(xB') = (1 - sB - uB) xB + (rB + uB) fB(xB) + b1 fA(xA')
-#   y = Aout fA(xA')
+#   y = Aout (muA0 fA(xA') + muA1 fA(xA))
 # with sA = a1 + a2 + a3 + dA, rA = a1 + a3, sB = b1 + dB, rB = b1 and
 # f(x) = A x (1 + k3 x^2). A coefficient set is a dict of fs a1 a2 a3 b1 uA
 # uB dA dB AA AB k3A k3B Aout; a2 is a lossy branch with its bottom plate
-# on a fixed level.
+# on a fixed level. inA, the input term, is a1 unless a measured one is
+# given, and y, the mean of A's output over the period, holds fA(xA') alone
+# (muA0 1, muA1 0) unless measured weights are given.
 
 source [file join [file dirname [file normalize [info script]]] spectrum.tcl]
 
@@ -21,8 +23,10 @@ package provide biquad 1.0
 namespace eval biquad {
     variable pi [expr {acos(-1)}]
     variable defaults {AA 1.0 AB 1.0 dA 0.0 dB 0.0 Aout 1.0 a1 0.0 a2 0.0
-                       uA 0.0 uB 0.0 k3A 0.0 k3B 0.0}
-    variable keys {fs a1 a2 a3 b1 uA uB AA AB dA dB k3A k3B Aout}
+                       uA 0.0 uB 0.0 k3A 0.0 k3B 0.0 muA0 1.0 muA1 0.0}
+    variable keys {fs a1 a2 a3 b1 uA uB AA AB dA dB k3A k3B Aout muA0 muA1}
+    # a measured input term, which stands in for a1 in the drive
+    variable optional {inA}
     variable newton_steps 4
 }
 
@@ -112,8 +116,21 @@ proc biquad::loop_gains {coefficients} {
         set scale_a [expr {1 - $uA * $AA}]
         set scale_b [expr {1 - $uB * $AB}]
         return [list [expr {$a3 * $AB / $scale_a}] [expr {$b1 * $AA / $scale_b}] \
-                [expr {$a1 / $scale_a}]]
+                [expr {[input_term $coefficients] / $scale_a}]]
     }
+}
+
+# The drive of the input into A per volt: the measured inA where the set
+# holds one, else the design's a1
+proc biquad::input_term {coefficients} {
+    if {[dict exists $coefficients inA]} {
+        set value [dict get $coefficients inA]
+        if {![wave::is_number $value]} {
+            error "biquad: coefficient inA is '$value', not a number"
+        }
+        return $value
+    }
+    return [dict get $coefficients a1]
 }
 
 # State update over one period, state {xA xB}.
@@ -182,7 +199,7 @@ proc biquad::polar {h} {
             phase [expr {atan2([lindex $h 1], [lindex $h 0])}]]
 }
 
-# H(z) = y/v = Aout AA hA (1 - pB/z) / ((1 - pA/z)(1 - pB/z) + k/z)
+# H(z) = y/v = Aout AA hA (muA0 + muA1/z) (1 - pB/z) / ((1 - pA/z)(1 - pB/z) + k/z)
 # at z = exp(j 2 pi freq / fs).
 proc biquad::response {coefficients freq} {
     variable pi
@@ -198,8 +215,11 @@ proc biquad::response {coefficients freq} {
     set denominator [list [expr {[lindex $denominator 0] + $k * $re}] \
             [expr {[lindex $denominator 1] + $k * $im}]]
     set scale [expr {[dict get $coefficients Aout] * [dict get $coefficients AA] * $hA}]
-    return [polar [cdiv [list [expr {$scale * [lindex $numerator_b 0]}] \
-            [expr {$scale * [lindex $numerator_b 1]}]] $denominator]]
+    set mean [list [expr {[dict get $coefficients muA0] + [dict get $coefficients muA1] * $re}] \
+            [expr {[dict get $coefficients muA1] * $im}]]
+    set numerator [cmul $mean $numerator_b]
+    return [polar [cdiv [list [expr {$scale * [lindex $numerator 0]}] \
+            [expr {$scale * [lindex $numerator 1]}]] $denominator]]
 }
 
 # |xB / xA| at freq: xB = gB xA / (1 - pB/z).
@@ -222,20 +242,24 @@ proc biquad::simulate {coefficients inputs} {
     set coefficients [complete $coefficients]
     lassign [node $coefficients A] sigma_a refresh_a undamping_a gain_a k3_a
     lassign [node $coefficients B] sigma_b refresh_b undamping_b gain_b k3_b
-    set a1 [dict get $coefficients a1]
+    set input [input_term $coefficients]
     set a3 [dict get $coefficients a3]
     set b1 [dict get $coefficients b1]
     set out [dict get $coefficients Aout]
+    set now [dict get $coefficients muA0]
+    set before [dict get $coefficients muA1]
     set xa 0.0
     set xb 0.0
+    set oa 0.0
     set outputs {}
     foreach v $inputs {
-        set drive [expr {$a1 * $v - $a3 * [amplify $xb $gain_b $k3_b]}]
+        set drive [expr {$input * $v - $a3 * [amplify $xb $gain_b $k3_b]}]
+        set previous $oa
         set xa [node_update $xa $sigma_a $refresh_a $undamping_a $gain_a $k3_a $drive]
         set oa [amplify $xa $gain_a $k3_a]
         set xb [node_update $xb $sigma_b $refresh_b $undamping_b $gain_b $k3_b \
                 [expr {$b1 * $oa}]]
-        lappend outputs [expr {$out * $oa}]
+        lappend outputs [expr {$out * ($now * $oa + $before * $previous)}]
     }
     return $outputs
 }

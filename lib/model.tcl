@@ -37,19 +37,22 @@ proc model::coefficients {} {
 }
 
 # -----------------------------------------------------------------------------
-# Network from the clocked run of the trim search
+# Network from a clocked one-copy run
 # -----------------------------------------------------------------------------
-# The one-copy run fits xA[n+1] = pA xA[n] - gA xB[n] and
-# xB[n] = pB xB[n-1] + gB xA[n]. The model's linear update gives
+# The one-copy run fits xA[n+1] = pA xA[n] - gA xB[n] + hA u[n+1] and
+# xB[n] = pB xB[n-1] + gB xA[n], and the mean of A's output over period n
+# as cA0 xA[n] + cA1 xA[n-1]. The model's linear update gives
 #   gA = a3 AB / (1 - uA AA)             gB = b1 AA / (1 - uB AB)
 #   pA = (1 - sA - lA - uA + (rA + uA) AA) / (1 - uA AA)
 #   pB = (1 - sB - lB - uB + (rB + uB) AB) / (1 - uB AB)
-# so the loop terms fix both amplifier gains, and the retentions then fix a
+#   hA = inA / (1 - uA AA)               cA0 = muA0 AA, cA1 = muA1 AA
+# so the loop terms fix both amplifier gains, the retentions then fix a
 # loss lA, lB of each node beyond the design's, each a fraction of its node
-# total with its bottom plate at a fixed level. The capacitor fractions
-# stay those of the design. Returns AA AB lossA lossB.
+# total with its bottom plate at a fixed level, and the input and output
+# terms fix inA, muA0 and muA1. The capacitor fractions stay those of the
+# design. Returns AA AB lossA lossB inA muA0 muA1.
 proc model::fit_network {figures coefficients} {
-    foreach name {retention_a retention_b loop_a loop_b} {
+    foreach name {retention_a retention_b loop_a loop_b input_a output_a0 output_a1} {
         if {![dict exists $figures $name]} {
             error "model::fit_network: the clocked run printed no $name"
         }
@@ -91,34 +94,27 @@ proc model::fit_network {figures coefficients} {
             - $pA * (1 - $uA * $gain_a)}]
     set loss_b [expr {1 - ($b1 + $dB) - $uB + ($b1 + $uB) * $gain_b \
             - $pB * (1 - $uB * $gain_b)}]
-    return [dict create AA $gain_a AB $gain_b lossA $loss_a lossB $loss_b]
+    set input [expr {[dict get $figures input_a] * (1 - $uA * $gain_a)}]
+    if {$input <= 0} {
+        error "model::fit_network: input term [dict get $figures input_a] is not positive"
+    }
+    return [dict create AA $gain_a AB $gain_b lossA $loss_a lossB $loss_b inA $input \
+            muA0 [expr {[dict get $figures output_a0] / $gain_a}] \
+            muA1 [expr {[dict get $figures output_a1] / $gain_a}]]
 }
 
-# The network at the placed code. A code that the search placed without a
-# clocked run moves both gains by the step of the static curve between the
-# two codes, as the placement itself assumes, and keeps the node losses.
-# Returns AA AB lossA lossB measured.
-proc model::network {runs code coefficients static} {
-    if {[dict size $runs] == 0} {
-        error "model::network: the trim search ran no clocked amplifier bench"
+# The network at the placed code, from the clocked run at that code. The
+# node losses move with the code by as much as Q needs (at ss_cold, lossA
+# by 4.5e-4 from code 16 to 21, which moved Q by 1.6 %), so no run at
+# another code stands in. Returns AA AB lossA lossB inA muA0 muA1.
+proc model::network {runs code coefficients} {
+    if {![dict exists $runs $code]} {
+        error "model::network: no clocked run at code $code\
+                (runs at [join [lsort -integer [dict keys $runs]] {, }])"
     }
-    set measured [dict exists $runs $code]
-    set run [expr {$measured ? $code : [lindex [lsort -integer [dict keys $runs]] 0]}]
-    set shift 0.0
-    if {!$measured} {
-        if {![dict exists $static $code] || ![dict exists $static $run]} {
-            error "model::network: code $code was not run and the static curve\
-                    does not hold it and code $run"
-        }
-        set shift [expr {[dict get $static $code] - [dict get $static $run]}]
+    if {[catch {fit_network [dict get $runs $code] $coefficients} result]} {
+        error "$result (code $code)"
     }
-    if {[catch {fit_network [dict get $runs $run] $coefficients} result]} {
-        error "$result (code $run)"
-    }
-    foreach key {AA AB} {
-        dict set result $key [expr {[dict get $result $key] + $shift}]
-    }
-    dict set result measured $measured
     return $result
 }
 
@@ -126,7 +122,7 @@ proc model::network {runs code coefficients static} {
 # node's loss added to its top-plate fraction, for its poles and response
 proc model::network_set {coefficients parameters} {
     set result {}
-    foreach key $::biquad::keys {
+    foreach key [concat $::biquad::keys $::biquad::optional] {
         foreach source [list $parameters $coefficients] {
             if {[dict exists $source $key]} {
                 dict set result $key [dict get $source $key]
@@ -180,10 +176,17 @@ proc model::cubic_fit {inputs outputs span} {
 # Block runs
 # -----------------------------------------------------------------------------
 # One amplifier's transfer and step, and the follower, at the corner and
-# code. Both amplifiers are the same cell, so their k3, swing and bandwidth
-# are read once. Returns the model's amplifier, network and follower
+# code, and the one-copy clocked run at the code where the trim search ran
+# none there (it runs on the corner without mismatch, as the search does).
+# Both amplifiers are the same cell, so their k3, swing and bandwidth are
+# read once. Returns the model's amplifier, network and follower
 # parameters.
 proc model::block_parameters {environment code runs coefficients} {
+    if {![dict exists $runs $code]} {
+        bench::trim_gain [lindex [bench::corner_environment $environment] 0] $code
+        set runs [bench::clocked_runs]
+    }
+
     set folder [file join [dict get $environment SIGNOFF_DIR] blocks]
     file mkdir $folder
 
@@ -203,15 +206,15 @@ proc model::block_parameters {environment code runs coefficients} {
     set follower [bench::run $follower_deck]
     set follower_fit [follower_fit [file join $folder outbuf_dc.dat]]
 
-    set network [network $runs $code $coefficients [bench::static_gains]]
+    set network [network $runs $code $coefficients]
     set swing [bench::figure $large swing_v $large_deck]
     set k3 [dict get $fit k3]
     set bandwidth [expr {1e6 * [bench::figure $settle bw_mhz $settle_deck]}]
-    return [dict merge [dict remove $network measured] [dict create \
+    return [dict merge $network [dict create \
             k3A $k3 k3B $k3 swingA $swing swingB $swing bwA $bandwidth bwB $bandwidth \
             Aout [bench::figure $follower gain $follower_deck] \
             k3out [dict get $follower_fit k3] \
-            static_gain [dict get $fit gain] measured [dict get $network measured]]]
+            static_gain [dict get $fit gain]]]
 }
 
 # Third-order term of the follower from its dc transfer, over the input
@@ -236,7 +239,7 @@ proc model::prepare {environment code} {
     set files [list \
         [write_parameters [file join $folder coefficients.txt] $coefficients] \
         [write_parameters [file join $folder parameters.txt] \
-            [dict remove $parameters measured static_gain]]]
+            [dict remove $parameters static_gain]]]
     return [dict create binary [compile $folder] files $files parameters $parameters \
             folder $folder]
 }

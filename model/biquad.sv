@@ -32,11 +32,20 @@ module biquad_model (
     real Aout   = 1.0;
     real k3out  = 0.0;
 
+    // input term and output mean of A, from the one-copy run; the design's
+    // a1 and an output that holds one level a period where it gives none
+    real inA    = -1.0;
+    real muA0   = 1.0;
+    real muA1   = 0.0;
+
     // X nodes and amplifier outputs, differential
     real xa = 0.0;
     real xb = 0.0;
     real oa = 0.0;
     real ob = 0.0;
+
+    // mean of A's output over the period, which the follower passes on
+    real va = 0.0;
 
     // node fractions
     real sigmaA, refreshA, sigmaB, refreshB;
@@ -81,6 +90,9 @@ module biquad_model (
             else if (name == "lossB")  lossB  = value;
             else if (name == "Aout")   Aout   = value;
             else if (name == "k3out")  k3out  = value;
+            else if (name == "inA")    inA    = value;
+            else if (name == "muA0")   muA0   = value;
+            else if (name == "muA1")   muA1   = value;
         end
         $fclose(fd);
     endtask
@@ -99,6 +111,7 @@ module biquad_model (
             $fatal(1, "biquad_model: fs, bandwidths and swings must be positive");
         if (uA * AA >= 1.0 || uB * AB >= 1.0)
             $fatal(1, "biquad_model: an undamping fraction times its gain reaches 1");
+        if (inA < 0.0) inA = a1;
         sigmaA   = a1 + a2 + a3 + dA + lossA;
         refreshA = a1 + a3;
         sigmaB   = b1 + dB + lossB;
@@ -157,11 +170,14 @@ module biquad_model (
     // Updates
     // -------------------------------------------------------------------------
     // A is updated in phase 1 (rising edge) and B in phase 2 (falling edge):
-    //   xA' - uA fA(xA') = (1 - sA - uA) xA + (rA + uA) fA(xA) + a1 v - a3 fB(xB)
+    //   xA' - uA fA(xA') = (1 - sA - uA) xA + (rA + uA) fA(xA) + inA v - a3 fB(xB)
     //   xB' - uB fB(xB') = (1 - sB - uB) xB + (rB + uB) fB(xB) + b1 fA(xA')
-    //   vout = Aout fA(xA') (1 + k3out fA(xA')^2)
+    //   vA = muA0 fA(xA') + muA1 fA(xA)
+    //   vout = Aout vA (1 + k3out vA^2)
     // with sA = a1 + a2 + a3 + dA + lossA, rA = a1 + a3, sB = b1 + dB + lossB
-    // and rB = b1, as in lib/biquad.tcl. Each f is an amplifier output settled
+    // and rB = b1, as in lib/biquad.tcl. inA is the input term as measured,
+    // and vA the mean of A's output over the period, which is lower in the
+    // update phase than in the hold. Each f is an amplifier output settled
     // over its phase, and the node that holds keeps its amplifier settling
     // towards its own state.
     always @(posedge clk or posedge rst) begin
@@ -170,13 +186,15 @@ module biquad_model (
             xb = 0.0;
             oa = 0.0;
             ob = 0.0;
+            va = 0.0;
         end else begin
             real start;
             ob    = settle(ob, amplify(xb, AB, k3B, swingB), residueB);
             start = oa;
             xa    = node_update(xa, start, sigmaA, refreshA, uA, AA, k3A, swingA,
-                                residueA, a1 * vin - a3 * ob);
+                                residueA, inA * vin - a3 * ob);
             oa    = settle(start, amplify(xa, AA, k3A, swingA), residueA);
+            va    = muA0 * oa + muA1 * start;
         end
     end
 
@@ -191,6 +209,6 @@ module biquad_model (
         end
     end
 
-    always @* vout = Aout * oa * (1.0 + k3out * oa * oa);
+    always @* vout = Aout * va * (1.0 + k3out * va * va);
 
 endmodule

@@ -89,8 +89,14 @@ module biquad_tb;
                 $fdisplay(fd, " %.9e %.9e", now_s + 1e-12, vout);
                 shown = vout;
             end
+            // Seven more points inside the half period: a trapezoid integral
+            // over the record's steps (lib/tone.tcl) then reads a tone of
+            // fs / 16 on the staircase within 1e-4; with the two points of
+            // each step alone it read 1.3 % low.
+            for (int k = 1; k < 8; k++)
+                $fdisplay(fd, " %.9e %.9e", now_s + k / (16.0 * fs), shown);
         end
-        $fdisplay(fd, " %.9e %.9e", steps / (2.0 * fs) + 1e-9, shown);
+        $fdisplay(fd, " %.9e %.9e", (steps + 1) / (2.0 * fs), shown);
         $fclose(fd);
         $finish;
     end

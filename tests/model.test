@@ -12,19 +12,20 @@ set network {fs 64e6 a1 0.058 a2 0.0 a3 0.585 b1 0.307 uA 0.130 uB 0.110
              dA 0.0129 dB 0.0130 pA 0.5 pB 0.5}
 
 # Figures that the one-copy clocked run would print for the network with
-# the given gains and node losses
-proc clocked_figures {network gain_a gain_b loss_a loss_b} {
+# the given gains, node losses, input term and output weights
+proc clocked_figures {network gain_a gain_b loss_a loss_b {input 0.0611} {now 0.73} {before 0.2}} {
     set full [biquad::complete [dict merge $network [dict create AA $gain_a AB $gain_b \
             dA [expr {[dict get $network dA] + $loss_a}] \
-            dB [expr {[dict get $network dB] + $loss_b}]]]]
+            dB [expr {[dict get $network dB] + $loss_b}] inA $input]]]
     lassign [biquad::retention $full] pA pB
-    lassign [biquad::loop_gains $full] gA gB
-    return [dict create retention_a $pA retention_b $pB loop_a $gA loop_b $gB]
+    lassign [biquad::loop_gains $full] gA gB hA
+    return [dict create retention_a $pA retention_b $pB loop_a $gA loop_b $gB \
+            input_a $hA output_a0 [expr {$now * $gain_a}] output_a1 [expr {$before * $gain_a}]]
 }
 
 proc recovered {fit expected} {
     set errors {}
-    foreach key {AA AB lossA lossB} value $expected {
+    foreach key {AA AB lossA lossB inA muA0 muA1} value $expected {
         set got [dict get $fit $key]
         if {abs($got - $value) > 1e-9} {
             lappend errors "$key $got, expected $value"
@@ -40,18 +41,19 @@ proc recovered {fit expected} {
 test model-1.1 {hand case without undamping} -body {
     # gA = a3 AB and gB = b1 AA; pA = 1 - a3 + a3 AA - lossA = 0.89
     set plain {a1 0.0 a2 0.0 a3 0.5 b1 0.25 uA 0.0 uB 0.0 dA 0.0 dB 0.0}
-    set fit [model::fit_network {retention_a 0.89 retention_b 0.96 loop_a 0.4 loop_b 0.2} $plain]
-    recovered $fit {0.8 0.8 0.01 -0.01}
+    set fit [model::fit_network {retention_a 0.89 retention_b 0.96 loop_a 0.4 loop_b 0.2
+        input_a 0.06 output_a0 0.6 output_a1 0.16} $plain]
+    recovered $fit {0.8 0.8 0.01 -0.01 0.06 0.75 0.2}
 } -result ok
 
 test model-1.2 {gains and losses of a known set come back, A above B} -body {
     recovered [model::fit_network [clocked_figures $network 0.835 0.812 0.004 -0.002] $network] \
-        {0.835 0.812 0.004 -0.002}
+        {0.835 0.812 0.004 -0.002 0.0611 0.73 0.2}
 } -result ok
 
 test model-1.3 {gains and losses of a known set come back, B above A} -body {
-    recovered [model::fit_network [clocked_figures $network 0.812 0.835 -0.003 0.005] $network] \
-        {0.812 0.835 -0.003 0.005}
+    recovered [model::fit_network [clocked_figures $network 0.812 0.835 -0.003 0.005 \
+        0.0586 0.65 0.29] $network] {0.812 0.835 -0.003 0.005 0.0586 0.65 0.29}
 } -result ok
 
 test model-1.4 {the fitted linear update gives the measured figures again} -body {
@@ -60,9 +62,10 @@ test model-1.4 {the fitted linear update gives the measured figures again} -body
     dict set figures loop_b 0.2891
     set fit [model::fit_network $figures $network]
     set again [clocked_figures $network [dict get $fit AA] [dict get $fit AB] \
-        [dict get $fit lossA] [dict get $fit lossB]]
+        [dict get $fit lossA] [dict get $fit lossB] [dict get $fit inA] \
+        [dict get $fit muA0] [dict get $fit muA1]]
     set worst 0.0
-    foreach name {retention_a retention_b loop_a loop_b} {
+    foreach name {retention_a retention_b loop_a loop_b input_a output_a0 output_a1} {
         set worst [expr {max($worst, abs([dict get $again $name] - [dict get $figures $name]))}]
     }
     expr {$worst < 1e-12}
@@ -89,40 +92,38 @@ test model-1.8 {a coefficient set without its undamping fails} -body {
     model::fit_network [clocked_figures $network 0.82 0.82 0 0] [dict remove $network uB]
 } -returnCodes error -match glob -result {*has no uB*}
 
+test model-1.9 {a run without its output terms fails} -body {
+    model::fit_network [dict remove [clocked_figures $network 0.82 0.82 0 0] output_a1] $network
+} -returnCodes error -match glob -result {*printed no output_a1*}
+
+test model-1.10 {an input term that is not positive fails} -body {
+    set figures [clocked_figures $network 0.82 0.82 0 0]
+    dict set figures input_a -0.06
+    model::fit_network $figures $network
+} -returnCodes error -match glob -result {*input term -0.06 is not positive*}
+
 # -----------------------------------------------------------------------------
 # Placed code
 # -----------------------------------------------------------------------------
-set static {15 0.8300 16 0.8284 17 0.8268}
 
-test model-2.1 {the run code takes the fit as it is} -body {
-    set runs [dict create 16 [clocked_figures $network 0.821 0.823 0.002 0.001]]
-    set result [model::network $runs 16 $network $static]
-    list [recovered $result {0.821 0.823 0.002 0.001}] [dict get $result measured]
-} -result {ok 1}
-
-test model-2.2 {a placed code moves both gains by the static step, losses kept} -body {
-    set runs [dict create 16 [clocked_figures $network 0.821 0.823 0.002 0.001]]
-    set result [model::network $runs 15 $network $static]
-    list [recovered $result {0.8226 0.8246 0.002 0.001}] [dict get $result measured]
-} -result {ok 0}
-
-test model-2.3 {the step runs the other way above the run code} -body {
-    set runs [dict create 16 [clocked_figures $network 0.821 0.823 0.002 0.001]]
-    recovered [model::network $runs 17 $network $static] {0.8194 0.8214 0.002 0.001}
+test model-2.1 {the placed code takes the fit of its own run} -body {
+    set runs [dict create 16 [clocked_figures $network 0.821 0.823 0.002 0.001] \
+        21 [clocked_figures $network 0.825 0.827 0.0025 0.001 0.0605 0.72 0.21]]
+    recovered [model::network $runs 21 $network] {0.825 0.827 0.0025 0.001 0.0605 0.72 0.21}
 } -result ok
 
-test model-2.4 {a placed code off the static curve fails} -body {
+test model-2.2 {a code without its own run fails, naming the runs} -body {
     set runs [dict create 16 [clocked_figures $network 0.82 0.82 0 0]]
-    model::network $runs 20 $network $static
-} -returnCodes error -match glob -result {*code 20 was not run*}
+    model::network $runs 20 $network
+} -returnCodes error -match glob -result {*no clocked run at code 20 (runs at 16)*}
 
-test model-2.5 {no clocked run fails} -body {
-    model::network {} 16 $network $static
-} -returnCodes error -match glob -result {*ran no clocked*}
+test model-2.3 {no clocked run fails} -body {
+    model::network {} 16 $network
+} -returnCodes error -match glob -result {*no clocked run at code 16*}
 
-test model-2.6 {a run without its loop terms names its code} -body {
+test model-2.4 {a run without its loop terms names its code} -body {
     set runs [dict create 16 {retention_a 0.95 retention_b 0.99 trim_gain 1.0}]
-    model::network $runs 16 $network $static
+    model::network $runs 16 $network
 } -returnCodes error -match glob -result {*printed no loop_a (code 16)}
 
 # -----------------------------------------------------------------------------
@@ -222,6 +223,27 @@ test model-4.2 {cubic amplifiers, same Newton steps, equal within 1e-6} -body {
     set parameters {AA 0.8206 AB 0.8206 k3A 0.4 k3B -0.3 Aout 0.88}
     expr {[run_both cubic $design_set $parameters 400] < 1e-6}
 } -result 1
+
+test model-4.5 {measured input term and output weights, equal within 1e-6} -body {
+    set parameters {AA 0.8191 AB 0.8223 lossA 0.0015 lossB -0.0007 Aout 0.88
+                    inA 0.0601 muA0 0.65 muA1 0.29 k3A 0.3}
+    expr {[run_both weighted $design_set $parameters 400] < 1e-6}
+} -result 1
+
+# The record is a staircase; its fundamental is the sampled amplitude times
+# sin(pi f / fs) / (pi f / fs), which tone::amplitude must read from it.
+test model-4.6 {the staircase record reads the z-domain gain at 4 MHz within 1e-4} -body {
+    set parameters {AA 0.8191 AB 0.8223 lossA 0.0015 lossB -0.0007 Aout 0.88
+                    inA 0.0601 muA0 0.65 muA1 0.29}
+    set files [list [model::write_parameters [file join $folder read.coefficients] $design_set] \
+        [model::write_parameters [file join $folder read.parameters] $parameters]]
+    set record [model::simulate $binary $folder read $files {4e6 0.01} 0 10e-6]
+    set read [tone::amplitude [dict get $record time] [dict get $record vout] 4e6 9e-6 10e-6]
+    set merged [biquad::complete [model::network_set $design_set $parameters]]
+    set x [expr {acos(-1) / 16}]
+    set expected [expr {0.01 * [dict get [biquad::response $merged 4e6] magnitude] * sin($x) / $x}]
+    within $read $expected 1e-4
+} -result ok
 
 test model-4.3 {a coefficient file without uB fails} -body {
     set path [model::write_parameters [file join $folder bare.coefficients] \

@@ -935,3 +935,62 @@ eight passes (follower gain 0.074 there), so the im3 row gave no value
 and the fault was not caught. The patch now slips the positive follower
 alone; the model bench with it reads IM3 of -38.4, -27.5 and -52.4 dBc at
 tt, ss_cold and ff_hot, with every corner at its tone levels.
+
+## 46 The model's gain at f0 against the transistors
+
+Cause: at ss_cold the model read the gain at f0 0.325 dB above the
+transistors (wake bench, tree of commit 2bb8383). Three runs were read to
+find why: the wake deck of that run again at tt and ss_cold, saving the X
+nodes and amplifier outputs, the uga bench at code 21 at both corners,
+and the model with the parameters of each. Three errors of the model and
+its reading came out; none of them is the network's settling at ss_cold.
+- The record of the model holds two points a clock period (each step of
+  its staircase), and tone::amplitude integrates each step by the
+  trapezoid rule, which reads a 4 MHz staircase 1.3 % (0.11 dB) low. The
+  transistors' records, with steps of 0.2 ns at most, read true.
+- The model took its network at the placed code from the one-copy run at
+  code 16, with both gains moved along the static curve and the node
+  losses kept. From code 16 to 21 the loss of A moves by 4.5e-4 at
+  ss_cold, and that moved the model's Q from 7.83 (the run at code 21,
+  where the step bench reads 7.85) to 7.71.
+- The model's output held A's output at its hold level all period. In the
+  wake deck the X node of A steps up by 13 % of its state (tt) when its
+  update switches open, so A's output sits lower through the update
+  phase. The mean of A's output over a period reads 0.757 times the held
+  X state at 4 MHz (tt, the wake deck and the uga bench agree within
+  0.2 %), where the model had AA = 0.818: 0.67 dB. The size of the step
+  is about that of the channel charge of the X-side pfet (W 32 um, L 0.35
+  um) over the X node's capacitance; no run has tried a smaller switch.
+  The input term of A, as measured over the uga bench's pulse, is 3.3 %
+  above the design's a1 / (1 - uA AA) at tt and 0.3 % above at ss_cold.
+A run of a deck by hand without signoff's start-up file
+(`SPICE_USERINIT_DIR`, which sets ngbehavior=hsa for the kit's models)
+read the same ss_cold wake deck at -1.111 dB where signoff read -0.903 dB;
+the tt deck read the same either way. Decks run by hand take that file.
+Fix: the uga bench also prints the input term hA (the residual charge of
+row A over its pulse) and the weights of the period mean of A's output on
+the present and previous X state (output_a0, output_a1; fit residual
+1.4e-4 at tt). The model drives A with inA = hA (1 - uA AA) in place of
+a1 and passes muA0 fA(xA') + muA1 fA(xA) to the follower, and its network
+comes from a clocked run at the placed code, which the model's block runs
+add where the trim search ran none (about 250 CPU-seconds a corner for
+each of the wake and model benches). The model's testbench writes eight
+points a half period, and a test holds its reading to the z-domain gain
+within 1e-4 (model-4.6; it read 1.3 % low with two points).
+With these, `signoff sim signoff/biquad.toml wake` at each corner (tree
+of this change) reads the model 0.075, 0.159 and 0.065 dB from the
+transistors at tt, ss_cold and ff_hot (model -0.801, -1.063, -0.772 dB;
+transistors -0.726, -0.903, -0.837 dB). What is left at ss_cold is the
+period mean against the true fundamental (the mean of each period stands
+for the waveform inside it: 1.2 % low), the state 0.4 % low and the
+follower's gain in the circuit against its bench (0.3 %).
+The same correction costs the model's IM3: with A's output 0.67 dB lower,
+50 mVrms per tone takes that much more swing inside the loop, and the
+model bench reads -42.83, -39.32 and -53.09 dBc at tt, ss_cold and ff_hot
+(-44.29, -40.77, -54.16 before). The im3 row now misses at ss_cold by
+0.68 dB; it held before only because the model's output was too high. No
+circuit change was tried for it in this change. The routes are the X-side
+switch's charge (a smaller pfet, or its charge cancelled, which moves the
+network and the trim) and the follower's gain of 0.874 at ss_cold (body
+effect of the native device), since every 0.1 dB of output gain after A
+gives 0.2 dB of IM3.
