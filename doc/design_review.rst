@@ -537,9 +537,9 @@ in each row. A row whose fix is not built stands in ``signoff/pending``.
      - The datasheet states both conditions of use.
      - datasheet sections 2, 3, 5 and 7.
    * - 39
-     - Kit cells lacked junctions and wiring; at reltol 1e-3 Q scattered
-       -5 to +12 % with the solver.
+     - Kit cells lacked junctions and wiring; reltol 1e-3 scattered Q; the
+       model read gain at f0 0.325 dB high.
      - moderate
-     - Extracted kit cells in every bench, reltol 1e-4 with KLU, trim
-       placed again.
-     - step and wake rows; model_match pending.
+     - Extracted kit cells, reltol 1e-4, trim placed again; model measures
+       its input, output mean and network.
+     - step, wake, model_match rows.

@@ -48,7 +48,11 @@ estimated wire loads. IM3 comes from the real-number model, whose
 parameters come from block runs on the extracted cells at the same corner
 and code. The step, wake and model benches first search the trim code on
 the uga bench at their corner (codes 21, 21 and 22 at tt, ss_cold and
-ff_hot). doc/datasheet.md gives the figures with their conditions.
+ff_hot). The model's two rows (im3 and model_match) come from
+`signoff sim signoff/biquad.toml model|wake --corner C --samples 0` at each
+corner on the tree of commit ebc6e11, where the model gained its measured
+input and output terms; the transistor figures of those wake runs equal the
+sign-off run's. doc/datasheet.md gives the figures with their conditions.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
@@ -65,9 +69,9 @@ ff_hot). doc/datasheet.md gives the figures with their conditions.
 | bias_start (extracted bias) | ≤ 0.8 us | 0.195 us | 0.309 us | 0.145 us | bias | met |
 | pd_current | ≤ 5 uA | 1.91 uA | 1.70 uA | 2.62 uA | pd | met |
 | active_power | ≤ 3.6 mW | 2.44 mW | – | – | wake | met |
-| im3 (model) | ≤ -40 dBc | -44.3 dBc | -40.8 dBc | -54.2 dBc | model | met by the model, not by the transistors (see below) |
-| im3_stretch (model, stretch) | ≤ -50 dBc | -44.3 dBc | -40.8 dBc | -54.2 dBc | model | missed |
-| model_match, model against transistors at f0 | ≤ 0.3 dB | 0.158 dB | 0.325 dB | 0.112 dB | wake | pending (ss_cold) |
+| im3 (model) | ≤ -40 dBc | -42.8 dBc | -39.3 dBc | -53.1 dBc | model | pending (ss_cold); the transistors miss it too (see below) |
+| im3_stretch (model, stretch) | ≤ -50 dBc | -42.8 dBc | -39.3 dBc | -53.1 dBc | model | missed |
+| model_match, model against transistors at f0 | ≤ 0.3 dB | 0.075 dB | 0.159 dB | 0.065 dB | wake | met |
 | sequencer_bench, failures (Icarus) | 0 | 0 | – | – | sequencer | met |
 | sequencer_reset, unknown outputs (Icarus) | 0 | 0 | – | – | sequencer | met |
 | flow_violations (OpenROAD, sky130hd) | 0 | 0 | – | – | flow | met |
@@ -80,22 +84,28 @@ ff_hot). doc/datasheet.md gives the figures with their conditions.
 The trim span comes from `signoff run signoff/uga.toml` on the tree of
 commit 8af3731, whose drawn UGA is unchanged. The planted sequencer fault
 is caught by the sequencer bench in the sign-off run. The planted output
-follower fault gave no value at ss_cold in that run, which is no catch, so
-it now slips one follower only; the model bench with it read IM3 of
--38.4, -27.5 and -52.4 dBc at tt, ss_cold and ff_hot (`signoff sim
-signoff/biquad.toml model` on a patched copy of commit c398346). The faults
-of the drawn UGA and bias cells are caught in their own configurations.
+follower fault slips one follower; with it the model bench reads IM3 of
+-36.84, -26.11 and -51.11 dBc at tt, ss_cold and ff_hot (`signoff run
+signoff/biquad.toml --only faults`, tree of commit ebc6e11), but its im3
+row is itself open at ss_cold, so the fault is not caught and stands in
+the pending list. The faults of the drawn UGA and bias cells are caught in
+their own configurations.
 The sign-off run spent 362.8 CPU-minutes on its benches before the fault reruns (`tclsh
 scripts/cpu_time.tcl` on its logs: step 12399 s, wake 8364 s, model 719
 s, pd 129 s, bias 92 s, flow 69 s), with seven runs sharing 8 cores,
 against the budget of 110 for CI and 150 for the whole specification.
+The model's clocked run at the placed code, added in commit ebc6e11, costs
+240 to 290 CPU-seconds a corner more in each of the wake and model benches.
 The whole circuit's two-tone run at tt (`make two-tone` on the tree of
 commit 0b4919a, before the C22 change of 8af3731, plain kit cells, reltol
 1e-3) read IM3 of -33.4 dBc at 48.5 and 47.6 mVrms per tone, where the
 model with the same tones read -45.0 dBc. The model therefore misses the
 transistors by more than the 3 dB that its im3 row needs, and the row's
-pass stands for the model alone until the model gains the term it misses
-(doc/design_notes.md entry 43). doc/crossings.md gives the clocked gain at
+figures stand for the model alone until the model gains the term it misses
+(doc/design_notes.md entry 43). Since commit ebc6e11 the model passes the
+period mean of amplifier A's output to the follower, 0.67 dB below the
+level that it held before, so its IM3 is read at that much more swing
+inside the loop (doc/design_notes.md entry 46). doc/crossings.md gives the clocked gain at
 the crossings of the supply and temperature ranges.
 
 Mismatch samples take the trim code of their corner. At tt the X nodes sit

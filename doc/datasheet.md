@@ -60,7 +60,10 @@ on the tree of commit 2bb8383, at reltol 1e-4 with KLU). The filter
 figures are simulated with the extracted UGA and bias block, the kit's
 standard cells from their extracted layouts and the schematics of the
 other blocks. IM3 comes from the model, with parameters from block runs on
-the extracted cells at the same corner.
+the extracted cells at the same corner. The model's two rows come from
+`signoff sim signoff/biquad.toml model|wake --corner C --samples 0` on the
+tree of commit ebc6e11 (section 8); the transistor figures of those wake
+runs equal the sign-off run's.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -75,11 +78,11 @@ the extracted cells at the same corner.
 | PD release to BIASOK | | 0.509 us | 0.896 us | 0.309 us | bias |
 | power-down current, clock running | at most 5 uA | 1.91 uA | 1.70 uA | 2.62 uA | pd |
 | active power | at most 3.6 mW at tt | 2.44 mW | 1.99 mW | 3.08 mW | wake |
-| IM3, model, 50 mVrms per tone | at most -40 dBc | -44.3 dBc | -40.8 dBc | -54.2 dBc | model |
-| model against transistors, gain at f0 | at most 0.3 dB | 0.158 dB | 0.325 dB | 0.112 dB | wake |
+| IM3, model, 50 mVrms per tone | at most -40 dBc | -42.8 dBc | -39.3 dBc | -53.1 dBc | model |
+| model against transistors, gain at f0 | at most 0.3 dB | 0.075 dB | 0.159 dB | 0.065 dB | wake |
 
-The model reads the gain at f0 0.325 dB above the transistors at ss_cold,
-beyond its 0.3 dB row (pending). The power-down current is set by the
+The model's IM3 misses its limit at ss_cold by 0.7 dB (pending). The
+power-down current is set by the
 charge at the clock edges in the phase generator's standard cells, whose
 extracted junctions and wiring it includes. The phase generator on 150 fF
 a phase (`make clkgen`) gives gaps of 0.67 and 0.49 ns at tt, 1.36 and
@@ -163,23 +166,33 @@ IM3 comes from the real-number model (`model/biquad.sv`) with two tones at
 3.95 and 4.05 MHz, each set for 50 mVrms of differential output. Its
 parameters come from block runs at the corner and code of the trim search
 (`benches/model.tcl`). The amplifier gains and the node losses are fitted
-from the loop terms and retentions of the one-copy clocked run, and shifted
-along the static curve to the placed code. k3 and the output range come from
+from the loop terms and retentions of the one-copy clocked run at the
+placed code, the input term from the charge of its input pulse, and the
+output that the follower sees from the mean of A's output over each
+period, which that run fits on the present and the previous X state
+(muA0, muA1 relative to A's gain): the X node of A steps up by 13 % of its
+state when its update switches open, so A's output sits lower through the
+update phase, and the period mean at 4 MHz is 0.67 dB below A's hold
+level. k3 and the output range come from
 the dc transfer, the bandwidth from a step into 1 pF a side, and the
 follower's gain and third-order term from the output stage's dc transfer.
 The model's update is implicit in each node, as the undamping branches make
 it, and is solved by four Newton steps.
 
-The block runs and IM3 of the sign-off run of section 4 read as follows.
+The block runs and IM3 of the model bench (`signoff sim
+signoff/biquad.toml model --corner C --samples 0`, tree of commit ebc6e11)
+read as follows; a1 of the design is 0.0580.
 
-| corner | code | AA | AB | loss A | loss B | k3 | follower gain | model f0, Q | IM3 |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 22 | 0.8167 | 0.8303 | -0.0146 | 0.0195 | 0.041 /V² | 0.877 | 4.027 MHz, 7.59 | -43.7 dBc |
-| ss_cold | 22 | 0.8266 | 0.8099 | -0.0035 | 0.0057 | 0.053 /V² | 0.874 | 3.997 MHz, 7.68 | -41.6 dBc |
-| ff_hot | 24 | 0.7984 | 0.8277 | -0.0288 | 0.0161 | 0.021 /V² | 0.883 | 3.968 MHz, 7.43 | -49.3 dBc |
+| corner | code | AA | AB | loss A | loss B | inA | muA0, muA1 | k3 | follower gain | model f0, Q | IM3 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 21 | 0.8182 | 0.8295 | -0.0134 | 0.0176 | 0.0600 | 0.736, 0.202 | 0.038 /V² | 0.877 | 4.026 MHz, 7.86 | -42.8 dBc |
+| ss_cold | 21 | 0.8201 | 0.7979 | -0.0097 | -0.0017 | 0.0582 | 0.653, 0.288 | 0.053 /V² | 0.874 | 3.944 MHz, 7.83 | -39.3 dBc |
+| ff_hot | 22 | 0.8017 | 0.8297 | -0.0259 | 0.0150 | 0.0593 | 0.787, 0.169 | 0.012 /V² | 0.883 | 3.979 MHz, 7.83 | -53.1 dBc |
 
-The model's IM3 meets its limit at every corner, with 1.6 dB to spare at
-ss_cold, and misses the stretch limit of -50 dBc. The whole circuit's
+The model's IM3 misses its limit at ss_cold by 0.7 dB and the stretch
+limit of -50 dBc at tt and ss_cold. The wake bench at each corner, on the
+same tree, reads the model's gain at f0 at -0.801, -1.063 and -0.772 dB
+against the transistors' -0.726, -0.903 and -0.837 dB. The whole circuit's
 two-tone run at tt (`make two-tone` on the tree of commit 0b4919a, before
 the C22 change, code 20, 5127 CPU-seconds) gave the figures below, with the
 model run on the same tones, levels and READY time.
@@ -230,6 +243,9 @@ alone against 1325 to 1450 s there.
 | step | 24 | 12399 |
 | wake | 18 | 8364 |
 | model | 15 | 719 |
+
+The model's clocked run at the placed code (commit ebc6e11) adds 240 to
+290 CPU-seconds a corner to each of the wake and model benches.
 | pd | 3 | 129 |
 | bias | 5 | 92 |
 | flow | 2 | 69 |
@@ -237,8 +253,10 @@ alone against 1325 to 1450 s there.
 
 ## 11 Curves and layout
 
-The curves come from the records of the sign-off run of section 4
-(`make curves RUNS=...` on that run's spec folder).
+The step ring comes from the record of the sign-off run of section 4, and
+the wake-up and the model's two-tone spectrum from the wake and model runs
+at tt on the tree of commit ebc6e11 (`make curves RUNS=...` on a folder
+that links the three; the wake record there equals the sign-off run's).
 
 ![Step ring at tt](step_tt.png)
 
@@ -256,7 +274,8 @@ The drawn cells are rendered from their GDS by `make layout-png`.
 
 `signoff/pending` lists every row and part that is not met or not built,
 with its reason. At this revision these are Q of the mismatch samples, the
-model's gain at f0 against the transistors at ss_cold, the trim span of
+model's IM3 at ss_cold and the planted output-follower fault that this row
+cannot catch while it is open, the trim span of
 the drawn UGA at ss_cold, the crossings, the levels against the supply,
 the boosted switches, the settling of the switches and amplifier outputs
 at ss_cold, the model's agreement with the transistors' two-tone run and
