@@ -9,6 +9,7 @@ outbuf bench: gain, compression, distortion, output level and current
 .param vsmall = 0.02
 .param vlarge = 0.2
 .param vfull  = 0.3
+.csparam vdd = {vdd}
 
 .include blocks/outbuf.sp
 
@@ -92,6 +93,7 @@ meas tran g3 integ v(pg3) from=0.5u to=1.5u
 meas tran cm avg v(pcm) from=0.5u to=1.5u
 meas tran il avg i(vddl) from=0.5u to=1.5u
 meas tran lowest min v(outfp) from=0.5u to=1.5u
+meas tran highest max v(outfp) from=0.5u to=1.5u
 
 let hs1 = 2/w*sqrt(s1^2 + c1^2)
 let hl1 = 2/w*sqrt(l1^2 + m1^2)
@@ -107,8 +109,10 @@ let thd_pct = 100*sqrt(hl2^2 + hl3^2)/hl1
 let hd3_full_pct = 100*hf3/hf1
 let vout_cm = cm
 let vout_min = lowest
+let vout_max = highest
+let source_headroom = vdd - highest
 let idd_ua = -il*1e6
-print gain gain_large compression thd_pct hd3_full_pct vout_cm vout_min idd_ua
+print gain gain_large compression thd_pct hd3_full_pct vout_cm vout_min vout_max source_headroom idd_ua
 
 * -----------------------------------------------------------------------------
 * Dc transfer

@@ -45,8 +45,11 @@ for none, and the run that covers it. A run marked pending stands in
    * - 3
      - A pfet follower clips at ss_cold.
      - fatal
-     - Native nfet_03v3_nvt followers into nfet sinks.
-     - ``benches/outbuf.sp`` (own block bench); wake at ss_cold (gain row).
+     - pfet_01v8_lvt followers with their body at their source, 50 uA
+       near weak inversion: OUTP rests at 1.18 V at ss_cold, 0.29 V below
+       the supply at full swing.
+     - ``benches/outbuf.sp`` (``source_headroom``); wake at ss_cold (gain
+       row).
    * - 4
      - A fixed VOCM leaves the tail or the pair out of saturation at ff_hot.
      - fatal
@@ -543,3 +546,9 @@ in each row. A row whose fix is not built stands in ``signoff/pending``.
      - Extracted kit cells, reltol 1e-4, trim placed again; model measures
        its input, output mean and network.
      - step, wake, model_match rows.
+   * - 40
+     - The model's IM3 missed -40 dBc at ss_cold once it read A's output
+       as its period mean; native followers gave only 0.874.
+     - moderate
+     - pfet followers without body effect (gain 0.936 to 0.956).
+     - model bench, im3 row; follower fault.

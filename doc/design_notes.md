@@ -994,3 +994,54 @@ switch's charge (a smaller pfet, or its charge cancelled, which moves the
 network and the trim) and the follower's gain of 0.874 at ss_cold (body
 effect of the native device), since every 0.1 dB of output gain after A
 gives 0.2 dB of IM3.
+
+## 47 IM3 of the model at ss_cold and the output followers
+
+Cause: once the model passed the period mean of A's output (entry 46), its
+IM3 read -39.32 dBc at ss_cold against -40 dBc (model bench, tree of
+commit ebc6e11). 50 mVrms per tone at the pins set the swing inside the
+loop, and two gains after A's X node lowered the output for a given
+swing: the period mean of A's output (0.926 of its hold level at 4 MHz
+from muA0 and muA1 at ss_cold) and the native follower (0.874 at
+ss_cold). Every 0.1 dB of output gain after A gives 0.2 dB of IM3. The
+amplifier's k3 was read for a third route: the dc transfer of
+benches/uga_large.sp at ss_cold read k3 from 0.048 /V2 at code 8 to 0.053
+/V2 at code 21 (run by hand with signoff's start-up file), so a network
+that placed the trim at another code would not lower it.
+Attempts:
+1. A native follower of more gain (outbuf bench by hand at ss_cold, input
+   common mode 0.6325 V). The kit models nfet_03v3_nvt only for L 0.5 to
+   0.9 um: L 0.6 and 0.9 raised the threshold and read a gain of 0.820
+   and 0.828, and W 40 and 80 at L 0.5 read 0.880 and 0.882.
+   nfet_05v0_nvt at L 1 and 2 read 0.830 and 0.818. The body effect of
+   the native device (gmb/gm 0.083) and its gds hold it below 0.89.
+   Left out.
+2. The X-side switch's charge, analysed and not built. With the step at
+   the end of A's update removed, every branch that reads A's hold level
+   (C4 into B, and the branches precharged on A's output in phase 2)
+   would read about 13 % less, so the undamping branches, C4 and C22 would
+   have to be solved and placed again. Not tried in this change.
+3. pfet_01v8_lvt followers, each in its own n-well tied to its source, so
+   they have no body effect: W 80, L 0.35 at 50 uA from pfet_01v8
+   sources (W 160, L 1) mirrored from one unit of the bias mirror. The
+   outbuf bench (by hand, each corner's amplifier common mode) reads a
+   gain of 0.946, 0.956 and 0.936 at tt, ss_cold and ff_hot (native
+   0.878, 0.874 and 0.883), k3 of -0.002 to -0.003 /V2, and the output
+   stage draws 116 to 129 uA against 209 to 220 uA. Row 3 of the plan's
+   review found that a pfet follower clips at ss_cold (VSG near 0.84 V).
+   With its body at its source and near weak inversion, VSG is 0.55 V
+   there: OUTP rests at 1.18 V and reaches 1.33 V at 0.3 V peak
+   differential, which leaves 0.29 V for its source (Vdsat 0.085 V).
+Fix: attempt 3. The model bench (`signoff sim signoff/biquad.toml model
+--corner C --samples 0`, tree of this change) reads IM3 of -44.17, -40.96
+and -54.19 dBc at tt, ss_cold and ff_hot, at the same codes (21, 21, 22)
+and the same network terms. The step and wake benches on the same tree
+place the same codes and read f0 4.028, 3.946 and 3.979 MHz, Q 7.83, 7.81
+and 7.67 (7.87, 7.85 and 7.77 with the native followers), gain at f0
+-0.10, -0.19 and -0.34 dB, the model 0.098, 0.120 and 0.015 dB from the
+transistors, settling in 3.58, 3.59 and 3.41 us and 2.24 mW at tt. The
+output stage touches the loop only through its gates on A's output, and
+with the new gates the model's Q from the uga bench at code 21 moves from
+7.834 to 7.804 at ss_cold. The planted follower slip is now
+the standard-threshold pfet_01v8 on one side; the model bench reads
+-45.87, -27.78 and -54.67 dBc with it.
