@@ -16,7 +16,7 @@ The signal path and the support blocks are connected as follows.
 
 ```
  INP,INN ──► [ scnet A: C1, C3, undamping UA, C22A ] ──► UGA A ──┬──────────► outbuf ──► OUTP,OUTN
- (1 kΩ)                 ▲                                         │ band-pass      (native followers)
+ (1 kΩ)                 ▲                                         │ band-pass      (pfet followers)
                         │ C3 (phase 1)                            │ C4 (phase 2)
                         └─── UGA B ◄── [ scnet B: C4, undamping UB, C22B ] ◄┘
  CLK ─► clkgen (PD gate, non-overlap) ─► p1, p1e, p2, p2e and complements ─► scnet
@@ -36,42 +36,43 @@ leaves in the refreshed branches.
 
 ## 2 Results
 
-The table gives each locked row, its limit and its value at each corner.
-The values come from a whole sign-off run on 8 cores
-(`signoff run signoff/biquad.toml -j 7` on the tree of commit 2bb8383,
-before that commit's pending list, logs not committed), at reltol 1e-4
-with KLU. The UGA and the bias block are simulated from their extracted
-layouts (doc/layout_uga.png, doc/layout_bias.png), the kit's standard
-cells of the phase generator, the sequencer and the reset driver from
-their extracted layouts, and the other blocks from their schematics with
-estimated wire loads. IM3 comes from the real-number model, whose
-parameters come from block runs on the extracted cells at the same corner
-and code. The step, wake and model benches first search the trim code on
-the uga bench at their corner (codes 21, 21 and 22 at tt, ss_cold and
-ff_hot). The model's two rows (im3 and model_match) come from
-`signoff sim signoff/biquad.toml model|wake --corner C --samples 0` at each
-corner on the tree of commit ebc6e11, where the model gained its measured
-input and output terms; the transistor figures of those wake runs equal the
-sign-off run's. doc/datasheet.md gives the figures with their conditions.
+The table gives each locked row, its limit and its value at each corner,
+at reltol 1e-4 with KLU. The UGA and the bias block are simulated from
+their extracted layouts (doc/layout_uga.png, doc/layout_bias.png), the
+kit's standard cells of the phase generator, the sequencer and the reset
+driver from their extracted layouts, and the other blocks from their
+schematics with estimated wire loads. IM3 comes from the real-number
+model, whose parameters come from block runs on the extracted cells at the
+same corner and code. The rows of the step, wake, pd and model benches come
+from `signoff sim signoff/biquad.toml B --corner C --samples 0` at each
+corner on the tree of commit 0258353, which brought the pfet output
+followers, and the bias rows from `signoff sim signoff/bias.toml bias` and
+the bias bench's own rows on the same tree. The step, wake and model
+benches first search the trim code on the uga bench at their corner (codes
+21, 21 and 22 at tt, ss_cold and ff_hot). The mismatch rows and the
+sequencer and flow rows come from the whole sign-off run on the tree of
+commit 2bb8383 (`signoff run signoff/biquad.toml -j 7`, 8 cores, logs not
+committed), before the pfet followers. doc/datasheet.md gives the figures
+with their conditions.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| function_typical: gain at f0 over 2 f0 | ≥ 15 dB | 21.13 dB | – | – | wake | met |
-| function: gain at f0 over 2 f0 | ≥ 15 dB | 21.13 dB | 21.24 dB | 21.19 dB | wake | met |
-| f0 | 3.88 to 4.12 MHz | 4.027 MHz | 3.946 MHz | 3.978 MHz | step | met |
-| q | 6.8 to 9.2 | 7.87 | 7.85 | 7.77 | step | met |
-| q_stretch (stretch) | 7.36 to 8.64 | 7.87 | 7.85 | 7.77 | step | met |
-| gain at f0 (extracted core) | -1.5 to 1.5 dB | -0.73 dB | -0.90 dB | -0.84 dB | wake | met |
-| f0_mismatch, 5 samples at tt | 3.88 to 4.12 MHz | 4.000 to 4.034 MHz | – | – | step | met |
-| q_mismatch, 5 samples at tt | 6.8 to 9.2 | 5.63 to 8.46 | – | – | step | pending |
+| function_typical: gain at f0 over 2 f0 | ≥ 15 dB | 21.10 dB | – | – | wake | met |
+| function: gain at f0 over 2 f0 | ≥ 15 dB | 21.10 dB | 21.20 dB | 21.09 dB | wake | met |
+| f0 | 3.88 to 4.12 MHz | 4.028 MHz | 3.946 MHz | 3.979 MHz | step | met |
+| q | 6.8 to 9.2 | 7.83 | 7.81 | 7.67 | step | met |
+| q_stretch (stretch) | 7.36 to 8.64 | 7.83 | 7.81 | 7.67 | step | met |
+| gain at f0 (extracted core) | -1.5 to 1.5 dB | -0.10 dB | -0.19 dB | -0.34 dB | wake | met |
+| f0_mismatch, 5 samples at tt (2bb8383) | 3.88 to 4.12 MHz | 4.000 to 4.034 MHz | – | – | step | met |
+| q_mismatch, 5 samples at tt (2bb8383) | 6.8 to 9.2 | 5.63 to 8.46 | – | – | step | pending |
 | ready | ≤ 1.5 us | 0.778 us | 1.170 us | 0.575 us | wake | met |
-| settle | ≤ 5 us | 3.63 us | 3.65 us | 3.43 us | wake | met |
-| bias_start (extracted bias) | ≤ 0.8 us | 0.195 us | 0.309 us | 0.145 us | bias | met |
+| settle | ≤ 5 us | 3.58 us | 3.59 us | 3.41 us | wake | met |
+| bias_start (extracted bias) | ≤ 0.8 us | 0.195 us | 0.309 us | 0.144 us | bias | met |
 | pd_current | ≤ 5 uA | 1.91 uA | 1.70 uA | 2.62 uA | pd | met |
-| active_power | ≤ 3.6 mW | 2.44 mW | – | – | wake | met |
-| im3 (model) | ≤ -40 dBc | -42.8 dBc | -39.3 dBc | -53.1 dBc | model | pending (ss_cold); the transistors miss it too (see below) |
-| im3_stretch (model, stretch) | ≤ -50 dBc | -42.8 dBc | -39.3 dBc | -53.1 dBc | model | missed |
-| model_match, model against transistors at f0 | ≤ 0.3 dB | 0.075 dB | 0.159 dB | 0.065 dB | wake | met |
+| active_power | ≤ 3.6 mW | 2.24 mW | – | – | wake | met |
+| im3 (model) | ≤ -40 dBc | -44.2 dBc | -41.0 dBc | -54.2 dBc | model | met on the model; the transistors miss it (see below) |
+| im3_stretch (model, stretch) | ≤ -50 dBc | -44.2 dBc | -41.0 dBc | -54.2 dBc | model | missed (tt, ss_cold) |
+| model_match, model against transistors at f0 | ≤ 0.3 dB | 0.098 dB | 0.120 dB | 0.015 dB | wake | met |
 | sequencer_bench, failures (Icarus) | 0 | 0 | – | – | sequencer | met |
 | sequencer_reset, unknown outputs (Icarus) | 0 | 0 | – | – | sequencer | met |
 | flow_violations (OpenROAD, sky130hd) | 0 | 0 | – | – | flow | met |
@@ -83,33 +84,34 @@ sign-off run's. doc/datasheet.md gives the figures with their conditions.
 
 The trim span comes from `signoff run signoff/uga.toml` on the tree of
 commit 8af3731, whose drawn UGA is unchanged. The planted sequencer fault
-is caught by the sequencer bench in the sign-off run. The planted output
-follower fault slips one follower; with it the model bench reads IM3 of
--36.84, -26.11 and -51.11 dBc at tt, ss_cold and ff_hot (`signoff run
-signoff/biquad.toml --only faults`, tree of commit ebc6e11), but its im3
-row is itself open at ss_cold, so the fault is not caught and stands in
-the pending list. The faults of the drawn UGA and bias cells are caught in
-their own configurations.
-The sign-off run spent 362.8 CPU-minutes on its benches before the fault reruns (`tclsh
+is caught by the sequencer bench in the sign-off run on 2bb8383. The planted output
+follower fault puts a standard-threshold pfet on one side; with it the
+model bench reads IM3 of -45.87, -27.78 and -54.67 dBc at tt, ss_cold and
+ff_hot (`signoff sim signoff/biquad.toml model` on a copy of the tree of
+commit 0258353 with the patch applied), so the im3 row catches it at
+ss_cold. The faults of the drawn UGA and bias cells are caught in their
+own configurations.
+The whole sign-off run on 2bb8383 spent 362.8 CPU-minutes on its benches before the fault reruns (`tclsh
 scripts/cpu_time.tcl` on its logs: step 12399 s, wake 8364 s, model 719
 s, pd 129 s, bias 92 s, flow 69 s), with seven runs sharing 8 cores,
 against the budget of 110 for CI and 150 for the whole specification.
 The model's clocked run at the placed code, added in commit ebc6e11, costs
 240 to 290 CPU-seconds a corner more in each of the wake and model benches.
 The whole circuit's two-tone run at tt (`make two-tone` on the tree of
-commit 0b4919a, before the C22 change of 8af3731, plain kit cells, reltol
-1e-3) read IM3 of -33.4 dBc at 48.5 and 47.6 mVrms per tone, where the
+commit 0b4919a, before the C22 change of 8af3731 and the pfet followers,
+plain kit cells, reltol 1e-3) read IM3 of -33.4 dBc at 48.5 and 47.6 mVrms per tone, where the
 model with the same tones read -45.0 dBc. The model therefore misses the
 transistors by more than the 3 dB that its im3 row needs, and the row's
 figures stand for the model alone until the model gains the term it misses
-(doc/design_notes.md entry 43). Since commit ebc6e11 the model passes the
-period mean of amplifier A's output to the follower, 0.67 dB below the
-level that it held before, so its IM3 is read at that much more swing
-inside the loop (doc/design_notes.md entry 46). doc/crossings.md gives the clocked gain at
-the crossings of the supply and temperature ranges.
+(doc/design_notes.md entry 43). The model passes the period mean of
+amplifier A's output to the follower, 0.67 dB below A's hold level
+(doc/design_notes.md entry 46), and the pfet followers, with no body
+effect, pass 0.936 to 0.956 of it to the pins (entry 47).
+doc/crossings.md gives the clocked gain at the crossings of the supply and
+temperature ranges.
 
 Mismatch samples take the trim code of their corner. At tt the X nodes sit
-at 1.031 V, the UGA outputs at 0.700 V and OUTP/OUTN at 0.759 V
+at 1.031 V, the UGA outputs at 0.700 V and OUTP/OUTN at 1.037 V
 (step, tt, averaged after settling). `signoff/pending` lists every row and
 part that is not met or not built, with its reason.
 

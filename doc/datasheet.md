@@ -55,34 +55,33 @@ with 85 C and 1.62 V, where the clocked gain lies beyond the trim's reach
 ## 4 Electrical characteristics
 
 The table gives each figure at the three corners after the trim search,
-from a whole sign-off run on 8 cores (`signoff run signoff/biquad.toml -j 7`
-on the tree of commit 2bb8383, at reltol 1e-4 with KLU). The filter
+from `signoff sim signoff/biquad.toml B --corner C --samples 0` of the
+step, wake, pd and model benches and `signoff sim signoff/bias.toml bias`
+on the tree of commit 0258353, at reltol 1e-4 with KLU. The filter
 figures are simulated with the extracted UGA and bias block, the kit's
 standard cells from their extracted layouts and the schematics of the
 other blocks. IM3 comes from the model, with parameters from block runs on
-the extracted cells at the same corner. The model's two rows come from
-`signoff sim signoff/biquad.toml model|wake --corner C --samples 0` on the
-tree of commit ebc6e11 (section 8); the transistor figures of those wake
-runs equal the sign-off run's.
+the extracted cells at the same corner (section 8). The sequencer and flow
+figures come from the whole sign-off run on the tree of commit 2bb8383
+(`signoff run signoff/biquad.toml -j 7`, 8 cores).
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | trim code placed | 3 to 28 (design rule) | 21 | 21 | 22 | step, wake |
-| f0 | 3.88 to 4.12 MHz | 4.027 MHz | 3.946 MHz | 3.978 MHz | step |
-| Q | 6.8 to 9.2 | 7.87 | 7.85 | 7.77 | step |
-| gain at f0 | -1.5 to 1.5 dB | -0.73 dB | -0.90 dB | -0.84 dB | wake |
-| gain at f0 over gain at 2 f0 | at least 15 dB | 21.13 dB | 21.24 dB | 21.19 dB | wake |
+| f0 | 3.88 to 4.12 MHz | 4.028 MHz | 3.946 MHz | 3.979 MHz | step |
+| Q | 6.8 to 9.2 | 7.83 | 7.81 | 7.67 | step |
+| gain at f0 | -1.5 to 1.5 dB | -0.10 dB | -0.19 dB | -0.34 dB | wake |
+| gain at f0 over gain at 2 f0 | at least 15 dB | 21.10 dB | 21.20 dB | 21.09 dB | wake |
 | PD release to READY | at most 1.5 us | 0.778 us | 1.170 us | 0.575 us | wake |
-| output within 1 % of its final amplitude | at most 5 us | 3.63 us | 3.65 us | 3.43 us | wake |
-| reference start after PD release | at most 0.8 us | 0.195 us | 0.309 us | 0.145 us | bias |
+| output within 1 % of its final amplitude | at most 5 us | 3.58 us | 3.59 us | 3.41 us | wake |
+| reference start after PD release | at most 0.8 us | 0.195 us | 0.309 us | 0.144 us | bias |
 | PD release to BIASOK | | 0.509 us | 0.896 us | 0.309 us | bias |
 | power-down current, clock running | at most 5 uA | 1.91 uA | 1.70 uA | 2.62 uA | pd |
-| active power | at most 3.6 mW at tt | 2.44 mW | 1.99 mW | 3.08 mW | wake |
-| IM3, model, 50 mVrms per tone | at most -40 dBc | -42.8 dBc | -39.3 dBc | -53.1 dBc | model |
-| model against transistors, gain at f0 | at most 0.3 dB | 0.075 dB | 0.159 dB | 0.065 dB | wake |
+| active power | at most 3.6 mW at tt | 2.24 mW | 1.85 mW | 2.81 mW | wake |
+| IM3, model, 50 mVrms per tone | at most -40 dBc | -44.2 dBc | -41.0 dBc | -54.2 dBc | model |
+| model against transistors, gain at f0 | at most 0.3 dB | 0.098 dB | 0.120 dB | 0.015 dB | wake |
 
-The model's IM3 misses its limit at ss_cold by 0.7 dB (pending). The
-power-down current is set by the
+The power-down current is set by the
 charge at the clock edges in the phase generator's standard cells, whose
 extracted junctions and wiring it includes. The phase generator on 150 fF
 a phase (`make clkgen`) gives gaps of 0.67 and 0.49 ns at tt, 1.36 and
@@ -115,9 +114,9 @@ reads against the gain that Q = 8 needs.
 
 | corner | code 16: trim gain | code 16: f0_core | code 16: q_core | code placed | f0 after trim | Q after trim |
 |---|---|---|---|---|---|---|
-| tt | 1.0060 | 4.045 MHz | 9.67 | 21 | 4.027 MHz | 7.87 |
-| ss_cold | 1.0046 | 3.959 MHz | 9.06 | 21 | 3.946 MHz | 7.85 |
-| ff_hot | 1.0081 | 4.003 MHz | 10.27 | 22 | 3.978 MHz | 7.77 |
+| tt | 1.0058 | 4.046 MHz | 9.62 | 21 | 4.028 MHz | 7.83 |
+| ss_cold | 1.0045 | 3.959 MHz | 9.01 | 21 | 3.946 MHz | 7.81 |
+| ff_hot | 1.0077 | 4.004 MHz | 10.12 | 22 | 3.979 MHz | 7.67 |
 
 The drawn UGA's trim span is 4.28 % at tt, 3.19 % at ss_cold and 4.42 % at
 ff_hot (`signoff run signoff/uga.toml`), so the row of 4 % is missed at
@@ -125,8 +124,10 @@ ss_cold, while the trim that the corners need lies within 0.8 % of code 16.
 
 ## 6 Mismatch
 
-Five fixed-seed mismatch samples at tt in the same sign-off run, each on
-the trim code of its corner (21), read as follows. The offset of these runs
+Five fixed-seed mismatch samples at tt in the whole sign-off run on the
+tree of commit 2bb8383 (`signoff run signoff/biquad.toml -j 7`, before the
+pfet output followers), each on the trim code of its corner (21), read as
+follows; they were not run again on the tree of section 4. The offset of these runs
 is the baseline of the positive step alone; `make mismatch` gives the
 offset as half the sum of both signs and was not run for this revision.
 
@@ -140,7 +141,7 @@ offset as half the sum of both signs and was not run for this revision.
 
 f0 spans 4.000 to 4.034 MHz, within its limits. Sample 1 misses the lower
 limit of Q, 6.8; the others span 7.49 to 8.46 against 7.87 without
-mismatch.
+mismatch in that run.
 
 Q moves by 28 times a common gain error of both UGAs, and the threshold
 spread between pair and loads gives about 1 % of gain, so Q spreads far
@@ -153,8 +154,9 @@ each) and reads READY and the settling of the output envelope (section 4).
 BIASOK rises once the delay capacitor of the bias block has charged, the
 sequencer counts 16 clock cycles after its two-flop synchroniser, and READY
 rises with the release of the integrators at the start of phase 1. Active
-power is 2.44 mW at tt, 1.99 mW at ss_cold and 3.08 mW at ff_hot, with the
-tones applied. In power-down the clock keeps running and the macro draws
+power is 2.24 mW at tt, 1.85 mW at ss_cold and 2.81 mW at ff_hot, with the
+tones applied; the output stage draws 116 to 129 uA of it (outbuf bench).
+In power-down the clock keeps running and the macro draws
 1.70 to 2.62 uA.
 
 With PD low through a supply ramp slower than about 0.6 V/us, BIASOK and
@@ -180,22 +182,26 @@ The model's update is implicit in each node, as the undamping branches make
 it, and is solved by four Newton steps.
 
 The block runs and IM3 of the model bench (`signoff sim
-signoff/biquad.toml model --corner C --samples 0`, tree of commit ebc6e11)
+signoff/biquad.toml model --corner C --samples 0`, tree of commit 0258353)
 read as follows; a1 of the design is 0.0580.
 
 | corner | code | AA | AB | loss A | loss B | inA | muA0, muA1 | k3 | follower gain | model f0, Q | IM3 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 21 | 0.8182 | 0.8295 | -0.0134 | 0.0176 | 0.0600 | 0.736, 0.202 | 0.038 /V² | 0.877 | 4.026 MHz, 7.86 | -42.8 dBc |
-| ss_cold | 21 | 0.8201 | 0.7979 | -0.0097 | -0.0017 | 0.0582 | 0.653, 0.288 | 0.053 /V² | 0.874 | 3.944 MHz, 7.83 | -39.3 dBc |
-| ff_hot | 22 | 0.8017 | 0.8297 | -0.0259 | 0.0150 | 0.0593 | 0.787, 0.169 | 0.012 /V² | 0.883 | 3.979 MHz, 7.83 | -53.1 dBc |
+| tt | 21 | 0.8182 | 0.8297 | -0.0132 | 0.0177 | 0.0600 | 0.736, 0.202 | 0.038 /V² | 0.946 | 4.027 MHz, 7.83 | -44.2 dBc |
+| ss_cold | 21 | 0.8201 | 0.7980 | -0.0097 | -0.0016 | 0.0582 | 0.654, 0.288 | 0.053 /V² | 0.956 | 3.944 MHz, 7.80 | -41.0 dBc |
+| ff_hot | 22 | 0.8014 | 0.8299 | -0.0254 | 0.0149 | 0.0593 | 0.787, 0.169 | 0.012 /V² | 0.936 | 3.980 MHz, 7.74 | -54.2 dBc |
 
-The model's IM3 misses its limit at ss_cold by 0.7 dB and the stretch
-limit of -50 dBc at tt and ss_cold. The wake bench at each corner, on the
-same tree, reads the model's gain at f0 at -0.801, -1.063 and -0.772 dB
-against the transistors' -0.726, -0.903 and -0.837 dB. The whole circuit's
+The model's IM3 meets its limit at every corner, by 1.0 dB at ss_cold,
+and misses the stretch limit of -50 dBc at tt and ss_cold. The output
+followers are pfets in their own n-wells with their body at their source,
+so their gain of 0.936 to 0.956 carries no body effect (doc/design_notes.md
+entry 47). The wake bench at each corner, on the same tree, reads the
+model's gain at f0 at -0.197, -0.313 and -0.357 dB against the
+transistors' -0.099, -0.193 and -0.341 dB. The whole circuit's
 two-tone run at tt (`make two-tone` on the tree of commit 0b4919a, before
-the C22 change, code 20, 5127 CPU-seconds) gave the figures below, with the
-model run on the same tones, levels and READY time.
+the C22 change and the pfet followers, code 20, 5127 CPU-seconds) gave the
+figures below, with the model run on the same tones, levels and READY
+time. It was not run to its end on the tree of section 4.
 
 | run | tone at 3.95 MHz | tone at 4.05 MHz | IM3 |
 |---|---|---|---|
@@ -231,7 +237,8 @@ estimate gives about 37 dB of signal-to-noise ratio in the filter's band.
 
 ## 10 CPU time of the sign-off
 
-The sign-off run of section 4 spent the following CPU time on its benches
+The whole sign-off run on the tree of commit 2bb8383 (section 4) spent the
+following CPU time on its benches
 before the fault reruns (`tclsh scripts/cpu_time.tcl` on its logs), 362.8
 CPU-minutes in all, against the budget of 110 for CI and 150 for the whole
 specification. Seven runs of the sign-off and up to three design runs
@@ -243,20 +250,19 @@ alone against 1325 to 1450 s there.
 | step | 24 | 12399 |
 | wake | 18 | 8364 |
 | model | 15 | 719 |
-
-The model's clocked run at the placed code (commit ebc6e11) adds 240 to
-290 CPU-seconds a corner to each of the wake and model benches.
 | pd | 3 | 129 |
 | bias | 5 | 92 |
 | flow | 2 | 69 |
 | sequencer | 4 | 0.1 |
 
+The model's clocked run at the placed code (commit ebc6e11) adds 240 to
+290 CPU-seconds a corner to each of the wake and model benches.
+
 ## 11 Curves and layout
 
-The step ring comes from the record of the sign-off run of section 4, and
-the wake-up and the model's two-tone spectrum from the wake and model runs
-at tt on the tree of commit ebc6e11 (`make curves RUNS=...` on a folder
-that links the three; the wake record there equals the sign-off run's).
+The step ring, the wake-up and the model's two-tone spectrum come from the
+step, wake and model runs at tt of section 4 (tree of commit 0258353,
+`make curves RUNS=...` on a folder that links the three).
 
 ![Step ring at tt](step_tt.png)
 
@@ -274,9 +280,7 @@ The drawn cells are rendered from their GDS by `make layout-png`.
 
 `signoff/pending` lists every row and part that is not met or not built,
 with its reason. At this revision these are Q of the mismatch samples, the
-model's IM3 at ss_cold and the planted output-follower fault that this row
-cannot catch while it is open, the trim span of
-the drawn UGA at ss_cold, the crossings, the levels against the supply,
+trim span of the drawn UGA at ss_cold, the crossings, the levels against the supply,
 the boosted switches, the settling of the switches and amplifier outputs
 at ss_cold, the model's agreement with the transistors' two-tone run and
 the CPU budget of CI.
