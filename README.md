@@ -49,11 +49,13 @@ corner on the tree of commit 0258353, which brought the pfet output
 followers, and the bias rows from `signoff sim signoff/bias.toml bias` and
 the bias bench's own rows on the same tree. The step, wake and model
 benches first search the trim code on the uga bench at their corner (codes
-21, 21 and 22 at tt, ss_cold and ff_hot). The mismatch rows and the
-sequencer and flow rows come from the whole sign-off run on the tree of
-commit 2bb8383 (`signoff run signoff/biquad.toml -j 7`, 8 cores, logs not
-committed), before the pfet followers. doc/datasheet.md gives the figures
-with their conditions.
+21, 21 and 22 at tt, ss_cold and ff_hot). The mismatch rows come from the
+CI run of commit eecc7d8 (`bash .ci/run` on a fresh clone, whose
+`signoff run signoff/biquad.toml` read every other row of this table as
+above), and the sequencer and flow rows from the whole sign-off run on the
+tree of commit 2bb8383 (`signoff run signoff/biquad.toml -j 7`, 8 cores,
+logs not committed). doc/datasheet.md gives the figures with their
+conditions.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
@@ -63,8 +65,8 @@ with their conditions.
 | q | 6.8 to 9.2 | 7.83 | 7.81 | 7.67 | step | met |
 | q_stretch (stretch) | 7.36 to 8.64 | 7.83 | 7.81 | 7.67 | step | met |
 | gain at f0 (extracted core) | -1.5 to 1.5 dB | -0.10 dB | -0.19 dB | -0.34 dB | wake | met |
-| f0_mismatch, 5 samples at tt (2bb8383) | 3.88 to 4.12 MHz | 4.000 to 4.034 MHz | – | – | step | met |
-| q_mismatch, 5 samples at tt (2bb8383) | 6.8 to 9.2 | 5.63 to 8.46 | – | – | step | pending |
+| f0_mismatch, 5 samples at tt | 3.88 to 4.12 MHz | 4.001 to 4.035 MHz | – | – | step | met |
+| q_mismatch, 5 samples at tt | 6.8 to 9.2 | 5.58 to 8.42 | – | – | step | pending |
 | ready | ≤ 1.5 us | 0.778 us | 1.170 us | 0.575 us | wake | met |
 | settle | ≤ 5 us | 3.58 us | 3.59 us | 3.41 us | wake | met |
 | bias_start (extracted bias) | ≤ 0.8 us | 0.195 us | 0.309 us | 0.144 us | bias | met |

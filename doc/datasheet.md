@@ -124,24 +124,25 @@ ss_cold, while the trim that the corners need lies within 0.8 % of code 16.
 
 ## 6 Mismatch
 
-Five fixed-seed mismatch samples at tt in the whole sign-off run on the
-tree of commit 2bb8383 (`signoff run signoff/biquad.toml -j 7`, before the
-pfet output followers), each on the trim code of its corner (21), read as
-follows; they were not run again on the tree of section 4. The offset of these runs
+Five fixed-seed mismatch samples at tt in the sign-off run of the CI run
+of commit eecc7d8 (`bash .ci/run` on a fresh clone; its other figures equal
+those of section 4), each on the trim code of its corner (21), read as
+follows. The offset of these runs
 is the baseline of the positive step alone; `make mismatch` gives the
 offset as half the sum of both signs and was not run for this revision.
 
 | sample | code | f0 | Q | baseline of the positive step |
 |---|---|---|---|---|
-| 1 | 21 | 3.9996 MHz | 5.626 | -0.05 mV |
-| 2 | 21 | 4.0344 MHz | 8.458 | -4.54 mV |
-| 3 | 21 | 4.0257 MHz | 7.530 | 10.40 mV |
-| 4 | 21 | 4.0271 MHz | 7.707 | 4.81 mV |
-| 5 | 21 | 4.0285 MHz | 7.494 | -0.47 mV |
+| 1 | 21 | 4.0011 MHz | 5.578 | 2.13 mV |
+| 2 | 21 | 4.0352 MHz | 8.422 | -4.90 mV |
+| 3 | 21 | 4.0269 MHz | 7.495 | 4.55 mV |
+| 4 | 21 | 4.0283 MHz | 7.675 | 3.87 mV |
+| 5 | 21 | 4.0293 MHz | 7.466 | 1.33 mV |
 
-f0 spans 4.000 to 4.034 MHz, within its limits. Sample 1 misses the lower
-limit of Q, 6.8; the others span 7.49 to 8.46 against 7.87 without
-mismatch in that run.
+f0 spans 4.001 to 4.035 MHz, within its limits. Sample 1 misses the lower
+limit of Q, 6.8; the others span 7.47 to 8.42 against 7.83 without
+mismatch. On the tree of commit 2bb8383, before the pfet output followers,
+sample 1 read 5.626.
 
 Q moves by 28 times a common gain error of both UGAs, and the threshold
 spread between pair and loads gives about 1 % of gain, so Q spreads far
