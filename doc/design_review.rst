@@ -503,8 +503,8 @@ in each row. A row whose fix is not built stands in ``signoff/pending``.
        stronger trickle or a kick on qd is the fix.
      - bias_start row of signoff/bias.toml at every corner.
    * - 34
-     - The drawn UGA's trim span is 3.19 % at ss_cold against 4 % (4.28 %
-       at tt, 4.42 % at ff_hot). Below VOCM the p-well moves the gain
+     - The drawn UGA's trim span is 3.11 % at ss_cold against 4 % (4.22 %
+       at tt, 4.39 % at ff_hot). Below VOCM the p-well moves the gain
        half as much as above it at ss_cold.
      - moderate
      - None yet. The trim gains that the corners need lie within 0.75 %

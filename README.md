@@ -82,10 +82,11 @@ conditions.
 | flow_hold, worst of slow and fast, 5 % derate | ≥ 0 ns | 0.152 ns | – | – | flow | met |
 | vb1_headroom_crossing (own row, ff_hot at 1.62 V, code 0) | ≥ 0.15 V | – | – | 0.190 V | bias | met |
 | biasok_high_supply (own row, ss_cold at 1.98 V) | ≤ 1.2 us | – | 0.880 us | – | bias | met |
-| trim_span of the drawn UGA (own row, signoff/uga.toml) | ≥ 4 % | 4.28 % | 3.19 % | 4.42 % | span | pending (ss_cold) |
+| trim_span of the drawn UGA (own row, signoff/uga.toml) | ≥ 4 % | 4.22 % | 3.11 % | 4.39 % | span | pending (ss_cold) |
 
-The trim span comes from `signoff run signoff/uga.toml` on the tree of
-commit 8af3731, whose drawn UGA is unchanged. The planted sequencer fault
+The trim span comes from `signoff run signoff/uga.toml` in the CI runs of
+commits eecc7d8 and 9e8a42c (4.28, 3.19 and 4.42 % on the tree of commit
+8af3731, whose cell, bias, trim string and deck files are unchanged). The planted sequencer fault
 is caught by the sequencer bench in the sign-off run on 2bb8383. The planted output
 follower fault puts a standard-threshold pfet on one side; with it the
 model bench reads IM3 of -45.87, -27.78 and -54.67 dBc at tt, ss_cold and

@@ -118,8 +118,10 @@ reads against the gain that Q = 8 needs.
 | ss_cold | 1.0045 | 3.959 MHz | 9.01 | 21 | 3.946 MHz | 7.81 |
 | ff_hot | 1.0077 | 4.004 MHz | 10.12 | 22 | 3.979 MHz | 7.67 |
 
-The drawn UGA's trim span is 4.28 % at tt, 3.19 % at ss_cold and 4.42 % at
-ff_hot (`signoff run signoff/uga.toml`), so the row of 4 % is missed at
+The drawn UGA's trim span is 4.22 % at tt, 3.11 % at ss_cold and 4.39 % at
+ff_hot (`signoff run signoff/uga.toml` in the CI run of commit 9e8a42c;
+4.28, 3.19 and 4.42 % on the tree of commit 8af3731 with the same cell and
+deck files), so the row of 4 % is missed at
 ss_cold, while the trim that the corners need lies within 0.8 % of code 16.
 
 ## 6 Mismatch
