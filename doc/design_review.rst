@@ -552,3 +552,9 @@ in each row. A row whose fix is not built stands in ``signoff/pending``.
      - moderate
      - pfet followers without body effect (gain 0.936 to 0.956).
      - model bench, im3 row; follower fault.
+   * - 41
+     - Fast transistors with high-value resistors and capacitors at 85 C
+       and 1.98 V hold the clocked gain too high for code 31: Q fails.
+     - serious
+     - None; the datasheet states it.
+     - Pending row crossings; not in make crossings.

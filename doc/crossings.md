@@ -29,3 +29,7 @@ two crossings of the other supply cannot be trimmed. The clocked gain
 moves by 6.5 % at fast process and 2.7 % at slow process between 1.62 and
 1.98 V (doc/design_notes.md entry 40), so the supply, not the temperature,
 sets the spread.
+
+Q also fails at fast process with high-value resistors and capacitors at
+85 C and 1.98 V, where even code 31 leaves the clocked gain too high; this
+crossing of passives against transistors is not in the table above.

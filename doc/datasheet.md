@@ -50,7 +50,9 @@ process, low resistors and capacitors, 1.98 V, 85 C).
 
 f0 and Q fail at slow process with -40 C and 1.98 V and at fast process
 with 85 C and 1.62 V, where the clocked gain lies beyond the trim's reach
-(doc/crossings.md).
+(doc/crossings.md). Q also fails at fast process with high-value resistors
+and capacitors at 85 C and 1.98 V, where even code 31 leaves the clocked
+gain too high.
 
 ## 4 Electrical characteristics
 
